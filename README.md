@@ -1,0 +1,62 @@
+# aracolumnbuffersizer
+
+aracolumnbuffersizer sizes class-B column buffers for the channels of a display driver. The
+buffer is a unity-gain stage on a 3.3 V supply that drives one column line between 0.1 V and
+3.2 V. A differential preamp of two halves (a PMOS-input half for the low range and an
+NMOS-input half for the high range) compares the input with the output, and two current-mirror
+comparators switch the output PMOS or NMOS on until the output reaches the input. At balance
+both output devices are off. Input and output choppers turn the offset of the pairs and their
+loads into a square wave that the panel averages.
+
+The tool reads a specification and device tables made from the IHP SG13G2 kit (3.3 V devices
+sg13_hv_nmos and sg13_hv_pmos), sizes the buffer with a gm/ID method, prints a prediction for
+every figure of the specification, and writes the xschem schematic, the testbenches, the Magic
+layout and the views from one sizes dictionary. The first specification is column_buffer, and
+the second, column_buffer_compact, drives a smaller panel at a narrower pitch.
+
+The input pairs are built so far. pair_p and pair_n each hold two input devices in common
+centroid (ABBA) with a dummy at each end and their tail device, inside a tap ring of the bulk
+type and an outer ring of the other type. The first-cut sizes are in sizes/first_cut.tcl, and
+doc/input_pairs.md gives their offset calculation and measured size. Everything still missing
+is listed in signoff/pending.
+
+## Tools
+
+| Tool | Version on the build machine | Use |
+|---|---|---|
+| ngspice | 45 | simulation with the kit's PSP models |
+| xschem | 3.4.7 | schematics and their SPICE netlists |
+| Magic | 8.3.629 | layout from the kit's device generators |
+| KLayout | 0.30.8, with its Python module in $PYTHON_EXE | DRC deck of the kit, guard-ring check |
+| netgen | 1.5.321 | LVS, run by signoff |
+| OpenVAF | OpenVAF-reloaded (prints no version) | Verilog-A model of the buffer, from build step 6 |
+| tclsh with tcllib | 8.6.16, tcllib 2.0 | the tool and its tests |
+| python3 | 3.11 | reading the locked limits (tomllib), from build step 2 |
+| signoff | 1.6c | the project's sign-off |
+
+The kit is IHP SG13G2 under $PDK_ROOT/ihp-sg13g2. `signoff` judges every check, and only its
+last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL or FAIL is not.
+
+## Use
+
+    make          # builds everything of the default specification
+    make test     # the tests, then a whole signoff run of every configuration
+
+`make views` copies the built schematics and netlists over the committed ones in xschem/ and
+cells/, and signoff checks that the committed views equal the built ones. `make
+check-guard-rings` runs the project's guard-ring check on the built layouts.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| bin/ | aracbs, the command-line tool |
+| lib/sizer, lib/emit | reading of sizes, and the schematic writer |
+| sizes/ | sizes dictionaries |
+| layout/ | the Magic script that draws the cells |
+| xschem/, cells/ | generated schematics and their netlists, committed |
+| checks/ | the guard-ring check |
+| signoff/ | configurations, locked limits and the pending list |
+| tests/ | tool tests, test-case generators and planted faults |
+| doc/ | design notes and the design review table |
+| study/ | simulation studies made while designing |
