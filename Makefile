@@ -39,9 +39,10 @@ build/cells/%.spice: build/xschem/%.sch | kit
 	@test -s $@ || { echo "make: xschem wrote no netlist for $*" >&2; exit 1; }
 	sed -i '/^\*\* sch_path:/d' $@
 
-build/gds/%.gds: layout/pair.tcl $(SIZES) | kit
+build/gds/%.gds: layout/pair.tcl lib/sizer/sizes.tcl $(SIZES) | kit
 	@mkdir -p build/gds
-	CELL=$* SIZES=$(SIZES) GDS=$@ $(MAGIC) layout/pair.tcl >build/gds/$*.magic.log 2>&1 \
+	@rm -f $@
+	CELL=$* SIZES=$(SIZES) GDS=$@ $(MAGIC) layout/pair.tcl </dev/null >build/gds/$*.magic.log 2>&1 \
 		|| { cat build/gds/$*.magic.log >&2; exit 1; }
 	@test -s $@ || { echo "make: magic wrote no layout for $*" >&2; exit 1; }
 	@grep '^layout:' build/gds/$*.magic.log

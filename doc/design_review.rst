@@ -1,0 +1,120 @@
+Design review
+=============
+
+Each row is one finding of the design review of the architecture. The last column names the
+test or run that covers the finding and the build step at which it lands. A row whose cover is
+not built yet has a matching ``build:`` row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - Matched load and comparator mirrors outside the choppers need about 6/40 um per device for
+       a 0.33 mV trip-point sigma. Their poles at 0.3 uA fall to 100 to 600 kHz, and the
+       turn-off delay comes to about 1 us, past the 0.6 us at which the far end overshoots by
+       30 mV.
+     - high
+     - Gain inside the choppers: each pair drives diode loads with a cross-coupled pair of ratio
+       k near 0.8, and only small comparator copies remain outside.
+     - Load-gain hand calculation (step 2); turn-off delay on a schematic step (step 3);
+       settling, overshoot and phase_margin rows (steps 3 to 5).
+   * - R2
+     - Flip and turn-off of the first sized chain: gate current reaches 0.15 uA only after
+       0.27 us, mirror nodes collapse during a long slew, and turn-off after a return to balance
+       takes 2.5 us.
+     - high
+     - A floor current in every mirror diode, output devices as small as the settling row allows,
+       compensation sized for turn-off, and a predicted turn-off delay; adaptive bias if needed.
+     - Engine turn-off prediction against a schematic transient (step 3); overshoot and
+       oscillation rows.
+   * - R3
+     - At 3.2 V the NMOS-input half works alone with its sources near 2.2 V, and strong-inversion
+       PMOS loads leave the pair 6 to 70 mV of drain-source voltage. Gain falls from 27 /V to
+       1.2 /V and the dead zone grows to 27 mV at fs_cold.
+     - high
+     - Loads at low Vsg inside the choppers, at least 0.15 V of drain-source voltage on each
+       working pair at 0.1 V and 3.2 V at every corner, PMOS or transmission-gate switches in the
+       NMOS half.
+     - Deadzone bench at 0.1, 1.65 and 3.2 V at every corner (steps 3 and 4); error_corners row.
+   * - R4
+     - The CI budget counted one configuration, and faults on sampled rows re-run 40 samples:
+       85 to 98 minutes of wall time on 2 cores.
+     - high
+     - A budget line per configuration, faults pointed at rows without samples, per-bench budgets
+       measured at step 3, short forms cut by line and hold time only.
+     - Bench timing table (step 3); CI wall time of every landing. The step 0 signoff run of both
+       configurations takes about 30 s on 8 cores.
+   * - R5
+     - At 3 uA the compact specification left 0.17 uA a branch, and its matched mirrors gave a
+       time constant near 5 us against a 2 us row.
+     - high
+     - The architecture of R1 removes the large mirrors. The engine predicts the compact
+       specification before any compact layout; a row out of reach after three recorded attempts
+       stays listed with its best figure.
+     - Step 2 prediction; signoff run of column_buffer_compact (step 7).
+   * - R6
+     - With m = 0.967 and a strong-inversion PMOS copy the output gate sits 0.5 to 0.6 V from its
+       rail at balance, and the output devices carry 5 to 12.5 uA.
+     - medium
+     - Copies in moderate inversion and m near 0.8, output current at balance under 50 nA at
+       sf_hot, added to the predicted quiescent current.
+     - quiescent_current row at ss_hot and sf_hot (steps 4 and 5).
+   * - R7
+     - 2 x 1.2 mV of dead zone against 5 sqrt(2) x 0.33 mV with the drain-voltage offset of the
+       copies and the cold corner counted leaves 3.3 to 3.9 sigma, so some columns of a chip run
+       in class A.
+     - medium
+     - m near 0.8 for a 20 % current margin; the engine counts the drain-voltage offset and checks
+       5 sigma at ff_cold.
+     - ``make mc`` with the dead-zone closure check at ff_cold (step 4); quiescent_current_mismatch
+       row.
+   * - R8
+     - Pairs sized for 10 mV of raw offset at 3 sigma: with the chop phase fixed about 2 % of
+       columns never settle within 10 mV.
+     - medium
+     - Pairs sized for 4 mV at 3 sigma (first cut in doc/input_pairs.md: 3.90 mV and 3.97 mV);
+       the step bench under mismatch in ``make mc``.
+     - tests/schematic.test for the first-cut areas (step 0); ``make mc`` and the offset
+       prediction check (steps 4 and 7).
+   * - R9
+     - An output PMOS cut tenfold from 10 um still settles in 2.0 to 2.5 us, so the fault would
+       rest on unmodelled delay.
+     - medium
+     - Output devices sized by the rail-pull model as small as the row allows; the engine
+       predicts the faulted figure, and a fault that is not caught is listed as a miss.
+     - Fault entry on spec:settling (step 7).
+   * - R10
+     - Tables at VSB = 0 put the NMOS pair's Vgs at 0.53 V against 1.01 V in the cell at 3.2 V,
+       and three VDS points cannot resolve a pair at 35 to 200 mV.
+     - medium
+     - VSB of 0, 0.7, 1.4 and 2.2 V, a dense VDS grid below 0.3 V, and a body-biased point against a
+       direct operating point.
+     - Table spot-check test (step 1).
+   * - R11
+     - A hold started from the operating point has both output devices off, so ripple reads zero
+       even for a buffer that limit-cycles after every step.
+     - medium
+     - Every hold is entered by a full-range step and by a 20 mV step, with 0 and plus or minus
+       1 uA of load.
+     - Hold bench, and a test case with the compensation removed that must read more than 1 mV
+       (step 3).
+   * - R12
+     - The only measured offset was the largest half difference over five levels, whose spread is
+       0.48 to 0.71 of a pair's sigma, so a correct engine fails a 1.5x check on most seeds.
+     - medium
+     - The chop bench prints the signed raw offset of each pair, offset_low_mv and offset_high_mv,
+       and the check compares their 40-sample spread with the engine.
+     - Prediction check (step 7).
+   * - R13
+     - With a capacitive load and n chosen on its own, m = 1 only moves one trip point, and the
+       supply current barely changes.
+     - medium
+     - The engine derives n = 1/m, so the fault closes both trip points and the drain-voltage
+       offset turns both output devices on.
+     - Fault entry on spec:quiescent_current (step 7).
