@@ -6,6 +6,8 @@ ALLOWED_GAP_UM = 0.0
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 RES_MARK = (24, 0)
@@ -26,8 +28,11 @@ def load_top(path, db):
     name = os.path.splitext(os.path.basename(path))[0]
     if not os.path.isfile(path):
         raise CheckError(name, f"file {path} not found")
-    with open(path, "rb") as stream:
-        header = stream.read(len(GDS_HEADER))
+    try:
+        with open(path, "rb") as stream:
+            header = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise CheckError(name, f"file {path} cannot be opened ({error.strerror})")
     if not header:
         raise CheckError(name, f"file {path} is empty")
     if header != GDS_HEADER:
@@ -47,21 +52,24 @@ def load_top(path, db):
 
 
 def close_gaps(region, gap_dbu):
-    return (region + region.space_check(gap_dbu + 1).polygons()).merged()
+    closed = region + region.space_check(gap_dbu + 1).polygons() if gap_dbu > 0 else region.dup()
+    # diffusion that meets only at a corner is not continuous, so keep such pieces apart
+    closed.min_coherence = True
+    return closed.merged()
 
 
 def ring_windows(region, db):
     windows = []
     for polygon in region.each_merged():
         for i in range(polygon.holes()):
-            windows.append(db.Polygon(list(polygon.each_point_hole(i))))
+            windows.append((db.Polygon(list(polygon.each_point_hole(i))), polygon))
     return windows
 
 
 def innermost(gate, windows, db):
-    inside = [w for w in windows
+    inside = [(w, ring) for w, ring in windows
               if gate.bbox().inside(w.bbox()) and db.Region(gate).not_inside(db.Region(w)).is_empty()]
-    return min(inside, key=lambda w: w.area(), default=None)
+    return min(inside, key=lambda pair: pair[0].area(), default=(None, None))
 
 
 def check_cell(layout, top, path, db):
@@ -95,24 +103,35 @@ def check_cell(layout, top, path, db):
 
     problems = []
     groups = {}
+    rings = {}
     count = 0
     for gate in sorted(gates.each_merged(), key=lambda g: (g.bbox().center().x, g.bbox().center().y)):
         count += 1
-        in_nwell = not db.Region(gate).inside(nwell).is_empty()
-        kind, needed, other = ("PMOS", "ntap", "ptap") if in_nwell else ("NMOS", "ptap", "ntap")
         center = gate.bbox().center()
-        where = f"{kind} gate at ({center.x * dbu:.3f}, {center.y * dbu:.3f}) um"
-        window = innermost(gate, windows[needed], db)
+        at = f"({center.x * dbu:.3f}, {center.y * dbu:.3f}) um"
+        single = db.Region(gate)
+        in_nwell = not single.inside(nwell).is_empty()
+        if not in_nwell and not single.interacting(nwell).is_empty():
+            problems.append(f"gate at {at} lies partly in NWell (neither PMOS nor NMOS)")
+            continue
+        kind, needed, other = ("PMOS", "ntap", "ptap") if in_nwell else ("NMOS", "ptap", "ntap")
+        where = f"{kind} gate at {at}"
+        window, ring = innermost(gate, windows[needed], db)
         if window is not None:
             groups.setdefault((needed, window.bbox()), []).append(kind)
-        elif innermost(gate, windows[other], db) is not None:
+            rings[(needed, window.bbox())] = ring
+        elif innermost(gate, windows[other], db)[0] is not None:
             problems.append(f"{where} has {ARTICLE[other]} {other} ring but needs {needed}")
         else:
             problems.append(f"{where} has no closed {needed} ring around it")
 
-    # ring groups
+    # ring groups, each tied by contacts under Metal1
+    contacts = layer(CONT) & layer(METAL1)
     reports = []
     for (needed, box), kinds in sorted(groups.items(), key=lambda item: (item[0][1].left, item[0][1].bottom)):
+        if (contacts & db.Region(rings[(needed, box)])).is_empty():
+            problems.append(f"{needed} ring around ({box.left * dbu:.3f}, {box.bottom * dbu:.3f})"
+                            f"-({box.right * dbu:.3f}, {box.top * dbu:.3f}) um has no contact under Metal1")
         reports.append(f"{needed} ring around ({box.left * dbu:.3f}, {box.bottom * dbu:.3f})"
                        f"-({box.right * dbu:.3f}, {box.top * dbu:.3f}) um encloses {len(kinds)} {kinds[0]} gates")
     return problems, count, reports

@@ -10,7 +10,6 @@ if {[info exists ::env(PYTHON_EXE)]} {
     puts "guard_ring.test: PYTHON_EXE is not set, so python3 is used and must provide the klayout module"
 }
 
-file delete -force $folder
 file mkdir $folder
 set made [catch {exec $python [file join $root tests cases guard_ring make_cases.py] $folder} cases]
 
@@ -31,7 +30,7 @@ proc check {args} {
     return "$code\n$output"
 }
 
-proc expect {name key} {
+proc expected {name key} {
     if {$::made || ![dict exists $::cases $name $key]} {
         return ""
     }
@@ -39,7 +38,7 @@ proc expect {name key} {
 }
 
 proc verdict {name} {
-    return "guard_ring: PASS $name: [expect $name gates] gates, [expect $name rings] rings"
+    return "guard_ring: PASS $name: [expected $name gates] gates, [expected $name rings] rings"
 }
 
 proc failures {output} {
@@ -64,37 +63,56 @@ test guard_ring-groups {every ring is listed with its gates} -body {
     set output [check --groups [gds nested]]
     list [llength [lsearch -all [split $output \n] "guard_ring: GROUP nested: ptap ring around * encloses * NMOS gates"]] \
         [lindex [split $output \n] end]
-} -result [list [expect nested rings] [verdict nested]]
+} -result [list [expected nested rings] [verdict nested]]
 
 # broken or missing rings
-test guard_ring-gap {a gap one database unit over the allowed gap breaks the ring} -body {
-    set output [check [gds gap_over]]
-    list [string match "1\n*FAIL gap_over: NMOS gate at [expect gap_over at] um has no closed ptap ring*" $output] \
-        [failures $output]
-} -result [list 1 [expect gap_over fails]]
+foreach {name why} {
+    gap_over "a gap one database unit over the allowed gap"
+    corner_touch "diffusion meeting only at corners"
+    implant_slot "a slot in the pSD"
+    pwell_block "a PWell block over the ring"
+    diode_mark "a diode marker over the ring"
+    nmos_bare "no ring at all"
+} {
+    test guard_ring-open-$name "$why leaves no closed ptap ring" -body {
+        set output [check [gds $name]]
+        list [string match "1\n*FAIL $name: NMOS gate at [expected $name at] um has no closed ptap ring*" $output] \
+            [failures $output]
+    } -result [list 1 [expected $name fails]]
+}
+
+test guard_ring-uncontacted {a ring of bare diffusion with no contact fails} -body {
+    check [gds ring_uncontacted]
+} -match glob -result "1\n*FAIL ring_uncontacted: ptap ring around * um has no contact under Metal1"
 
 test guard_ring-nmos-ntap {an NMOS in an ntap ring names the wrong ring} -body {
     check [gds nmos_ntap]
-} -match glob -result "1\n*FAIL nmos_ntap: NMOS gate at [expect nmos_ntap at] um has an ntap ring but needs ptap*"
+} -match glob -result "1\n*FAIL nmos_ntap: NMOS gate at [expected nmos_ntap at] um has an ntap ring but needs ptap*"
 
 test guard_ring-pmos-ptap {a PMOS in a ptap ring names the wrong ring} -body {
     check [gds pmos_ptap]
-} -match glob -result "1\n*FAIL pmos_ptap: PMOS gate at [expect pmos_ptap at] um has a ptap ring but needs ntap*"
+} -match glob -result "1\n*FAIL pmos_ptap: PMOS gate at [expected pmos_ptap at] um has a ptap ring but needs ntap*"
 
-test guard_ring-bare {an NMOS without a ring fails} -body {
-    check [gds nmos_bare]
-} -match glob -result "1\n*FAIL nmos_bare: NMOS gate at [expect nmos_bare at] um has no closed ptap ring*"
+test guard_ring-nwell-edge {a gate partly in NWell fails} -body {
+    set output [check [gds nwell_edge]]
+    list [string match "1\n*FAIL nwell_edge: gate at [expected nwell_edge at] um lies partly in NWell*" $output] \
+        [failures $output]
+} -result [list 1 [expected nwell_edge fails]]
 
 test guard_ring-one-ringed {only the gates of the device without a ring are named} -body {
     set output [check [gds one_ringed]]
-    list [string match "1\n*FAIL one_ringed: NMOS gate at [expect one_ringed at] um has no closed ptap ring*" $output] \
+    list [string match "1\n*FAIL one_ringed: NMOS gate at [expected one_ringed at] um has no closed ptap ring*" $output] \
         [failures $output]
-} -result [list 1 [expect one_ringed fails]]
+} -result [list 1 [expected one_ringed fails]]
 
 # unusable input
 test guard_ring-empty {a GDS without shapes fails} -body {
     check [gds empty_gds]
 } -match glob -result "1\nguard_ring: FAIL empty_gds: no MOS gate * in *empty_gds.gds"
+
+test guard_ring-resistor {GatPoly over Activ under a resistor marker is no gate} -body {
+    check [gds resistor_mark]
+} -match glob -result "1\nguard_ring: FAIL resistor_mark: no MOS gate * in *resistor_mark.gds"
 
 test guard_ring-no-top {a GDS without cells fails} -body {
     check [gds no_top]

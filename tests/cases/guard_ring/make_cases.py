@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", "..", ".."))
+sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(ROOT, "checks"))
 from guard_ring import ALLOWED_GAP_UM
 
@@ -16,6 +17,9 @@ METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
+PWELL_BLOCK = (46, 21)
+DIODE_MARK = (99, 31)
+POLYRES = (128, 0)
 
 WIDTH = 2.0
 LENGTH = 0.5
@@ -25,7 +29,8 @@ ENDCAP = 0.2
 CONT_SIZE = 0.16
 CONT_PITCH = 0.36
 METAL_ENCLOSURE = 0.05
-PSD_ENCLOSURE = 0.3
+PSD_ENCLOSURE = 0.4
+CONT_ENCLOSURE = 0.07
 NWELL_ENCLOSURE = 0.62
 TGO_ENCLOSURE = 0.34
 RING_SPACE = 1.4
@@ -61,14 +66,16 @@ class Case:
                 x = start_x + i * CONT_PITCH
                 y = start_y + j * CONT_PITCH
                 self.draw(CONT, box(x, y, x + CONT_SIZE, y + CONT_SIZE))
+        return (start_x, start_y, start_x + (count_x - 1) * CONT_PITCH + CONT_SIZE,
+                start_y + (count_y - 1) * CONT_PITCH + CONT_SIZE)
 
     def mos(self, x, y, pmos):
         length = FINGERS * LENGTH + (FINGERS + 1) * DIFFUSION
         self.draw(ACTIV, box(x, y, x + length, y + WIDTH))
         for i in range(FINGERS + 1):
             left = x + i * (LENGTH + DIFFUSION)
-            self.contacts(left + 0.17, y, left + DIFFUSION - 0.17, y + WIDTH)
-            self.draw(METAL1, box(left + 0.12, y + 0.1, left + DIFFUSION - 0.12, y + WIDTH - 0.1))
+            array = self.contacts(left + 0.17, y + CONT_ENCLOSURE, left + DIFFUSION - 0.17, y + WIDTH - CONT_ENCLOSURE)
+            self.draw(METAL1, box(*grow(array, METAL_ENCLOSURE)))
             if i < FINGERS:
                 gate = left + DIFFUSION
                 self.draw(GATPOLY, box(gate, y - ENDCAP, gate + LENGTH, y + WIDTH + ENDCAP))
@@ -79,46 +86,68 @@ class Case:
                                  x + length + NWELL_ENCLOSURE, y + WIDTH + NWELL_ENCLOSURE))
         return (x, y, x + length, y + WIDTH)
 
-    def ring(self, inner, tap, gap=None):
+    def ring(self, inner, tap, gap=None, touching=False, slot=None, contacted=True):
         left, bottom, right, top = inner
         outer = (left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
-        sides = [
-            (outer[0], outer[1], outer[2], bottom),
-            (outer[0], bottom, left, top),
-            (right, bottom, outer[2], top),
-        ]
         middle = round((left + right) / 2, 3)
-        if gap is None:
-            sides.append((outer[0], top, outer[2], outer[3]))
+        if touching:
+            sides = [
+                (left, outer[1], right, bottom),
+                (right, bottom, outer[2], top),
+                (left, top, right, outer[3]),
+                (outer[0], bottom, left, top),
+            ]
         else:
-            sides.append((outer[0], top, middle, outer[3]))
-            sides.append((middle + gap, top, outer[2], outer[3]))
+            sides = [
+                (outer[0], outer[1], outer[2], bottom),
+                (outer[0], bottom, left, top),
+                (right, bottom, outer[2], top),
+            ]
+            if gap is None:
+                sides.append((outer[0], top, outer[2], outer[3]))
+            else:
+                sides.append((outer[0], top, middle, outer[3]))
+                sides.append((middle + gap, top, outer[2], outer[3]))
         for side in sides:
             self.draw(ACTIV, box(*side))
-            self.draw(METAL1, box(*side))
-        for side in sides[:3]:
-            self.contacts(side[0] + 0.1, side[1] + 0.1, side[2] - 0.1, side[3] - 0.1)
-        if gap is None:
-            self.contacts(outer[0] + 0.1, top + 0.1, outer[2] - 0.1, outer[3] - 0.1)
+            if contacted:
+                self.draw(METAL1, box(*side))
+                self.contacts(side[0] + 0.1, side[1] + 0.1, side[2] - 0.1, side[3] - 0.1)
 
+        # implant or well, less the slot
         ring = db.Region(box(*outer)) - db.Region(box(*inner))
         if tap == "ptap":
-            implant = ring.sized(um(PSD_ENCLOSURE))
-            self.top.shapes(self.layout.layer(*PSD)).insert(implant)
+            cover, enclosure = PSD, PSD_ENCLOSURE
         else:
-            well = ring.sized(um(NWELL_ENCLOSURE))
-            self.top.shapes(self.layout.layer(*NWELL)).insert(well)
+            cover, enclosure = NWELL, NWELL_ENCLOSURE
+        region = ring.sized(um(enclosure))
+        if slot is not None:
+            region -= db.Region(box(middle, top - enclosure, middle + slot, outer[3] + enclosure))
+        self.top.shapes(self.layout.layer(*cover)).insert(region)
         return outer
 
-    def around(self, device, tap, gap=None):
-        left, bottom, right, top = device
-        return self.ring((left - RING_SPACE, bottom - RING_SPACE, right + RING_SPACE, top + RING_SPACE), tap, gap)
+    def around(self, device, tap, **options):
+        return self.ring(grow(device, RING_SPACE), tap, **options)
 
     def write(self, folder):
         extent = db.Region(self.top.bbox()).sized(um(TGO_ENCLOSURE))
         if not extent.is_empty():
             self.top.shapes(self.layout.layer(*THICKGATEOX)).insert(extent)
-        self.layout.write(os.path.join(folder, self.top.name + ".gds"))
+        write(folder, self.top.name, self.layout.write)
+
+
+def write(folder, name, writer):
+    # concurrent test runs share the folder, so each file appears whole or not at all
+    partial = os.path.join(folder, f"{name}.part{os.getpid()}.gds")
+    writer(partial)
+    os.replace(partial, os.path.join(folder, name + ".gds"))
+
+
+def raw(data):
+    def writer(path):
+        with open(path, "wb") as stream:
+            stream.write(data)
+    return writer
 
 
 def union(*boxes):
@@ -132,9 +161,9 @@ def grow(extent, margin):
 def build(folder):
     cases = []
 
-    def case(name, rings, stray=None):
+    def case(name, rings, stray=None, fails=FINGERS):
         c = Case(name)
-        cases.append((c, rings, stray))
+        cases.append((c, rings, stray, 0 if stray is None else fails))
         return c
 
     c = case("nmos_ptap", 1)
@@ -155,6 +184,33 @@ def build(folder):
 
     c = case("gap_over", 0, stray=0)
     c.around(c.mos(0, 0, False), "ptap", gap=ALLOWED_GAP_UM + DBU)
+
+    c = case("corner_touch", 0, stray=0)
+    c.around(c.mos(0, 0, False), "ptap", touching=True)
+
+    c = case("implant_slot", 0, stray=0)
+    c.around(c.mos(0, 0, False), "ptap", slot=DBU)
+
+    c = case("pwell_block", 0, stray=0)
+    outer = c.around(c.mos(0, 0, False), "ptap")
+    c.draw(PWELL_BLOCK, box(*outer))
+
+    c = case("diode_mark", 0, stray=0)
+    outer = c.around(c.mos(0, 0, False), "ptap")
+    c.draw(DIODE_MARK, box(*outer))
+
+    c = case("resistor_mark", 0)
+    device = c.mos(0, 0, False)
+    c.around(device, "ptap")
+    c.draw(POLYRES, box(*grow(device, ENDCAP)))
+
+    c = case("nwell_edge", 1, stray=0, fails=1)
+    device = c.mos(0, 0, False)
+    c.around(device, "ptap")
+    c.draw(NWELL, box(device[0] - NWELL_ENCLOSURE, device[1] - NWELL_ENCLOSURE, c.gates[0][0], device[3] + NWELL_ENCLOSURE))
+
+    c = case("ring_uncontacted", 1, stray=0, fails=1)
+    c.around(c.mos(0, 0, False), "ptap", contacted=False)
 
     c = case("nmos_ntap", 0, stray=0)
     c.around(c.mos(0, 0, False), "ntap")
@@ -182,7 +238,7 @@ def build(folder):
     inner = c.around(c.mos(0, 0, False), "ntap")
     c.ring(grow(inner, RING_SPACE + NWELL_ENCLOSURE), "ptap")
 
-    c = case("empty_gds", 0)
+    case("empty_gds", 0)
 
     c = case("two_tops", 1)
     c.around(c.mos(0, 0, False), "ptap")
@@ -190,22 +246,17 @@ def build(folder):
     spare.shapes(c.layout.layer(*ACTIV)).insert(box(0, 0, 1, 1))
 
     manifest = []
-    for c, rings, stray in cases:
+    for c, rings, stray, fails in cases:
         c.write(folder)
         at = "" if stray is None else "({:.3f}, {:.3f})".format(*c.gates[stray])
-        fails = 0 if stray is None else len(c.gates) - stray
         manifest.append(f"{c.top.name} {{gates {len(c.gates)} rings {rings} fails {fails} at {{{at}}}}}")
 
-    empty = db.Layout()
-    empty.write(os.path.join(folder, "no_top.gds"))
-
+    write(folder, "no_top", db.Layout().write)
     with open(os.path.join(folder, "nmos_ptap.gds"), "rb") as stream:
         data = stream.read()
-    with open(os.path.join(folder, "truncated.gds"), "wb") as stream:
-        stream.write(data[:len(data) // 2])
-    with open(os.path.join(folder, "garbled.gds"), "w") as stream:
-        stream.write("magic 8.3 tech ihp-sg13g2\nrect 0 0 100 100\n")
-    open(os.path.join(folder, "zero_bytes.gds"), "wb").close()
+    write(folder, "truncated", raw(data[:len(data) // 2]))
+    write(folder, "garbled", raw(b"magic\ntech ihp-sg13g2\nrect 0 0 100 100\n"))
+    write(folder, "zero_bytes", raw(b""))
     missing = os.path.join(folder, "missing.gds")
     if os.path.exists(missing):
         os.remove(missing)
