@@ -118,3 +118,38 @@ not built yet has a matching ``build:`` row in signoff/pending.
      - The engine derives n = 1/m, so the fault closes both trip points and the drain-voltage
        offset turns both output devices on.
      - Fault entry on spec:quiescent_current (step 7).
+
+Second review
+-------------
+
+The second review worked cases from the plan and the specification by reading. Each row says
+whether the case held and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Status
+     - Rule
+     - Covered by
+   * - C1
+     - The cross-coupled load puts a pole of (1 - k) gm over the line capacitance into the loop,
+       and with comparator copies of 40 um2 at K = 1 the loop cannot reach 45 degrees of phase
+       margin with a 1 uA load.
+     - held in simulation at tt; open and listed
+     - The first cut with the kit models gives -36 to -44 degrees and oscillates (line pole 0.41 to
+       0.48 MHz, crossing at 3.4 to 5.1 MHz). A series RC on each gate node with k = 0.2 passes loop
+       (52 degrees), hold (0.08 mV) and step (2.06 us, 21.5 mV) together, but its dead zone of 8 to
+       11 mV breaks the error row. The engine must predict the line pole and check loop, hold and
+       step together with the error budget before it writes a sizing.
+     - study/half_loop (``make -C study/half_loop``); build:loop_structure in signoff/pending.
+   * - C2
+     - The crossing study ran only the shortest bench (loop), which misses a dead zone that closes
+       at fast and hot (supply current) and slow settling at slow and cold. Its 3.135 V run also
+       asked for a 3.2 V level, above the supply, which no design can reach.
+     - held by reading; the study is not built yet
+     - Every crossing runs the step, quiescent, chop and loop benches. In the 3.135 V run only, the
+       top level is vdd - 0.1 V (3.035 V); runs at 3.3 V keep 3.2 V.
+     - build:crossings in signoff/pending, which carries the rule.

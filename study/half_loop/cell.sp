@@ -1,0 +1,88 @@
+* pmos-input half
+.subckt phalf in fb gp gn vdd vss bias params: kx=0.8 kc=1 mr=0.8 wd=5u ld=4.5u cl=4.5u rs=0 cs=0
+xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
+xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4
+xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4
+xloada la la vss vss sg13_hv_nmos w={wd} l={ld} ng=1
+xloadb lb lb vss vss sg13_hv_nmos w={wd} l={ld} ng=1
+xcrossa la lb vss vss sg13_hv_nmos w={kx*wd} l={ld} ng=1
+xcrossb lb la vss vss sg13_hv_nmos w={kx*wd} l={ld} ng=1
+xlink link la vss vss sg13_hv_nmos w={kc*(1+kx)*wd*cl/ld} l={cl} ng=1
+xlinkd link link vdd vdd sg13_hv_pmos w=3u l=4u ng=1
+xupp gp link vdd vdd sg13_hv_pmos w=3u l=4u ng=1
+xupn gn link vdd vdd sg13_hv_pmos w=3u l=4u ng=1
+xdownp gp lb vss vss sg13_hv_nmos w={mr*kc*(1+kx)*wd*cl/ld} l={cl} ng=1
+xdownn gn lb vss vss sg13_hv_nmos w={kc*(1+kx)*wd/mr*cl/ld} l={cl} ng=1
+.if (rs > 0)
+rshunt la shunt {rs}
+cshunt shunt lb {cs}
+.endif
+.ends
+
+* nmos-input half, the mirror image of phalf
+.subckt nhalf in fb gp gn vdd vss bias params: kx=0.8 kc=1 mr=0.8 wd=5u ld=4.5u cl=4.5u rs=0 cs=0
+xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
+xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
+xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4
+xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4
+xloada la la vdd vdd sg13_hv_pmos w={wd} l={ld} ng=1
+xloadb lb lb vdd vdd sg13_hv_pmos w={wd} l={ld} ng=1
+xcrossa la lb vdd vdd sg13_hv_pmos w={kx*wd} l={ld} ng=1
+xcrossb lb la vdd vdd sg13_hv_pmos w={kx*wd} l={ld} ng=1
+xlink link la vdd vdd sg13_hv_pmos w={kc*(1+kx)*wd*cl/ld} l={cl} ng=1
+xlinkd link link vss vss sg13_hv_nmos w=1.5u l=4u ng=1
+xdownn gn link vss vss sg13_hv_nmos w=1.5u l=4u ng=1
+xdownp gp link vss vss sg13_hv_nmos w=1.5u l=4u ng=1
+xupn gn lb vdd vdd sg13_hv_pmos w={mr*kc*(1+kx)*wd*cl/ld} l={cl} ng=1
+xupp gp lb vdd vdd sg13_hv_pmos w={kc*(1+kx)*wd/mr*cl/ld} l={cl} ng=1
+.if (rs > 0)
+rshunt la shunt {rs}
+cshunt shunt lb {cs}
+.endif
+.ends
+
+.subckt outstage gp gn drv vdd vss params: wp=2.5u wn=1u lo=0.5u
+xoutp drv gp vdd vdd sg13_hv_pmos w={wp} l={lo} ng=1
+xoutn drv gn vss vss sg13_hv_nmos w={wn} l={lo} ng=1
+.ends
+
+.subckt ladder near far
+r1 near n1 2k
+c1 n1 0 10p
+r2 n1 n2 2k
+c2 n2 0 10p
+r3 n2 n3 2k
+c3 n3 0 10p
+r4 n3 n4 2k
+c4 n4 0 10p
+r5 n4 far 2k
+c5 far 0 10p
+.ends
+
+* whole buffer, with the nmos-input half left out when halves=1
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u
+xp in fb gp gn vdd vss bias phalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl}
+.if (halves == 2)
+xn in fb gp gn vdd vss bias nhalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl}
+.endif
+xo gp gn drv vdd vss outstage wp={wp} wn={wn}
+.if (rz > 0 && kit == 0)
+rzn gn zn {rz}
+czn zn vss {cz}
+rzp gp zp {rz}
+czp zp vdd {cz}
+.endif
+* rhigh of 0.5 um width gives 1 MOhm at 308 um, cap_cmim gives 0.296 pF at 14 um square
+.if (rz > 0 && kit == 1)
+xrzn gn zn vss rhigh w=0.5u l={308u*rz/1meg}
+xczn zn vss cap_cmim w={14u*sqrt(cz/0.296p)} l={14u*sqrt(cz/0.296p)}
+xrzp gp zp vss rhigh w=0.5u l={308u*rz/1meg}
+xczp zp vdd cap_cmim w={14u*sqrt(cz/0.296p)} l={14u*sqrt(cz/0.296p)}
+.endif
+.if (cm > 0)
+cmn gn drv {cm}
+cmp gp drv {cm}
+.endif
+.ends

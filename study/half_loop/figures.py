@@ -1,0 +1,169 @@
+import math
+import sys
+
+import numpy as np
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_complex(path, count):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FigureError(f"{path}: cannot read ({error})")
+    if data.shape[0] < 2 or data.shape[1] != 3 * count:
+        raise FigureError(f"{path}: expected {3 * count} columns and at least two rows, "
+                          f"found {data.shape[1]} columns and {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise FigureError(f"{path}: contains values that are not finite")
+    frequency = data[:, 0]
+    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
+def phase_deg(values):
+    phase = np.degrees(np.unwrap(np.angle(values)))
+    return phase - 360.0 * math.ceil((phase[0] - 90.0) / 360.0)
+
+
+def loop_figures(frequency, gain):
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or frequency.size != gain.size:
+        raise FigureError("loop: frequency and gain must have the same length, at least two points")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise FigureError("loop: frequency must be positive and rising")
+    magnitude = np.abs(gain)
+    phase = phase_deg(gain)
+    if magnitude[0] <= 1.0:
+        raise FigureError("loop: gain is below unity at the lowest frequency")
+    crossings = np.where((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))[0]
+    if crossings.size == 0:
+        raise FigureError("loop: gain never falls below unity in the swept range")
+    margins = []
+    for j in crossings:
+        a, b = math.log(magnitude[j]), math.log(magnitude[j + 1])
+        x = a / (a - b)
+        ugf = math.exp(math.log(frequency[j]) + x * math.log(frequency[j + 1] / frequency[j]))
+        margins.append((180.0 + phase[j] + x * (phase[j + 1] - phase[j]), ugf))
+    pm, ugf = min(margins)
+    return {"gain_db": 20.0 * math.log10(magnitude[0]), "ugf_mhz": ugf / 1e6, "pm_deg": pm}
+
+
+def lag_at(frequency, values, at):
+    phase = np.degrees(np.unwrap(np.angle(values)))
+    return float(phase[0] - np.interp(at, frequency, phase))
+
+
+def angle_at(frequency, values, at):
+    phase = np.degrees(np.unwrap(np.angle(values)))
+    return float(np.interp(at, frequency, phase))
+
+
+def node_pole(frequency, admittance, name, scale, low_hz=10.0, high_hz=1e6):
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if not frequency[0] <= low_hz < high_hz <= frequency[-1]:
+        raise FigureError(f"{name}: the sweep does not cover {low_hz:g} Hz to {high_hz:g} Hz")
+    low = np.interp(low_hz, frequency, admittance.real)
+    high = np.interp(high_hz, frequency, admittance.imag) / (2.0 * math.pi * high_hz)
+    if low <= 0 or high <= 0:
+        raise FigureError(f"{name}: conductance or capacitance is not positive")
+    conductance, capacitance = scale * low, scale * high
+    return {f"{name}_g_us": conductance * 1e6, f"{name}_c_ff": capacitance * 1e15,
+            f"{name}_pole_khz": conductance / (2.0 * math.pi * capacitance) / 1e3}
+
+
+def step_figures(time, far, edges, band=0.010):
+    time, far = np.asarray(time, dtype=float), np.asarray(far, dtype=float)
+    if time.size != far.size or time.size < 2:
+        raise FigureError("step: time and far end must have the same length")
+    if np.any(np.diff(time) <= 0):
+        raise FigureError("step: time must rise")
+    if len(edges) < 2:
+        raise FigureError("step: two edges are needed, a rising and a falling one")
+    settle, overshoot = [], []
+    for n, (start, before, level) in enumerate(edges):
+        stop = edges[n + 1][0] if n + 1 < len(edges) else time[-1]
+        if not time[0] <= start < stop <= time[-1]:
+            raise FigureError(f"step: edge at {start * 1e6:.3g} us lies outside the record")
+        keep = (time > start) & (time <= stop)
+        error = far[keep] - level
+        outside = np.where(np.abs(error) > band)[0]
+        if outside.size and outside[-1] == error.size - 1:
+            settle.append(float("inf"))
+        else:
+            settled = time[keep][outside[-1] + 1] if outside.size else time[keep][0]
+            settle.append(settled - start)
+        excess = error if level > before else -error
+        overshoot.append(max(0.0, float(np.max(excess))))
+    return {"settle_us": max(settle) * 1e6, "overshoot_mv": max(overshoot) * 1e3}
+
+
+def ripple(time, values, start):
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.size != values.size or time.size < 2:
+        raise FigureError("hold: time and output must have the same length")
+    window = values[time >= start]
+    if window.size < 2:
+        raise FigureError(f"hold: fewer than two points after {start * 1e6:.2f} us")
+    return float(np.ptp(window)) * 1e3
+
+
+def average(time, values, start):
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise FigureError(f"average: fewer than two points after {start * 1e6:.2f} us")
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def trip_points(offset, current, threshold=100e-9):
+    offset, current = np.asarray(offset, dtype=float), np.asarray(current, dtype=float)
+    if offset.size != current.size or offset.size < 2 or np.any(np.diff(offset) <= 0):
+        raise FigureError("deadzone: offsets must rise and match the currents")
+    sinking = np.where(current <= -threshold)[0]
+    sourcing = np.where(current >= threshold)[0]
+    if sinking.size == 0 or sourcing.size == 0:
+        raise FigureError("deadzone: the sweep does not reach both trip points")
+    lower_index, upper_index = sinking[-1], sourcing[0]
+    if lower_index >= upper_index:
+        raise FigureError("deadzone: the output sinks and sources at once (dead zone closed)")
+    lower = np.interp(-threshold, [current[lower_index], current[lower_index + 1]],
+                      [offset[lower_index], offset[lower_index + 1]])
+    upper = np.interp(threshold, [current[upper_index - 1], current[upper_index]],
+                      [offset[upper_index - 1], offset[upper_index]])
+    return {"lower_mv": lower * 1e3, "upper_mv": upper * 1e3, "deadzone_mv": (upper - lower) * 1e3}
+
+
+LIMITS = {
+    "pm_deg": ("min", 45.0),
+    "ripple_mv": ("max", 1.0),
+    "settle_us": ("max", 3.0),
+    "overshoot_mv": ("max", 30.0),
+}
+
+
+def judge(name, values):
+    if name not in LIMITS:
+        raise FigureError(f"judge: no limit for {name}")
+    values = list(values)
+    if not values:
+        raise FigureError(f"judge: no values for {name}")
+    if any(not isinstance(v, (int, float)) or math.isnan(v) for v in values):
+        raise FigureError(f"judge: {name} has a value that is not a number")
+    kind, limit = LIMITS[name]
+    worst = min(values) if kind == "min" else max(values)
+    passed = worst >= limit if kind == "min" else worst <= limit
+    return worst, passed
+
+
+if __name__ == "__main__":
+    try:
+        frequency, (gain,) = read_complex(sys.argv[1], 1)
+        for key, value in loop_figures(frequency, gain).items():
+            print(f"{key} = {value:.4g}")
+    except (FigureError, IndexError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

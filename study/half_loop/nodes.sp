@@ -1,0 +1,38 @@
+node impedances of the column buffer with the feedback opened for ac only
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include cell.sp
+.include case.sp
+
+vdd vdd 0 3.3
+ibias bias 0 0.2u
+vin in 0 {vin}
+xb in fb out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl}
+iload 0 out {iload}
+xl out far ladder
+
+* the feedback keeps its dc path through lopen, and copen grounds it above a millihertz
+lopen out fb 1meg
+copen fb 0 1
+
+igaten 0 xb.gn dc 0 ac {iload > 0 ? 1 : 0}
+igatep 0 xb.gp dc 0 ac {iload > 0 ? 0 : 1}
+ilinea 0 xb.xp.la dc 0 ac 0
+ilineb xb.xp.lb 0 dc 0 ac 0
+
+.control
+set num_threads=1
+op
+ac dec 20 1 100meg
+alter @igaten[acmag]=0
+alter @igatep[acmag]=0
+alter @ilinea[acmag]=1
+alter @ilineb[acmag]=1
+ac dec 20 1 100meg
+let zgaten = ac1.v(xb.gn)
+let zgatep = ac1.v(xb.gp)
+let zline = ac2.v(xb.xp.la)-ac2.v(xb.xp.lb)
+wrdata nodes.dat zgaten zgatep zline
+.endc
+.end

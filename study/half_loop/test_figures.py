@@ -1,0 +1,256 @@
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+import figures
+
+
+def integrator_loop(unity_hz, margin_deg):
+    frequency = np.logspace(1, 9, 801)
+    gain = (unity_hz / frequency) * np.exp(-1j * np.radians(180.0 - margin_deg))
+    return frequency, gain
+
+
+class LoopTest(unittest.TestCase):
+    def test_margin_read_at_unity(self):
+        frequency, gain = integrator_loop(2e6, 50.0)
+        result = figures.loop_figures(frequency, gain)
+        self.assertAlmostEqual(result["ugf_mhz"], 2.0, places=2)
+        self.assertAlmostEqual(result["pm_deg"], 50.0, places=1)
+
+    def test_just_below_limit_fails(self):
+        frequency, gain = integrator_loop(1e6, 44.9)
+        worst, passed = figures.judge("pm_deg", [figures.loop_figures(frequency, gain)["pm_deg"]])
+        self.assertFalse(passed)
+        self.assertAlmostEqual(worst, 44.9, places=1)
+
+    def test_just_above_limit_passes(self):
+        frequency, gain = integrator_loop(1e6, 45.1)
+        self.assertTrue(figures.judge("pm_deg", [figures.loop_figures(frequency, gain)["pm_deg"]])[1])
+
+    def test_negative_margin(self):
+        frequency, gain = integrator_loop(1e6, -20.0)
+        self.assertAlmostEqual(figures.loop_figures(frequency, gain)["pm_deg"], -20.0, places=1)
+
+    def test_least_margin_of_two_crossings_in_both_orders(self):
+        frequency = np.logspace(3, 8, 2001)
+        magnitude = np.where(frequency < 1e5, 1e5 / frequency, np.where(frequency < 1e6, 1.0 + 1e-3, 1e6 / frequency))
+        magnitude = np.where((frequency > 2e4) & (frequency < 5e4), 0.5, magnitude)
+        for early, late in ((30.0, 60.0), (60.0, 30.0)):
+            phase = np.where(frequency < 1e5, early - 180.0, late - 180.0)
+            gain = magnitude * np.exp(1j * np.radians(phase))
+            self.assertAlmostEqual(figures.loop_figures(frequency, gain)["pm_deg"], 30.0, places=0)
+
+    def test_no_crossing_fails(self):
+        frequency = np.logspace(1, 3, 50)
+        with self.assertRaises(figures.FigureError):
+            figures.loop_figures(frequency, np.full(50, 10.0 + 0j))
+
+    def test_unequal_lengths_fail(self):
+        with self.assertRaises(figures.FigureError):
+            figures.loop_figures([1.0, 2.0, 3.0], [10.0, 1.0])
+
+    def test_falling_frequency_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.loop_figures([3.0, 2.0, 1.0], [10.0, 1.0, 0.1])
+
+
+class FileTest(unittest.TestCase):
+    def test_missing_file(self):
+        with self.assertRaises(figures.FigureError):
+            figures.read_complex(Path("no_such_file.dat"), 1)
+
+    def test_garbled_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "loop.dat"
+            path.write_text("1 2 3\nnot numbers here\n")
+            with self.assertRaises(figures.FigureError):
+                figures.read_complex(path, 1)
+
+    def test_wrong_column_count(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "loop.dat"
+            path.write_text("1 2 3\n2 3 4\n")
+            with self.assertRaises(figures.FigureError):
+                figures.read_complex(path, 2)
+
+    def test_not_finite(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "loop.dat"
+            path.write_text("1 nan 3\n2 3 4\n")
+            with self.assertRaises(figures.FigureError):
+                figures.read_complex(path, 1)
+
+
+def ladder_response(overshoot, settle_s, level0=0.1, level1=3.2):
+    time = np.linspace(0.0, 11e-6, 11001)
+    far = np.full(time.size, level0)
+    edges = [(1e-6, level0, level1), (6e-6, level1, level0)]
+    for start, before, after in edges:
+        sign = 1.0 if after > before else -1.0
+        span = (time > start) & (time <= start + 5e-6)
+        far[span] = after + sign * overshoot * np.exp(-((time[span] - start - 0.5e-6) / 0.2e-6) ** 2)
+        far[(time > start) & (time < start + settle_s)] = after - sign * 0.5
+    return time, far, edges
+
+
+class StepTest(unittest.TestCase):
+    def test_overshoot_just_past_limit(self):
+        time, far, edges = ladder_response(0.0301, 0.2e-6)
+        result = figures.step_figures(time, far, edges)
+        self.assertAlmostEqual(result["overshoot_mv"], 30.1, places=1)
+        self.assertFalse(figures.judge("overshoot_mv", [result["overshoot_mv"]])[1])
+
+    def test_overshoot_just_inside_limit(self):
+        time, far, edges = ladder_response(0.0299, 0.2e-6)
+        self.assertTrue(figures.judge("overshoot_mv", [figures.step_figures(time, far, edges)["overshoot_mv"]])[1])
+
+    def test_settling_just_past_limit(self):
+        time, far, edges = ladder_response(0.0, 3.01e-6)
+        result = figures.step_figures(time, far, edges)
+        self.assertAlmostEqual(result["settle_us"], 3.01, places=2)
+        self.assertFalse(figures.judge("settle_us", [result["settle_us"]])[1])
+
+    def test_slower_edge_in_both_orders(self):
+        time, far, edges = ladder_response(0.0, 1e-6)
+        late = (time > 6e-6) & (time < 8.5e-6)
+        far[late] = 0.6
+        self.assertAlmostEqual(figures.step_figures(time, far, edges)["settle_us"], 2.5, places=2)
+        time, far, edges = ladder_response(0.0, 1e-6)
+        early = (time > 1e-6) & (time < 3.5e-6)
+        far[early] = 2.7
+        self.assertAlmostEqual(figures.step_figures(time, far, edges)["settle_us"], 2.5, places=2)
+
+    def test_larger_overshoot_in_both_orders(self):
+        time, far, edges = ladder_response(0.0, 0.2e-6)
+        rising = (time > 2e-6) & (time < 2.2e-6)
+        far[rising] = 3.2 + 0.012
+        falling = (time > 7e-6) & (time < 7.2e-6)
+        far[falling] = 0.1 - 0.021
+        self.assertAlmostEqual(figures.step_figures(time, far, edges)["overshoot_mv"], 21.0, places=3)
+        far[rising] = 3.2 + 0.021
+        far[falling] = 0.1 - 0.012
+        self.assertAlmostEqual(figures.step_figures(time, far, edges)["overshoot_mv"], 21.0, places=3)
+
+    def test_never_settles(self):
+        time, far, edges = ladder_response(0.0, 1e-6)
+        far[-5:] = 0.5
+        self.assertTrue(math.isinf(figures.step_figures(time, far, edges)["settle_us"]))
+
+    def test_one_edge_fails(self):
+        time, far, edges = ladder_response(0.0, 1e-6)
+        with self.assertRaises(figures.FigureError):
+            figures.step_figures(time, far, edges[:1])
+
+    def test_edge_outside_record_fails(self):
+        time, far, edges = ladder_response(0.0, 1e-6)
+        with self.assertRaises(figures.FigureError):
+            figures.step_figures(time, far, [(1e-6, 0.1, 3.2), (20e-6, 3.2, 0.1)])
+
+
+class HoldTest(unittest.TestCase):
+    def test_ripple_just_past_limit(self):
+        time = np.linspace(0.0, 11e-6, 1101)
+        out = 1.65 + 0.5005e-3 * np.sin(2 * np.pi * 3e6 * time)
+        value = figures.ripple(time, out, 9e-6)
+        self.assertGreater(value, 1.0)
+        self.assertFalse(figures.judge("ripple_mv", [value])[1])
+
+    def test_ripple_only_in_window(self):
+        time = np.linspace(0.0, 11e-6, 1101)
+        out = np.where(time < 8e-6, 2.0, 1.65)
+        self.assertEqual(figures.ripple(time, out, 9e-6), 0.0)
+
+    def test_largest_ripple_in_both_orders(self):
+        self.assertEqual(figures.judge("ripple_mv", [0.2, 1.2])[0], 1.2)
+        self.assertEqual(figures.judge("ripple_mv", [1.2, 0.2])[0], 1.2)
+
+    def test_least_margin_in_both_orders(self):
+        self.assertEqual(figures.judge("pm_deg", [50.0, 44.0])[0], 44.0)
+        self.assertEqual(figures.judge("pm_deg", [44.0, 50.0])[0], 44.0)
+
+    def test_window_past_record_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.ripple([0.0, 1e-6], [1.0, 1.0], 9e-6)
+
+
+class DeadZoneTest(unittest.TestCase):
+    def test_trip_points(self):
+        offset = np.linspace(-0.01, 0.01, 201)
+        current = np.where(offset < -0.002, (offset + 0.002) * 1e-3, np.where(offset > 0.003, (offset - 0.003) * 1e-3, 0.0))
+        result = figures.trip_points(offset, current)
+        self.assertAlmostEqual(result["lower_mv"], -2.1, places=2)
+        self.assertAlmostEqual(result["upper_mv"], 3.1, places=2)
+        self.assertAlmostEqual(result["deadzone_mv"], 5.2, places=2)
+
+    def test_closed_dead_zone_fails(self):
+        offset = np.linspace(-0.01, 0.01, 201)
+        current = np.where(np.abs(offset) < 0.001, 1e-6, -1e-6) * np.sign(offset + 1e-9)
+        with self.assertRaises(figures.FigureError):
+            figures.trip_points(offset, current)
+
+    def test_sweep_too_narrow_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.trip_points(np.linspace(-1e-3, 1e-3, 21), np.zeros(21))
+
+
+class LagTest(unittest.TestCase):
+    def test_single_pole_lags_45_degrees_at_its_pole(self):
+        frequency = np.logspace(2, 8, 601)
+        pole = 1.0 / (1.0 + 1j * frequency / 1e5)
+        self.assertAlmostEqual(figures.lag_at(frequency, pole, 1e5), 45.0, delta=0.1)
+        self.assertAlmostEqual(figures.angle_at(frequency, pole, 1e5), -45.0, delta=0.1)
+
+
+class AverageTest(unittest.TestCase):
+    def test_average_over_window(self):
+        time = np.linspace(0.0, 11e-6, 1101)
+        supply = np.where(time < 10e-6, 50e-6, 3.4e-6)
+        self.assertAlmostEqual(figures.average(time, supply, 10e-6) * 1e6, 3.4, places=6)
+
+    def test_window_past_record_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.average([0.0, 1e-6], [1.0, 1.0], 5e-6)
+
+
+class NodeTest(unittest.TestCase):
+    def test_parallel_rc(self):
+        frequency = np.logspace(0, 8, 161)
+        admittance = 1e-6 + 2j * np.pi * frequency * 200e-15
+        result = figures.node_pole(frequency, admittance, "line", 2.0)
+        self.assertAlmostEqual(result["line_g_us"], 2.0, places=6)
+        self.assertAlmostEqual(result["line_c_ff"], 400.0, places=3)
+        self.assertAlmostEqual(result["line_pole_khz"], 1e3 / (2 * np.pi * 0.2), places=3)
+
+    def test_sweep_too_short_fails(self):
+        frequency = np.logspace(2, 5, 31)
+        with self.assertRaises(figures.FigureError):
+            figures.node_pole(frequency, 1e-6 + 1j * frequency * 1e-12, "gate", 1.0)
+
+    def test_negative_conductance_fails(self):
+        frequency = np.logspace(0, 8, 161)
+        with self.assertRaises(figures.FigureError):
+            figures.node_pole(frequency, -1e-6 + 2j * np.pi * frequency * 1e-13, "gate", 1.0)
+
+
+class JudgeTest(unittest.TestCase):
+    def test_unknown_figure(self):
+        with self.assertRaises(figures.FigureError):
+            figures.judge("gain_db", [1.0])
+
+    def test_empty_values(self):
+        with self.assertRaises(figures.FigureError):
+            figures.judge("pm_deg", [])
+
+    def test_not_a_number(self):
+        with self.assertRaises(figures.FigureError):
+            figures.judge("settle_us", [1.0, float("nan")])
+        with self.assertRaises(figures.FigureError):
+            figures.judge("settle_us", ["2.0"])
+
+
+if __name__ == "__main__":
+    unittest.main()

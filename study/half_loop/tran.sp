@@ -1,0 +1,22 @@
+transient of the column buffer driving the ladder
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include cell.sp
+.include case.sp
+
+vdd vdd 0 3.3
+ibias bias 0 0.2u
+vin in 0 pwl(0 {v0} {t1} {v0} {t1+1n} {v1} {t2} {v1} {t2+1n} {v2})
+xb in out out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl}
+iload 0 out {iload}
+xl out far ladder
+.tran 2n {tstop} 0 5n
+
+.control
+set num_threads=1
+run
+let isupply = -i(vdd)
+wrdata tran.dat v(in) v(out) v(far) isupply v(xb.gp) v(xb.gn)
+.endc
+.end
