@@ -59,30 +59,25 @@ class LoopTest(unittest.TestCase):
 
 
 class FileTest(unittest.TestCase):
+    def assert_refused(self, text, columns):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "loop.dat"
+            path.write_text(text)
+            with self.assertRaises(figures.FigureError):
+                figures.read_complex(path, columns)
+
     def test_missing_file(self):
         with self.assertRaises(figures.FigureError):
             figures.read_complex(Path("no_such_file.dat"), 1)
 
     def test_garbled_file(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "loop.dat"
-            path.write_text("1 2 3\nnot numbers here\n")
-            with self.assertRaises(figures.FigureError):
-                figures.read_complex(path, 1)
+        self.assert_refused("1 2 3\nnot numbers here\n", 1)
 
     def test_wrong_column_count(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "loop.dat"
-            path.write_text("1 2 3\n2 3 4\n")
-            with self.assertRaises(figures.FigureError):
-                figures.read_complex(path, 2)
+        self.assert_refused("1 2 3\n2 3 4\n", 2)
 
     def test_not_finite(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "loop.dat"
-            path.write_text("1 nan 3\n2 3 4\n")
-            with self.assertRaises(figures.FigureError):
-                figures.read_complex(path, 1)
+        self.assert_refused("1 nan 3\n2 3 4\n", 1)
 
 
 def ladder_response(overshoot, settle_s, level0=0.1, level1=3.2):
