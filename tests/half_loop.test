@@ -7,10 +7,11 @@ set study [file join $root study half_loop]
 test half_loop-figures {the study's figure readers and loop probe pass their own tests} -body {
     set code [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 PYTHONDONTWRITEBYTECODE=1 \
         python3 -m unittest test_figures test_probe </dev/null 2>@1} output]
-    cd $root
     list $code [regexp -line {^OK$} $output]
 } -setup {
     cd $study
+} -cleanup {
+    cd $root
 } -result {0 1}
 
 cleanupTests
