@@ -1,6 +1,10 @@
 SIZES ?= sizes/first_cut.tcl
 CELLS := pair_p pair_n
 CONFIGS := column_buffer column_buffer_compact
+DEVICES := sg13_hv_nmos sg13_hv_pmos
+TABLE_CORNERS := tt ss_hot ff_cold sf_hot fs_cold tt_cold tt_hot
+DEVICE_TABLES := $(foreach device,$(DEVICES),$(TABLE_CORNERS:%=tables/$(device)_%.csv.gz))
+JOBS ?= 2
 
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
@@ -16,7 +20,7 @@ SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all schematics netlists layout views check-guard-rings tests test signoff kit
+.PHONY: all schematics netlists layout views check-guard-rings tests test signoff kit tables table-accuracy table-plots
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -46,6 +50,25 @@ build/gds/%.gds: layout/pair.tcl lib/sizer/sizes.tcl $(SIZES) | kit
 		|| { cat build/gds/$*.magic.log >&2; exit 1; }
 	@test -s $@ || { echo "make: magic wrote no layout for $*" >&2; exit 1; }
 	@grep '^layout:' build/gds/$*.magic.log
+
+# every table is made anew from the kit, one ngspice run and run folder each
+tables: | kit
+	$(MAKE) -B -j$(JOBS) $(DEVICE_TABLES) tables/matching.csv
+
+tables/sg13_hv_nmos_%.csv.gz: | kit
+	tclsh characterize/tables.tcl sg13_hv_nmos $* $@ build/characterize/sg13_hv_nmos_$*
+
+tables/sg13_hv_pmos_%.csv.gz: | kit
+	tclsh characterize/tables.tcl sg13_hv_pmos $* $@ build/characterize/sg13_hv_pmos_$*
+
+tables/matching.csv: | kit
+	tclsh characterize/matching.tcl $@
+
+table-accuracy: | kit
+	tclsh characterize/accuracy.tcl doc/table_accuracy.md
+
+table-plots:
+	python3 characterize/plots.py doc
 
 # copies the built views over the committed ones
 views: schematics netlists

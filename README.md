@@ -14,11 +14,14 @@ every figure of the specification, and writes the xschem schematic, the testbenc
 layout and the views from one sizes dictionary. The first specification is column_buffer, and
 the second, column_buffer_compact, drives a smaller panel at a narrower pitch.
 
-The input pairs are built so far. pair_p and pair_n each hold two input devices in common
-centroid (ABBA) with a dummy at each end and their tail device, inside a tap ring of the bulk
-type and an outer ring of the other type. The first-cut sizes are in sizes/first_cut.tcl, and
-doc/input_pairs.md gives their offset calculation and measured size. Everything still missing
-is listed in signoff/pending.
+The input pairs and the device tables are built so far. pair_p and pair_n each hold two input
+devices in common centroid (ABBA) with a dummy at each end and their tail device, inside a tap
+ring of the bulk type and an outer ring of the other type. The first-cut sizes are in
+sizes/first_cut.tcl, and doc/input_pairs.md gives their offset calculation and measured size.
+The device tables in tables/ hold the gm/ID data of both devices at seven corners and their
+matching coefficients, read by lib/sizer/tables.tcl and lib/sizer/matching.tcl, and
+doc/device_tables.md and doc/matching.md describe them. Everything still missing is listed in
+signoff/pending.
 
 ## Tools
 
@@ -31,7 +34,8 @@ is listed in signoff/pending.
 | netgen | 1.5.321 | LVS, run by signoff |
 | OpenVAF | OpenVAF-reloaded (prints no version) | Verilog-A model of the buffer, from build step 6 |
 | tclsh with tcllib | 8.6.16, tcllib 2.0 | the tool and its tests |
-| python3 | 3.11 | reading the locked limits (tomllib), from build step 2 |
+| python3 | 3.11 | plots of the device tables; reading the locked limits (tomllib), from build step 2 |
+| matplotlib | 3.10.7, from PyPI | plots of the device tables |
 | signoff | 1.6c | the project's sign-off |
 
 The kit is IHP SG13G2 under $PDK_ROOT/ihp-sg13g2. `signoff` judges every check, and only its
@@ -41,9 +45,12 @@ last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL or FAIL
 
     make          # builds everything of the default specification
     make test     # the tests, then a whole signoff run of every configuration
+    make tables   # makes every device table and the matching table anew from the kit
 
 `make views` copies the built schematics and netlists over the committed ones in xschem/ and
-cells/, and signoff checks that the committed views equal the built ones. `make
+cells/, and signoff checks that the committed views equal the built ones. `make table-accuracy`
+and `make table-plots` write the report and the plots of doc/device_tables.md from the committed
+tables. `make
 check-guard-rings` runs the project's guard-ring check on the built layouts.
 
 ## Layout of the repository
@@ -51,7 +58,9 @@ check-guard-rings` runs the project's guard-ring check on the built layouts.
 | Folder | Contents |
 |---|---|
 | bin/ | aracbs, the command-line tool |
-| lib/sizer, lib/emit | reading of sizes, and the schematic writer |
+| characterize/ | the ngspice sweeps and Monte Carlo runs that make the tables |
+| tables/ | device and matching tables, committed |
+| lib/sizer, lib/emit | reading of sizes and tables, and the schematic writer |
 | sizes/ | sizes dictionaries |
 | layout/ | the Magic script that draws the cells |
 | xschem/, cells/ | generated schematics and their netlists, committed |
