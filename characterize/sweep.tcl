@@ -95,7 +95,7 @@ proc sweep::read_sweep {path expected_rows expected_columns} {
             fail "$path: a row has [llength $row] values, not $expected_columns"
         }
         foreach value $row {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
                 fail "$path: '$value' is not a number"
             }
         }

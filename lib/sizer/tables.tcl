@@ -120,7 +120,7 @@ proc tables::load {path} {
             fail "$path: line $number has [llength $fields] fields, not 11"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || [catch {expr {abs($field) < 1e300}} finite] || !$finite} {
                 fail "$path: line $number has '$field' where a number belongs"
             }
         }

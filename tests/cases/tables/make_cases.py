@@ -52,6 +52,10 @@ def main():
     negative[2] = garble(negative[2], 4, lambda field: "-" + field)
     write("negative_current.csv", NOTICE + HEADER + "".join(negative))
 
+    undefined = list(rows)
+    undefined[9] = garble(undefined[9], 6, lambda field: "nan")
+    write("not_a_number.csv", NOTICE + HEADER + "".join(undefined))
+
     write("header_only.csv", NOTICE + HEADER)
     write("not_gzip.csv.gz", NOTICE + HEADER + "".join(rows))
 
