@@ -57,6 +57,15 @@ def main():
     write("not_a_number.csv", NOTICE + HEADER + "".join(undefined))
 
     write("header_only.csv", NOTICE + HEADER)
+
+    # wrdata output of a sweep: a name line, then the gate and two vectors
+    names = " v-sweep @n.xl0.nsg13_hv_nmos[ids] @n.xl0.nsg13_hv_nmos[gm]\n"
+    samples = [f" {0.05 * i:.8e} {1e-9 * (i + 1):.8e} {2e-8 * (i + 1):.8e}\n" for i in range(4)]
+    write("sweep_good.dat", names + "".join(samples))
+    write("sweep_short.dat", names + "".join(samples[:3]))
+    gate, current, transconductance = samples[2].split()
+    write("sweep_nan.dat", names + "".join(samples[:2]) + f" {gate} nan {transconductance}\n" + samples[3])
+    write("sweep_columns.dat", names + "".join(samples[:2]) + f" {gate} {current}\n" + samples[3])
     write("not_gzip.csv.gz", NOTICE + HEADER + "".join(rows))
 
 
