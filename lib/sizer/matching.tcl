@@ -110,9 +110,8 @@ proc matching::use {{file ""}} {
     return $table
 }
 
-# sigma of a pair from the fit, dvth in mV and dbeta/beta in percent.
-# The fit was made on square devices, so its beta coefficient holds the
-# dW and dL terms of a square; these are taken out and put back for W and L.
+# The fit was made on square devices, so its beta coefficient holds the dW and
+# dL terms of a square. They are taken out and put back for the W and L asked.
 proc matching::sigma {device w l} {
     variable path
     variable table

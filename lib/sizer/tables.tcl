@@ -225,7 +225,7 @@ proc tables::clamp {value a b} {
 
 # ln(ID) between two gate steps is a cubic whose end slopes are the tabulated
 # gm/ID, which keeps the curvature of moderate inversion that a straight line
-# misses; ID/W and gm/ID are kept between the two rows
+# misses. ID/W and gm/ID are kept between the two rows.
 proc tables::along_gate {lower upper step t} {
     set ya [expr {log([lindex $lower 0])}]
     set yb [expr {log([lindex $upper 0])}]
@@ -257,8 +257,8 @@ proc tables::at_gate {table key vgs} {
 
 # between two body planes each plane is read at the same overdrive, because the
 # threshold moves with VSB as a square root and a blend at one gate voltage mixes
-# weak and moderate inversion; the result is then held within the grid points
-# around the bias
+# weak and moderate inversion. The result is then held within the grid points
+# around the bias.
 proc tables::interpolate {table l vsb vds vgs} {
     lassign [bracket $table L $l] length_low length_high length_weight
     lassign [bracket $table VSB $vsb] body_low body_high body_weight
