@@ -95,8 +95,8 @@ not built yet has a matching ``build:`` row in signoff/pending.
      - medium
      - VSB of 0, 0.7, 1.4 and 2.2 V, a dense VDS grid below 0.3 V, and a body-biased point against a
        direct operating point.
-     - The spot points of tests/tables.test: the NMOS 2.2 V and the PMOS 0.7 V above their bulk,
-       between two gate steps, against ngspice (step 1, built). A plane at VSB = 2.5 V was added,
+     - The spot points of tests/tables.test: the NMOS source 2.2 V above its bulk and the PMOS
+       source 0.7 V below its bulk, between two gate steps, against ngspice (step 1, built). A plane at VSB = 2.5 V was added,
        because the NMOS pair at 3.2 V sits at 2.23 V at sf_hot.
    * - R11
      - A hold started from the operating point has both output devices off, so ripple reads zero

@@ -34,7 +34,7 @@ signoff/pending.
 | netgen | 1.5.321 | LVS, run by signoff |
 | OpenVAF | OpenVAF-reloaded (prints no version) | Verilog-A model of the buffer, from build step 6 |
 | tclsh with tcllib | 8.6.16, tcllib 2.0 | the tool and its tests |
-| python3 | 3.11 | plots of the device tables; reading the locked limits (tomllib), from build step 2 |
+| python3 | 3.11 | plots of the device tables, and reading the locked limits (tomllib) from build step 2 |
 | matplotlib | 3.10.7, from PyPI | plots of the device tables |
 | signoff | 1.6c | the project's sign-off |
 
@@ -48,10 +48,10 @@ last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL or FAIL
     make tables   # makes every device table and the matching table anew from the kit
 
 `make views` copies the built schematics and netlists over the committed ones in xschem/ and
-cells/, and signoff checks that the committed views equal the built ones. `make table-accuracy`
-and `make table-plots` write the report and the plots of doc/device_tables.md from the committed
-tables. `make
-check-guard-rings` runs the project's guard-ring check on the built layouts.
+cells/, and signoff checks that the committed views equal the built ones. `make
+check-guard-rings` runs the project's guard-ring check on the built layouts. `make
+table-accuracy` and `make table-plots` write the report and the plots of doc/device_tables.md
+from the committed tables.
 
 ## Layout of the repository
 
