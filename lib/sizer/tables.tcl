@@ -27,6 +27,10 @@ proc tables::fail {message} {
     return -code error -errorcode {ARACBS TABLES} "tables: $message"
 }
 
+proc tables::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < 1e300}} finite] && $finite}]
+}
+
 proc tables::check_device {device} {
     variable devices
     if {$device ni $devices} {
@@ -120,7 +124,7 @@ proc tables::load {path} {
             fail "$path: line $number has [llength $fields] fields, not 11"
         }
         foreach field $fields {
-            if {![string is double -strict $field] || [catch {expr {abs($field) < 1e300}} finite] || !$finite} {
+            if {![finite $field]} {
                 fail "$path: line $number has '$field' where a number belongs"
             }
         }
@@ -165,7 +169,7 @@ proc tables::table {device corner} {
 # the grid points either side of a value, with its weight on the upper one
 proc tables::bracket {table axis value} {
     set grid [dict get $table $axis]
-    if {![string is double -strict $value]} {
+    if {![finite $value]} {
         fail "$axis '$value' is not a number"
     }
     set low [lindex $grid 0]
@@ -329,7 +333,7 @@ proc tables::bisect {table l vsb vds gmid low low_value high} {
 
 # the gate voltage where gm/ID meets the target, searched down from strong inversion
 proc tables::gate_for {table l vsb vds gmid {supply {}}} {
-    if {![string is double -strict $gmid] || $gmid <= 0} {
+    if {![finite $gmid] || $gmid <= 0} {
         fail "gm/ID '$gmid' is not a positive number"
     }
     foreach {axis value} [list L $l VSB $vsb VDS $vds] {
@@ -373,8 +377,7 @@ proc tables::gate_for {table l vsb vds gmid {supply {}}} {
 proc tables::check_supply {l vsb vds vgs} {
     variable supply
     foreach {name value} [list VDS $vds VGS $vgs] {
-        if {[string is double -strict $value] && [string is double -strict $vsb]
-                && $vsb + $value > $supply + 1e-9} {
+        if {[finite $value] && [finite $vsb] && $vsb + $value > $supply + 1e-9} {
             fail "VSB + $name = [expr {$vsb + $value}] V at L=$l lies beyond the $supply V supply"
         }
     }
