@@ -33,7 +33,8 @@ proc accuracy::fine_table {device folder} {
     set tables::body [merge $tables::body 0]
     set tables::drain [merge $tables::drain 0]
     set tables::gate_step 0.025
-    set code [catch {sweep::write_table $device tt [file join $folder fine.csv] $folder} message]
+    set code [catch {sweep::write_table $device tt [file join $folder fine.csv] $folder \
+        "characterize/accuracy.tcl (make table-accuracy) as the reference sweep of $device"} message]
     lassign $saved lengths tables::body tables::drain tables::gate_step
     set tables::lengths $lengths
     if {$code} {

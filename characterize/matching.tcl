@@ -12,10 +12,10 @@ namespace eval mismatch {
     variable vds 0.05
     variable vgs_stop 2.0
     variable vgs_step 0.005
-    variable parallel 4
     variable number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable done
 }
+
+source [file join $mismatch::root characterize sweep.tcl]
 
 proc mismatch::fail {folder message} {
     return -code error -errorcode {ARACBS CHARACTERIZE} "matching: run folder $folder: $message"
@@ -111,51 +111,10 @@ proc mismatch::prepare {folder device corner seed side count {changes {}}} {
     return $names
 }
 
-proc mismatch::start {folder} {
-    global env
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set code [catch {open |[list ngspice -b deck.sp 2>@1] r} channel]
-    cd $here
-    if {$code} {
-        fail $folder "cannot start ngspice: $channel"
-    }
-    set log [open [file join $folder ngspice.log] w]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list mismatch::drain $folder $channel $log]
-}
-
-proc mismatch::drain {folder channel log} {
-    variable done
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close $log
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        dict set done $folder "ngspice failed ([string trim $message]); see ngspice.log"
-    } else {
-        dict set done $folder ok
-    }
-}
-
 proc mismatch::run_all {folders} {
-    variable parallel
-    variable done [dict create]
-    set started 0
-    while {[dict size $done] < [llength $folders]} {
-        while {$started < [llength $folders] && $started - [dict size $done] < $parallel} {
-            start [lindex $folders $started]
-            incr started
-        }
-        vwait mismatch::done
-    }
     foreach folder $folders {
-        if {[dict get $done $folder] ne "ok"} {
-            fail $folder [dict get $done $folder]
+        if {[catch {sweep::execute $folder deck.sp} message]} {
+            fail $folder "ngspice failed ([string trim $message]); see ngspice.log"
         }
         check_log $folder
     }

@@ -135,8 +135,8 @@ Both plots are made by `make table-plots` from the committed tables.
 ## Making the tables
 
 `make tables` makes all 14 tables and the matching table anew, one ngspice run and run folder for
-each, with JOBS runs at once (2 by default). It took 12 s of wall time and 35 s of CPU time with
-JOBS=4 on the build machine, 10 s of which is the matching runs.
+each, with JOBS runs at once (2 by default). It took 26 s of wall time and 32 s of CPU time with
+JOBS=4 on the build machine, most of it in the matching runs, which go one after the other.
 
 The tables do not hold junction capacitances, noise or the gate current, and the interpolation
 error was measured at tt only. The width effect was measured at L = 1 um and VDS = 1.1 V only.

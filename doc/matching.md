@@ -13,9 +13,9 @@ The table is written by
     tclsh characterize/matching.tcl tables/matching.csv
 
 with PDK_ROOT pointing at the kit. The driver writes one run folder for each device type and
-area under build/characterize/matching/, runs ngspice in batch mode there with one thread, at
-most four runs at once, and writes the table only when every run has been read in full. On this
-machine the command took about 10 s of wall time and 25 s of CPU time.
+area under build/characterize/matching/, runs ngspice in batch mode there with one thread, one
+run after the other, and writes the table only when every run has been read in full. On this
+machine the command took 24 s.
 
 Each run holds 200 pairs of one device type and one gate area in the corner mos_tt_mismatch at
 27 °C. Every instance draws its own mismatch, and the seed of the run (`.option seed`) fixes the
