@@ -155,3 +155,63 @@ whether the case held and what now covers it.
      - Every crossing runs the step, quiescent, chop and loop benches. In the 3.135 V run only, the
        top level is vdd - 0.1 V (3.035 V); runs at 3.3 V keep 3.2 V.
      - build:crossings in signoff/pending, which carries the rule.
+
+Review of the loop-structure change
+-----------------------------------
+
+The third review read the changed plan, its loop-structure table and the raw outputs of the runs
+behind it. The structure study (build step 2a) is the cover of every row. Its first part, the
+corners and design cases in ``study/half_loop``, is built. Its second part, the mismatch runs
+and the chosen point, is not built yet and stands in signoff/pending as build:structure_mismatch
+and build:loop_structure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - L1
+     - The starting point (k = 0.5, m = 0.85) has copies of 13 to 18 um2 and a copy current sigma
+       near 5%. Divided by g = 3 and a pair gm/ID of 25 /V, a trip point moves by 2 mV at 3 sigma,
+       and the closure margin of 15% is only 3 sigma.
+     - high
+     - The error budget divides by the chosen g. Each side's trip point is bounded at mean plus
+       3 sigma over 40 samples at tt, ss_hot and ff_cold, and the closure margin at 5 sigma.
+     - Mismatch runs of the structure study (step 2a, part 2, build:structure_mismatch); error
+       row with 40 samples (step 4).
+   * - L2
+     - The worst side of the starting point is 1.97 mV, not the full width halved, and the centre
+       of the window moves with the level.
+     - high
+     - Every trip point is reported per side and level, bounded at 1.8 mV at every corner.
+     - Dead-zone runs of the structure study at five corners and two design cases
+       (``make -C study/half_loop corners``), with the worst-side pick in test_run.py; deadzone
+       bench (step 3).
+   * - L3
+     - A 20 mV step ends at the far side of the window: 2.04 mV below the input at 0.1 V for the
+       starting point.
+     - high
+     - The far-end error after 20 mV and full-range steps from both sides is bounded at 1.8 mV,
+       and the chop bench approaches every level in these four ways.
+     - Holds of the structure study entered from both sides (far_error_mv, test_run.py); chop
+       bench (step 3); error rows.
+   * - L4
+     - The least phase margin lies outside the five corners: fast devices at -40 C with rhigh at
+       wcs, and the compact ladder.
+     - high
+     - Both are design cases of the structure study and of the engine, and rows of the crossing
+       study.
+     - Design cases ff_cold_rwcs and compact_tt of the structure study (corner handling in
+       test_run.py); crossing study (build:crossings); compact phase_margin row.
+   * - L5
+     - Every point of the plan's table uses a 12/0.5 um output PMOS, and a tenfold cut settles
+       within 3 us, so the width fault would not fail settling.
+     - medium
+     - The study sweeps the output width down to the rail-pull size and reports the settling of
+       each candidate with the PMOS cut tenfold. The design is not made weaker for the fault.
+     - Output-width map and the cut bench of the structure study; fault entry on spec:settling
+       (step 7, build:fault:pmos_width).

@@ -1,16 +1,37 @@
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export PYTHONDONTWRITEBYTECODE := 1
+JOBS ?= 4
+RUN := python3 run.py --jobs $(JOBS)
 
-.PHONY: all test run short
+.PHONY: all test run short plan floor map corners idle study
 
-all: test run
+all: test run study
 
 test:
-	python3 -m unittest test_figures test_probe
+	python3 -m unittest test_figures test_probe test_run
 
+# the study of the first cut, at tt
 run:
-	python3 run.py --require final
+	$(RUN) first_study --table first_cut
 
 short:
-	python3 run.py first_cut_half first_cut final --require final
+	$(RUN) first_cut_half first_cut final --table short
+
+# the structure study, at tt and then at every corner and design case
+study: plan floor map corners idle
+
+plan:
+	$(RUN) plan --table plan
+
+floor:
+	$(RUN) plan_k0p01_m0p95 start floor --benches loop,nodes,hold,recovery,step,deadzone --table floor
+
+map:
+	$(RUN) map_k map_cz map_wp map_load --table map
+
+corners:
+	$(RUN) corner_rz corner_gain rppd candidates --corners all --benches loop,nodes,hold,step,cut,deadzone --table corners
+
+idle:
+	$(RUN) idle --corners all --benches hold,recovery --table idle

@@ -1,5 +1,5 @@
 * pmos-input half
-.subckt phalf in fb gp gn vdd vss bias params: kx=0.8 kc=1 mr=0.8 wd=5u ld=4.5u cl=4.5u rs=0 cs=0
+.subckt phalf in fb gp gn vdd vss bias params: kx=0.8 kc=1 mr=0.8 wd=5u ld=4.5u cl=4.5u rs=0 cs=0 fl=0
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
 xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4
@@ -14,6 +14,11 @@ xupp gp link vdd vdd sg13_hv_pmos w=3u l=4u ng=1
 xupn gn link vdd vdd sg13_hv_pmos w=3u l=4u ng=1
 xdownp gp lb vss vss sg13_hv_nmos w={mr*kc*(1+kx)*wd*cl/ld} l={cl} ng=1
 xdownn gn lb vss vss sg13_hv_nmos w={kc*(1+kx)*wd/mr*cl/ld} l={cl} ng=1
+* floor current fl times the bias into each load line keeps the copies of an idle half defined
+.if (fl > 0)
+xfloora la bias vdd vdd sg13_hv_pmos w={fl*10u} l=20u ng=1
+xfloorb lb bias vdd vdd sg13_hv_pmos w={fl*10u} l=20u ng=1
+.endif
 .if (rs > 0)
 rshunt la shunt {rs}
 cshunt shunt lb {cs}
@@ -21,7 +26,7 @@ cshunt shunt lb {cs}
 .ends
 
 * nmos-input half, the mirror image of phalf
-.subckt nhalf in fb gp gn vdd vss bias params: kx=0.8 kc=1 mr=0.8 wd=5u ld=4.5u cl=4.5u rs=0 cs=0
+.subckt nhalf in fb gp gn vdd vss bias params: kx=0.8 kc=1 mr=0.8 wd=5u ld=4.5u cl=4.5u rs=0 cs=0 fl=0
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
@@ -37,35 +42,42 @@ xdownn gn link vss vss sg13_hv_nmos w=1.5u l=4u ng=1
 xdownp gp link vss vss sg13_hv_nmos w=1.5u l=4u ng=1
 xupn gn lb vdd vdd sg13_hv_pmos w={mr*kc*(1+kx)*wd*cl/ld} l={cl} ng=1
 xupp gp lb vdd vdd sg13_hv_pmos w={kc*(1+kx)*wd/mr*cl/ld} l={cl} ng=1
+.if (fl > 0)
+xfloora la nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1
+xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1
+.endif
 .if (rs > 0)
 rshunt la shunt {rs}
 cshunt shunt lb {cs}
 .endif
 .ends
 
+* vsensep and vsensen read the currents of the output devices for the turn-off delay
 .subckt outstage gp gn drv vdd vss params: wp=2.5u wn=1u lo=0.5u
-xoutp drv gp vdd vdd sg13_hv_pmos w={wp} l={lo} ng=1
-xoutn drv gn vss vss sg13_hv_nmos w={wn} l={lo} ng=1
+vsensep vdd sp 0
+vsensen sn vss 0
+xoutp drv gp sp vdd sg13_hv_pmos w={wp} l={lo} ng=1
+xoutn drv gn sn vss sg13_hv_nmos w={wn} l={lo} ng=1
 .ends
 
-.subckt ladder near far
-r1 near n1 2k
-c1 n1 0 10p
-r2 n1 n2 2k
-c2 n2 0 10p
-r3 n2 n3 2k
-c3 n3 0 10p
-r4 n3 n4 2k
-c4 n4 0 10p
-r5 n4 far 2k
-c5 far 0 10p
+.subckt ladder near far params: rsec=2k csec=10p
+r1 near n1 {rsec}
+c1 n1 0 {csec}
+r2 n1 n2 {rsec}
+c2 n2 0 {csec}
+r3 n2 n3 {rsec}
+c3 n3 0 {csec}
+r4 n3 n4 {rsec}
+c4 n4 0 {csec}
+r5 n4 far {rsec}
+c5 far 0 {csec}
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u
-xp in fb gp gn vdd vss bias phalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl}
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u
+xp in fb gp gn vdd vss bias phalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl} fl={fl} wd={wd} ld={ld}
 .if (halves == 2)
-xn in fb gp gn vdd vss bias nhalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl}
+xn in fb gp gn vdd vss bias nhalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl} fl={fl} wd={wd} ld={ld}
 .endif
 xo gp gn drv vdd vss outstage wp={wp} wn={wn}
 .if (rz > 0 && kit == 0)
@@ -74,11 +86,17 @@ czn zn vss {cz}
 rzp gp zp {rz}
 czp zp vdd {cz}
 .endif
-* rhigh of 0.5 um width gives 1 MOhm at 308 um, cap_cmim gives 0.296 pF at 14 um square
+* rhigh of 0.5 um width gives 1 MOhm at 308 um, rppd at 1964 um, cap_cmim gives 0.296 pF at 14 um square
 .if (rz > 0 && kit == 1)
 xrzn gn zn vss rhigh w=0.5u l={308u*rz/1meg}
 xczn zn vss cap_cmim w={14u*sqrt(cz/0.296p)} l={14u*sqrt(cz/0.296p)}
 xrzp gp zp vss rhigh w=0.5u l={308u*rz/1meg}
+xczp zp vdd cap_cmim w={14u*sqrt(cz/0.296p)} l={14u*sqrt(cz/0.296p)}
+.endif
+.if (rz > 0 && kit == 2)
+xrzn gn zn vss rppd w=0.5u l={1964u*rz/1meg}
+xczn zn vss cap_cmim w={14u*sqrt(cz/0.296p)} l={14u*sqrt(cz/0.296p)}
+xrzp gp zp vss rppd w=0.5u l={1964u*rz/1meg}
 xczp zp vdd cap_cmim w={14u*sqrt(cz/0.296p)} l={14u*sqrt(cz/0.296p)}
 .endif
 .if (cm > 0)

@@ -137,23 +137,72 @@ def trip_points(offset, current, threshold=100e-9):
     return {"lower_mv": lower * 1e3, "upper_mv": upper * 1e3, "deadzone_mv": (upper - lower) * 1e3}
 
 
+def turn_off(time, out, current, start, target, fraction=0.01):
+    time, out, current = (np.asarray(v, dtype=float) for v in (time, out, current))
+    if not time.size == out.size == current.size or time.size < 2:
+        raise FigureError("turn-off: time, output and current must have the same length")
+    keep = time > start
+    time, out, current = time[keep], out[keep], np.abs(current[keep])
+    if time.size < 2:
+        raise FigureError(f"turn-off: no record after {start * 1e6:.3g} us")
+    rising = out[0] < target
+    reached = np.where(out >= target if rising else out <= target)[0]
+    if reached.size == 0:
+        raise FigureError(f"turn-off: the output never reaches {target:g} V")
+    crossing = reached[0]
+    peak = float(np.max(current[:crossing + 1]))
+    if peak <= 0.0:
+        raise FigureError("turn-off: the output device carries no current before the crossing")
+    below = np.where(current[crossing:] <= fraction * peak)[0]
+    if below.size == 0:
+        return float("inf")
+    return float(time[crossing + below[0]] - time[crossing]) * 1e6
+
+
+def recovery(time, supply, start, limit=5e-6):
+    time, supply = np.asarray(time, dtype=float), np.asarray(supply, dtype=float)
+    if time.size != supply.size or time.size < 2 or not time[0] <= start < time[-1]:
+        raise FigureError("recovery: the record must cover the step")
+    above = np.where((time > start) & (supply > limit))[0]
+    if above.size == 0:
+        return 0.0
+    if above[-1] == time.size - 1:
+        return float("inf")
+    return float(time[above[-1] + 1] - start) * 1e6
+
+
+def step_turn_off(time, out, pmos, nmos, edges):
+    (rise_at, _, high), (fall_at, _, low) = edges
+    early = np.asarray(time) <= fall_at
+    rising = turn_off(np.asarray(time)[early], np.asarray(out)[early], np.asarray(pmos)[early], rise_at, high)
+    falling = turn_off(time, out, nmos, fall_at, low)
+    return {"turnoff_rise_us": rising, "turnoff_fall_us": falling, "turnoff_us": max(rising, falling)}
+
+
 LIMITS = {
     "pm_deg": ("min", 45.0),
     "ripple_mv": ("max", 1.0),
     "settle_us": ("max", 3.0),
     "overshoot_mv": ("max", 30.0),
+    "iq_ua": ("max", 5.0),
+    "trip_mv": ("magnitude", 1.8),
+    "far_error_mv": ("magnitude", 1.8),
 }
+COMPACT_LIMITS = {**LIMITS, "settle_us": ("max", 2.0), "iq_ua": ("max", 3.0)}
 
 
-def judge(name, values):
-    if name not in LIMITS:
+def judge(name, values, limits=LIMITS):
+    if name not in limits:
         raise FigureError(f"judge: no limit for {name}")
     values = list(values)
     if not values:
         raise FigureError(f"judge: no values for {name}")
     if any(not isinstance(v, (int, float)) or math.isnan(v) for v in values):
         raise FigureError(f"judge: {name} has a value that is not a number")
-    kind, limit = LIMITS[name]
+    kind, limit = limits[name]
+    if kind == "magnitude":
+        worst = max(values, key=abs)
+        return worst, abs(worst) <= limit
     worst = min(values) if kind == "min" else max(values)
     passed = worst >= limit if kind == "min" else worst <= limit
     return worst, passed

@@ -1,18 +1,16 @@
 loop gain of the column buffer by double injection at out
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+.include corner.sp
 .include cell.sp
 .include case.sp
 
 vdd vdd 0 3.3
 ibias bias 0 0.2u
 vin in 0 {vin}
-xb in out drv vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl}
+xb in out drv vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld}
 vprobe out drv dc 0 ac 1
 iprobe 0 drv dc 0 ac 0
 iload 0 out {iload}
-xl out far ladder
+xl out far ladder rsec={rsec} csec={csec}
 
 .control
 set num_threads=1

@@ -1,16 +1,14 @@
 node impedances of the column buffer with the feedback opened for ac only
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+.include corner.sp
 .include cell.sp
 .include case.sp
 
 vdd vdd 0 3.3
 ibias bias 0 0.2u
 vin in 0 {vin}
-xb in fb out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl}
+xb in fb out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld}
 iload 0 out {iload}
-xl out far ladder
+xl out far ladder rsec={rsec} csec={csec}
 
 * the feedback keeps its dc path through lopen, and copen grounds it above a millihertz
 lopen out fb 1meg

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import itertools
 import json
 import os
 import shutil
@@ -16,8 +17,24 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 BUILD = ROOT / "build" / "study" / "half_loop"
 
+CORNERS = {
+    "tt": dict(mos="mos_tt", temp=27, res="res_typ", cap="cap_typ"),
+    "ss_hot": dict(mos="mos_ss", temp=125, res="res_wcs", cap="cap_wcs"),
+    "ff_cold": dict(mos="mos_ff", temp=-40, res="res_bcs", cap="cap_bcs"),
+    "sf_hot": dict(mos="mos_sf", temp=125, res="res_typ", cap="cap_typ"),
+    "fs_cold": dict(mos="mos_fs", temp=-40, res="res_typ", cap="cap_typ"),
+    "ff_cold_rwcs": dict(mos="mos_ff", temp=-40, res="res_wcs", cap="cap_bcs"),
+}
+LADDERS = {"main": (2e3, 10e-12), "compact": (1e3, 5e-12)}
+GROUPS = {
+    "corners": ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"],
+    "cases": ["ff_cold_rwcs", "compact_tt"],
+}
+GROUPS["all"] = GROUPS["corners"] + GROUPS["cases"]
+
 BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, "wn": 1e-6,
-        "rz": 0, "cz": 0, "cm": 0, "rs": 0, "cs": 0, "kit": 0}
+        "rz": 0, "cz": 0, "cm": 0, "rs": 0, "cs": 0, "kit": 0, "fl": 0,
+        "wd": 5e-6, "ld": 4.5e-6}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -56,10 +73,113 @@ CASES = {
     "final": dict(kx=0.2, rz=0.75e6, cz=0.35e-12, wp=12e-6, wn=4.8e-6, kit=1, cl=5.51e-6),
 }
 
+FIRST_STUDY = list(CASES)
+
+# the rows of the loop-structure table of the plan, in its order
+PLAN = {
+    "plan_k0p01_m0p9": dict(kx=0.01, mr=0.9, rz=0.75e6, cz=0.35e-12, cl=5.51e-6),
+    "plan_k0p01_m0p95": dict(kx=0.01, mr=0.95, rz=0.75e6, cz=0.35e-12, cl=5.51e-6),
+    "plan_k0p5_0p75meg": dict(kx=0.5, mr=0.85, rz=0.75e6, cz=0.35e-12, cl=3e-6),
+    "plan_k0p5_0p25meg": dict(kx=0.5, mr=0.85, rz=0.25e6, cz=1e-12, cl=3e-6),
+    "start": dict(kx=0.5, mr=0.85, rz=0.35e6, cz=0.5e-12, cl=3e-6),
+}
+for name, change in PLAN.items():
+    CASES[name] = dict(change, wp=12e-6, wn=4.8e-6, kit=1)
+PLAN_TABLE = ["first_cut", "final", *PLAN]
+
+
+def tag(value):
+    return f"{value:g}".replace(".", "p").replace("-", "m")
+
+
+for floor in (0.05, 0.1, 0.2):
+    CASES[f"floor{tag(floor)}_k0p01_m0p95"] = dict(CASES["plan_k0p01_m0p95"], fl=floor)
+    CASES[f"floor{tag(floor)}_start"] = dict(CASES["start"], fl=floor)
+
+GROUPS_OF_CASES = {"first_study": FIRST_STUDY, "plan": PLAN_TABLE,
+                   "floor": [name for name in CASES if name.startswith("floor")]}
+
+
+def grid(group, **axes):
+    names = []
+    for values in itertools.product(*axes.values()):
+        point = dict(zip(axes, values))
+        name = (f"k{tag(point['kx'])}_m{tag(point['mr'])}_rz{tag(point['rz'] / 1e3)}k_cz{tag(point['cz'] * 1e12)}p"
+                f"_cl{tag(point['cl'] * 1e6)}_wp{tag(point['wp'] * 1e6)}_fl{tag(point['fl'])}")
+        if point.get("kc", 1) != 1:
+            name += f"_kc{tag(point['kc'])}"
+        if "wd" in point:
+            name += f"_wd{tag(point['wd'] * 1e6)}"
+        if point.pop("same_length", False):
+            point["ld"] = point["cl"]
+            name += "_ld"
+        CASES[name] = dict(point, wn=point["wp"] * 0.4, kit=1)
+        names.append(name)
+    GROUPS_OF_CASES.setdefault(group, []).extend(n for n in names if n not in GROUPS_OF_CASES.get(group, []))
+
+
+# the trade at tt, in the order it was run
+grid("map_k", kx=[0.5, 0.6, 0.7], mr=[0.85], rz=[0.25e6, 0.35e6, 0.5e6], cz=[0.35e-12, 0.5e-12, 0.7e-12],
+     cl=[3e-6], wp=[12e-6], fl=[0.05])
+grid("map_cz", kx=[0.65, 0.7], mr=[0.85], rz=[0.35e6, 0.5e6, 0.7e6], cz=[0.7e-12, 1e-12, 1.4e-12],
+     cl=[2e-6, 3e-6], wp=[12e-6], fl=[0.05])
+grid("map_wp", kx=[0.65, 0.7], mr=[0.85], rz=[0.35e6, 0.5e6], cz=[1e-12, 1.4e-12], cl=[2e-6, 3e-6],
+     wp=[2e-6, 3e-6, 4.5e-6, 6e-6, 8e-6], fl=[0.05])
+grid("map_load", kx=[0.65, 0.7], mr=[0.85], rz=[0.35e6, 0.5e6], cz=[1e-12, 1.4e-12], cl=[4.5e-6, 8e-6],
+     wp=[8e-6], fl=[0.05], wd=[1e-6, 2e-6], same_length=[True])
+
+# the same trade at every corner and design case
+grid("corner_rz", kx=[0.65, 0.7], mr=[0.85], rz=[0.25e6, 0.35e6, 0.5e6], cz=[1.4e-12, 2e-12], cl=[3e-6],
+     wp=[8e-6], fl=[0.05])
+grid("corner_gain", kx=[0.65], mr=[0.85, 0.88], rz=[0.5e6], cz=[1.4e-12], cl=[3e-6], wp=[8e-6], fl=[0.05],
+     kc=[1, 1.5])
+
+GROUPS_OF_CASES["candidates"] = [
+    "start",
+    "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
+    "k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5",
+    "k0p65_m0p85_rz350k_cz2p_cl3_wp8_fl0p05",
+    "k0p7_m0p85_rz500k_cz1p4p_cl2_wp6_fl0p05",
+    "k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld",
+]
+CASES["rppd_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8"] = dict(CASES["k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05"], kit=2)
+CASES["rppd_k0p65_m0p85_rz350k_cz1p4p_cl3_wp8"] = dict(CASES["k0p65_m0p85_rz350k_cz1p4p_cl3_wp8_fl0p05"], kit=2)
+GROUPS_OF_CASES["rppd"] = ["rppd_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8", "rppd_k0p65_m0p85_rz350k_cz1p4p_cl3_wp8"]
+grid("idle", kx=[0.65], mr=[0.85], rz=[0.5e6], cz=[1.4e-12], cl=[3e-6], wp=[8e-6], fl=[0])
+GROUPS_OF_CASES["idle"] += ["k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05", "start", "floor0p05_start",
+                            "plan_k0p01_m0p95", "floor0p2_k0p01_m0p95"]
+
 LEVELS = (0.1, 1.65, 3.2)
 LOADS = (0.0, 1e-6, -1e-6)
 HOLD_US = 10.0
 STEP_AT_US = 1.0
+
+
+def condition(name):
+    ladder, corner = ("compact", name[len("compact_"):]) if name.startswith("compact_") else ("main", name)
+    if corner not in CORNERS:
+        raise figures.FigureError(f"unknown corner or case '{name}'; known: {', '.join(GROUPS['all'])}, "
+                                  f"and compact_ before any corner")
+    rsec, csec = LADDERS[ladder]
+    return {**CORNERS[corner], "ladder": ladder, "rsec": rsec, "csec": csec}
+
+
+def corner_names(text):
+    if not text or not text.strip():
+        raise figures.FigureError("no corner given")
+    names = []
+    for word in text.split(","):
+        word = word.strip()
+        for name in GROUPS.get(word, [word]):
+            condition(name)
+            if name not in names:
+                names.append(name)
+    return names
+
+
+def corner_deck(setting):
+    return (f".lib cornerMOShv.lib {setting['mos']}\n.lib cornerRES.lib {setting['res']}\n"
+            f".lib cornerCAP.lib {setting['cap']}\n.temp {setting['temp']}\n")
 
 
 def loop_runs(params):
@@ -68,26 +188,51 @@ def loop_runs(params):
             for v in levels for i in (1e-6, -1e-6)]
 
 
+def approaches(level):
+    # the loaded holds enter 0.1 V from above and 1.65 and 3.2 V from below
+    loaded_side = "down" if level < 1.0 else "up"
+    entries = []
+    for entry, direction, start in (("full", "up", 0.1), ("full", "down", 3.2),
+                                    ("small", "up", level - 0.02), ("small", "down", level + 0.02)):
+        if entry == "full" and abs(start - level) < 0.5:
+            continue
+        entries.append((entry, direction, round(start, 4), direction == loaded_side))
+    return entries
+
+
+def tran_run(name, start, level, load):
+    return ("tran", name, dict(v0=start, v1=level, v2=level, iload=load, t1=STEP_AT_US * 1e-6,
+                               t2=(STEP_AT_US + HOLD_US + 1) * 1e-6, tstop=(STEP_AT_US + HOLD_US) * 1e-6))
+
+
 def hold_runs(params):
     runs = []
     for level in LEVELS:
-        full = 3.2 if level < 1.0 else 0.1
-        small = level + 0.02 if level < 1.0 else level - 0.02
-        for entry, start in (("full", full), ("small", small)):
-            for load in LOADS:
-                name = f"hold_{level}_{entry}_{load * 1e6:+.0f}u"
-                runs.append(("tran", name, dict(v0=start, v1=level, v2=level, iload=load,
-                                                t1=STEP_AT_US * 1e-6, t2=(STEP_AT_US + HOLD_US + 1) * 1e-6,
-                                                tstop=(STEP_AT_US + HOLD_US) * 1e-6)))
+        for entry, direction, start, loaded in approaches(level):
+            for load in LOADS if loaded else (0.0,):
+                runs.append(tran_run(f"hold_{level}_{entry}_{direction}_{load * 1e6:+.0f}u", start, level, load))
     for level in (0.8, 2.5):
-        runs.append(("tran", f"quiet_{level}", dict(v0=level - 0.02, v1=level, v2=level, iload=0.0,
-                                                  t1=STEP_AT_US * 1e-6, t2=20e-6,
-                                                  tstop=(STEP_AT_US + HOLD_US) * 1e-6)))
+        for entry, start in (("small", level - 0.02), ("full", 3.2 if level < 1.65 else 0.1)):
+            direction = "up" if start < level else "down"
+            runs.append(tran_run(f"quiet_{level}_{entry}_{direction}", start, level, 0.0))
+    return runs
+
+
+def recovery_runs(params):
+    runs = []
+    for level, start in ((3.2, 0.1), (0.1, 3.2)):
+        deck, name, extra = tran_run(f"recover_{level}", start, level, 0.0)
+        runs.append((deck, name, dict(extra, t2=50e-6, tstop=(STEP_AT_US + 40.0) * 1e-6)))
     return runs
 
 
 def step_runs(params):
     return [("tran", "step", dict(v0=0.1, v1=3.2, v2=0.1, iload=0.0, t1=1e-6, t2=6e-6, tstop=11e-6))]
+
+
+def cut_runs(params):
+    return [("tran", "cut", dict(v0=0.1, v1=3.2, v2=0.1, iload=0.0, t1=1e-6, t2=6e-6, tstop=11e-6,
+                                 wp=params["wp"] / 10))]
 
 
 def node_runs(params):
@@ -100,23 +245,29 @@ def deadzone_runs(params):
     return [("deadzone", f"deadzone_{v}", dict(level=v)) for v in levels]
 
 
-def run_one(case, params, deck, name, extra):
-    folder = BUILD / case / name
+MAKERS = {"loop": loop_runs, "hold": hold_runs, "recovery": recovery_runs, "step": step_runs, "cut": cut_runs,
+          "deadzone": deadzone_runs, "nodes": node_runs}
+
+
+def run_one(corner, case, params, deck, name, extra):
+    folder = BUILD / corner / case / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     shutil.copy(HERE / "cell.sp", folder)
     shutil.copy(HERE / f"{deck}.sp", folder)
-    values = {**params, **extra}
+    setting = condition(corner)
+    values = {**params, "rsec": setting["rsec"], "csec": setting["csec"], **extra}
+    (folder / "corner.sp").write_text(corner_deck(setting))
     (folder / "case.sp").write_text(".param " + " ".join(f"{k}={v:g}" for k, v in values.items()) + "\n")
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     with open(folder / "ngspice.log", "w") as log:
         try:
             done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, env=environment,
-                                  stdout=log, stderr=subprocess.STDOUT, timeout=600)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise figures.FigureError(f"{folder}: ngspice did not finish ({error})")
+                                  stdout=log, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise figures.FigureError(f"{folder}: ngspice did not start ({error})")
     if done.returncode != 0:
         raise figures.FigureError(f"{folder}: ngspice returned {done.returncode}, see ngspice.log")
     return measure(folder, deck, name, extra)
@@ -139,115 +290,167 @@ def measure(folder, deck, name, extra):
             op[0, 1], op[0, 3], op[0, 5], op[0, 7] * 1e6)
         return result
     if deck == "tran":
-        data = np.loadtxt(folder / "tran.dat", ndmin=2)
-        if data.shape[1] != 12:
+        try:
+            data = np.loadtxt(folder / "tran.dat", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise figures.FigureError(f"{folder}: cannot read the transient ({error})")
+        if data.shape[1] != 24:
             raise figures.FigureError(f"{folder}: unexpected transient columns")
         time, target, out, far, supply = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+        pmos, nmos = data[:, 13], data[:, 15]
         tstop = extra["tstop"]
         if time[-1] < tstop * 0.999:
             raise figures.FigureError(f"{folder}: transient stopped at {time[-1]:.3g} s")
-        if name == "step":
+        if name in ("step", "cut"):
             edges = [(extra["t1"], extra["v0"], extra["v1"]), (extra["t2"], extra["v1"], extra["v2"])]
-            return figures.step_figures(time, far, edges)
-        result = {"ripple_mv": figures.ripple(time, out, tstop - 2e-6),
-                  "far_error_mv": (far[-1] - target[-1]) * 1e3}
+            result = figures.step_figures(time, far, edges)
+            if name == "cut":
+                return {"cut_settle_us": result["settle_us"], "cut_overshoot_mv": result["overshoot_mv"]}
+            return {**result, **figures.step_turn_off(time, out, pmos, nmos, edges)}
+        if name.startswith("recover"):
+            return {"recovery_us": figures.recovery(time, supply, extra["t1"]),
+                    "iq_end_ua": figures.average(time, supply, tstop - 1e-6) * 1e6,
+                    "p_la_v": float(data[-1, 17]), "p_lb_v": float(data[-1, 19]),
+                    "n_la_v": float(data[-1, 21]), "n_lb_v": float(data[-1, 23])}
+        result = {}
         if extra["iload"] == 0.0:
             result["iq_ua"] = figures.average(time, supply, tstop - 1e-6) * 1e6
+        if name.startswith("hold"):
+            result["ripple_mv"] = figures.ripple(time, out, tstop - 2e-6)
+            if extra["iload"] == 0.0:
+                result["far_error_mv"] = (far[-1] - target[-1]) * 1e3
+                # end of the hold: gate nodes, output currents and the load lines of both halves
+                for key, column in (("gp_v", 9), ("gn_v", 11), ("p_la_v", 17), ("p_lb_v", 19), ("n_la_v", 21),
+                                    ("n_lb_v", 23)):
+                    result[key] = float(data[-1, column])
+                result["ioutp_ua"], result["ioutn_ua"] = abs(pmos[-1]) * 1e6, abs(nmos[-1]) * 1e6
         return result
     if deck == "nodes":
         frequency, (gn, gp, line) = figures.read_complex(folder / "nodes.dat", 3)
         gate = gn if extra["iload"] > 0 else gp
         return {**figures.node_pole(frequency, 1.0 / gate, "gate", 1.0),
                 **figures.node_pole(frequency, 1.0 / line, "line", 2.0)}
-    data = np.loadtxt(folder / "deadzone.dat", ndmin=2)
+    try:
+        data = np.loadtxt(folder / "deadzone.dat", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise figures.FigureError(f"{folder}: cannot read the dead-zone sweep ({error})")
     if data.shape[1] != 4:
         raise figures.FigureError(f"{folder}: unexpected dead-zone columns")
     return figures.trip_points(data[:, 1], data[:, 3])
+
+
+COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "ripple_mv", "settle_us", "overshoot_mv", "turnoff_us",
+           "iq_ua", "trip_mv", "far_error_mv", "cut_settle_us", "recovery_us", "iq_end_ua")
+JUDGED = ("pm_deg", "ripple_mv", "settle_us", "overshoot_mv", "iq_ua", "trip_mv", "far_error_mv")
+
+
+def summarize(case, corner, entries):
+    errors = sorted(n for n, e in entries.items() if "error" in e)
+    row, failed = {"case": case, "corner": corner}, []
+    limits = figures.COMPACT_LIMITS if condition(corner)["ladder"] == "compact" else figures.LIMITS
+    for figure in JUDGED:
+        values = [e[figure] for e in entries.values() if figure in e]
+        if figure == "trip_mv":
+            values = [e[side] for e in entries.values() for side in ("lower_mv", "upper_mv") if side in e]
+        if not values:
+            continue
+        worst, passed = figures.judge(figure, values, limits)
+        row[figure] = worst
+        if not passed:
+            failed.append(figure)
+    loops = [e for e in entries.values() if "pm_deg" in e]
+    if loops:
+        row["ugf_mhz"] = min(loops, key=lambda e: e["pm_deg"])["ugf_mhz"]
+    for figure in ("turnoff_us", "cut_settle_us", "recovery_us", "iq_end_ua"):
+        values = [e[figure] for e in entries.values() if figure in e]
+        if values:
+            row[figure] = max(values)
+    for level in LEVELS:
+        entry = entries.get(f"deadzone_{level}", {})
+        for side in ("lower_mv", "upper_mv"):
+            if side in entry:
+                row[f"{side[:5]}_{level}"] = entry[side]
+    return row, failed, errors
+
+
+def cell(value):
+    if isinstance(value, float):
+        return "never" if value == float("inf") else f"{value:.3g}"
+    return str(value)
+
+
+def table(rows, columns):
+    lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+    lines += ["| " + " | ".join(cell(row.get(c, "not run")) for c in columns) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cases", nargs="*", default=list(CASES))
     parser.add_argument("--benches", default="loop,nodes,hold,step,deadzone")
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--corners", default="tt")
+    parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--require", nargs="*", default=[])
+    parser.add_argument("--table", default="summary")
     arguments = parser.parse_args()
     if not os.environ.get("PDK_ROOT"):
         sys.exit("error: PDK_ROOT is not set")
+    arguments.cases = list(dict.fromkeys(c for word in arguments.cases for c in GROUPS_OF_CASES.get(word, [word])))
     unknown = [c for c in arguments.cases + arguments.require if c not in CASES]
     if unknown:
         sys.exit(f"error: unknown case {', '.join(unknown)}")
-    makers = {"loop": loop_runs, "hold": hold_runs, "step": step_runs, "deadzone": deadzone_runs,
-              "nodes": node_runs}
+    try:
+        corners = corner_names(arguments.corners)
+    except figures.FigureError as error:
+        sys.exit(f"error: {error}")
+    benches = arguments.benches.split(",")
+    for bench in benches:
+        if bench not in MAKERS:
+            sys.exit(f"error: unknown bench {bench}")
     jobs = []
-    for case in arguments.cases:
+    for corner, case in itertools.product(corners, arguments.cases):
         params = {**BASE, **CASES[case]}
-        for bench in arguments.benches.split(","):
-            if bench not in makers:
-                sys.exit(f"error: unknown bench {bench}")
-            if bench in ("hold", "step") and params["halves"] != 2:
+        for bench in benches:
+            if bench in ("hold", "recovery", "step", "cut") and params["halves"] != 2:
                 continue
-            for deck, name, extra in makers[bench](params):
-                jobs.append((case, params, deck, name, extra))
-    # at most four ngspice runs at once, one thread each
+            for deck, name, extra in MAKERS[bench](params):
+                jobs.append((corner, case, params, deck, name, extra))
+
+    # one ngspice thread a run
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(arguments.jobs, 4)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         futures = {pool.submit(run_one, *job): job for job in jobs}
         for future in concurrent.futures.as_completed(futures):
-            case, _, _, name, _ = futures[future]
+            corner, case, _, _, name, _ = futures[future]
             try:
-                results.setdefault(case, {})[name] = future.result()
+                results.setdefault((corner, case), {})[name] = future.result()
             except (figures.FigureError, OSError, ValueError, IndexError) as error:
-                results.setdefault(case, {})[name] = {"error": str(error)}
-    # report and table
+                results.setdefault((corner, case), {})[name] = {"error": str(error)}
+
     broken, rows = False, []
-    for case in arguments.cases:
-        print(f"== {case} {json.dumps(CASES[case])}")
-        for name in sorted(results.get(case, {})):
-            entry = results[case][name]
-            print(f"  {name:28s} " + " ".join(
-                f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}" for k, v in entry.items()))
-        failed, errors, row = summarize(case, results.get(case, {}))
-        broken |= errors
+    for corner, case in itertools.product(corners, arguments.cases):
+        entries = results.get((corner, case), {})
+        print(f"== {case} at {corner} {json.dumps(CASES[case])}")
+        for name in sorted(entries):
+            print(f"  {name:30s} " + " ".join(f"{k}={cell(v)}" for k, v in entries[name].items()))
+        row, failed, errors = summarize(case, corner, entries)
+        for name in errors:
+            print(f"  error: {name}: {entries[name]['error']}")
+        row["misses"] = " ".join(failed + [f"{name} did not run" for name in errors]) or "none"
         rows.append(row)
-        if case in arguments.require and failed:
-            print(f"error: {case} misses a limit or did not run in full")
+        broken |= bool(errors)
+        if case in arguments.require and (failed or errors):
+            print(f"error: {case} misses {', '.join(failed + errors)} at {corner}")
             broken = True
-        path = BUILD / case / "results.json"
+        path = BUILD / corner / case / f"{arguments.table}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(results.get(case, {}), indent=1))
-    columns = ("case", "pm_deg", "ugf_mhz", "ripple_mv", "settle_us", "overshoot_mv", "iq_ua", "deadzone_mv")
-    table = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
-    table += ["| " + " | ".join(str(row.get(c, "not run")) for c in columns) + " |" for row in rows]
-    (BUILD / "summary.md").write_text("\n".join(table) + "\n")
-    print("\n".join(table))
+        path.write_text(json.dumps(entries, indent=1))
+    sides = ("case", "corner") + tuple(f"{side}_{level}" for level in LEVELS for side in ("lower", "upper"))
+    text = table(rows, COLUMNS + ("misses",)) + "\n" + table(rows, sides)
+    (BUILD / f"{arguments.table}.md").write_text(text)
+    print(text)
     return 1 if broken else 0
-
-
-def summarize(case, entries):
-    errors = [n for n, e in entries.items() if "error" in e]
-    for name in errors:
-        print(f"  error: {name}: {entries[name]['error']}")
-    row = {"case": case}
-    failed = False
-    for figure in ("pm_deg", "ripple_mv", "settle_us", "overshoot_mv"):
-        values = [e[figure] for e in entries.values() if figure in e]
-        if not values:
-            row[figure] = "not run"
-            failed = True
-            continue
-        worst, passed = figures.judge(figure, values)
-        failed |= not passed
-        row[figure] = f"{worst:.3g}{'' if passed else ' (fail)'}"
-        print(f"  {figure} = {worst:.4g} ({'pass' if passed else 'fail'})")
-    loops = [e for e in entries.values() if "pm_deg" in e]
-    if loops:
-        row["ugf_mhz"] = f"{min(loops, key=lambda e: e['pm_deg'])['ugf_mhz']:.3g}"
-    iq = [e["iq_ua"] for e in entries.values() if "iq_ua" in e]
-    row["iq_ua"] = f"{max(iq):.3g}" if iq else "not run"
-    zones = [e["deadzone_mv"] for e in entries.values() if "deadzone_mv" in e]
-    row["deadzone_mv"] = f"{min(zones):.3g} to {max(zones):.3g}" if zones else "not run"
-    return failed or bool(errors), bool(errors), row
 
 
 if __name__ == "__main__":

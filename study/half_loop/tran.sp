@@ -1,22 +1,22 @@
 transient of the column buffer driving the ladder
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+.include corner.sp
 .include cell.sp
 .include case.sp
 
 vdd vdd 0 3.3
 ibias bias 0 0.2u
 vin in 0 pwl(0 {v0} {t1} {v0} {t1+1n} {v1} {t2} {v1} {t2+1n} {v2})
-xb in out out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl}
+xb in out out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld}
 iload 0 out {iload}
-xl out far ladder
+xl out far ladder rsec={rsec} csec={csec}
 .tran 2n {tstop} 0 5n
 
 .control
 set num_threads=1
 run
 let isupply = -i(vdd)
-wrdata tran.dat v(in) v(out) v(far) isupply v(xb.gp) v(xb.gn)
+let ioutp = i(v.xb.xo.vsensep)
+let ioutn = i(v.xb.xo.vsensen)
+wrdata tran.dat v(in) v(out) v(far) isupply v(xb.gp) v(xb.gn) ioutp ioutn v(xb.xp.la) v(xb.xp.lb) v(xb.xn.la) v(xb.xn.lb)
 .endc
 .end

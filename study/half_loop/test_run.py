@@ -1,0 +1,275 @@
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+import figures
+import run
+
+
+class CornerTest(unittest.TestCase):
+    def test_five_corners_of_the_table(self):
+        self.assertEqual(run.corner_names("corners"), ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"])
+
+    def test_corner_deck(self):
+        text = run.corner_deck(run.condition("ss_hot"))
+        self.assertIn(".lib cornerMOShv.lib mos_ss\n", text)
+        self.assertIn(".lib cornerRES.lib res_wcs\n", text)
+        self.assertIn(".lib cornerCAP.lib cap_wcs\n", text)
+        self.assertIn(".temp 125\n", text)
+        text = run.corner_deck(run.condition("ff_cold"))
+        self.assertIn("mos_ff\n", text)
+        self.assertIn("res_bcs\n", text)
+        self.assertIn(".temp -40\n", text)
+
+    def test_design_cases(self):
+        fast = run.condition("ff_cold_rwcs")
+        self.assertEqual((fast["mos"], fast["temp"], fast["res"]), ("mos_ff", -40, "res_wcs"))
+        compact = run.condition("compact_tt")
+        self.assertEqual((compact["rsec"], compact["csec"]), (1e3, 5e-12))
+        self.assertEqual(compact["mos"], "mos_tt")
+        self.assertAlmostEqual(run.condition("tt")["rsec"] * 5, 10e3)
+        self.assertAlmostEqual(run.condition("tt")["csec"] * 5e12, 50.0)
+
+    def test_groups_expand_once(self):
+        self.assertEqual(run.corner_names("tt,corners,tt")[:2], ["tt", "ss_hot"])
+        self.assertEqual(len(run.corner_names("all")), 7)
+
+    def test_unknown_corner_fails(self):
+        for text in ("nokit_tt", "tt,ss_cold", "compact_nokit", "compact_"):
+            with self.assertRaises(figures.FigureError):
+                run.corner_names(text)
+
+    def test_missing_corner_fails(self):
+        for text in ("", " ", "tt,"):
+            with self.assertRaises(figures.FigureError):
+                run.corner_names(text)
+
+
+class HoldPlanTest(unittest.TestCase):
+    def test_eighteen_loaded_holds(self):
+        runs = run.hold_runs(run.BASE)
+        loaded = [name for _, name, extra in runs if extra["iload"] != 0.0]
+        self.assertEqual(len(loaded), 12)
+        self.assertEqual(len({name.rsplit("_", 1)[0] for _, name, _ in runs if name.endswith("+1u")}), 6)
+
+    def test_approaches_from_both_sides(self):
+        self.assertEqual([(e, d, s) for e, d, s, _ in run.approaches(1.65)],
+                         [("full", "up", 0.1), ("full", "down", 3.2), ("small", "up", 1.63), ("small", "down", 1.67)])
+        self.assertEqual([(e, d) for e, d, _, _ in run.approaches(0.1)], [("full", "down"), ("small", "up"), ("small", "down")])
+        self.assertEqual([(e, d) for e, d, _, _ in run.approaches(3.2)], [("full", "up"), ("small", "up"), ("small", "down")])
+
+    def test_quiescent_after_full_and_small_steps(self):
+        names = [name for _, name, _ in run.hold_runs(run.BASE) if name.startswith("quiet")]
+        self.assertEqual(sorted(names), ["quiet_0.8_full_down", "quiet_0.8_small_up", "quiet_2.5_full_up", "quiet_2.5_small_up"])
+
+    def test_tenfold_cut(self):
+        (_, _, extra), = run.cut_runs(dict(run.BASE, wp=12e-6))
+        self.assertAlmostEqual(extra["wp"], 1.2e-6)
+
+
+def entries(trip, far, pm, iq, turnoff):
+    result = {f"deadzone_{level}": {"lower_mv": low, "upper_mv": high, "deadzone_mv": high - low}
+              for level, (low, high) in zip(run.LEVELS, trip)}
+    result.update({f"hold_{n}": {"ripple_mv": 0.1, "far_error_mv": value, "iq_ua": current}
+                   for n, (value, current) in enumerate(zip(far, iq))})
+    result.update({f"loop_{n}": {"pm_deg": value, "ugf_mhz": 1.0 + n} for n, value in enumerate(pm)})
+    result["step"] = {"settle_us": 2.0, "overshoot_mv": 10.0, "turnoff_us": turnoff}
+    return result
+
+
+class SummaryTest(unittest.TestCase):
+    def test_worst_side_in_both_orders(self):
+        for trip in (((-1.0, 1.2), (-1.9, 0.5), (-0.4, 1.0)), ((-0.4, 1.0), (-1.0, 1.2), (-1.9, 0.5))):
+            row, failed, _ = run.summarize("a", "tt", entries(trip, [0.1], [50.0], [3.0], 0.3))
+            self.assertEqual(row["trip_mv"], -1.9)
+            self.assertEqual(failed, ["trip_mv"])
+        trip = ((-0.4, 1.81), (-1.0, 1.2), (-0.9, 0.5))
+        row, failed, _ = run.summarize("a", "tt", entries(trip, [0.1], [50.0], [3.0], 0.3))
+        self.assertEqual((row["trip_mv"], failed), (1.81, ["trip_mv"]))
+
+    def test_far_error_in_both_orders(self):
+        for far in ([0.5, -1.81, 1.2], [1.2, 0.5, -1.81]):
+            row, failed, _ = run.summarize("a", "tt", entries(((-1, 1),) * 3, far, [50.0], [3.0] * 3, 0.3))
+            self.assertEqual(row["far_error_mv"], -1.81)
+            self.assertEqual(failed, ["far_error_mv"])
+        row, failed, _ = run.summarize("a", "tt", entries(((-1, 1),) * 3, [1.79, -1.2], [50.0], [3.0] * 2, 0.3))
+        self.assertEqual((row["far_error_mv"], failed), (1.79, []))
+
+    def test_least_margin_and_its_crossing_in_both_orders(self):
+        for pm in ([50.0, 44.9], [44.9, 50.0]):
+            row, failed, _ = run.summarize("a", "tt", entries(((-1, 1),) * 3, [0.1], pm, [3.0], 0.3))
+            self.assertEqual(row["pm_deg"], 44.9)
+            self.assertEqual(row["ugf_mhz"], 1.0 + pm.index(44.9))
+            self.assertEqual(failed, ["pm_deg"])
+
+    def test_greatest_current_in_both_orders(self):
+        for iq in ([3.0, 5.01, 4.0], [5.01, 3.0, 4.0]):
+            row, failed, _ = run.summarize("a", "tt", entries(((-1, 1),) * 3, [0.1] * 3, [50.0], iq, 0.3))
+            self.assertEqual(row["iq_ua"], 5.01)
+            self.assertEqual(failed, ["iq_ua"])
+
+    def test_compact_ladder_takes_its_own_rows(self):
+        trip = ((-1, 1),) * 3
+        for corner, failed_expected in (("tt", []), ("compact_tt", ["settle_us", "iq_ua"])):
+            result = entries(trip, [0.1], [50.0], [3.01], 0.3)
+            result["step"]["settle_us"] = 2.01
+            row, failed, _ = run.summarize("a", corner, result)
+            self.assertEqual(failed, failed_expected)
+        result = entries(trip, [0.1], [50.0], [2.99], 0.3)
+        result["step"]["settle_us"] = 1.99
+        self.assertEqual(run.summarize("a", "compact_tt", result)[1], [])
+
+    def test_unknown_corner_in_summary_fails(self):
+        with self.assertRaises(figures.FigureError):
+            run.summarize("a", "nokit", entries(((-1, 1),) * 3, [0.1], [50.0], [3.0], 0.3))
+
+    def test_missing_bench_is_not_judged_as_passed(self):
+        row, failed, errors = run.summarize("a", "tt", {"step": {"error": "ngspice returned 1"}})
+        self.assertEqual(errors, ["step"])
+        self.assertNotIn("pm_deg", row)
+
+
+def edge(rise_at, cross_at, off_at, rising=True):
+    time = np.linspace(0.0, 5e-6, 5001)
+    out = np.where(time < cross_at, 0.1, 3.2) if rising else np.where(time < cross_at, 3.2, 0.1)
+    current = np.where((time > rise_at) & (time < off_at), 1e-3, 1e-6)
+    return time, out, current
+
+
+class TurnOffTest(unittest.TestCase):
+    def test_delay_from_crossing(self):
+        time, out, current = edge(1e-6, 1.3e-6, 1.75e-6)
+        self.assertAlmostEqual(figures.turn_off(time, out, current, 1e-6, 3.2), 0.45, places=2)
+
+    def test_falling_edge_reads_current_magnitude(self):
+        time, out, current = edge(1e-6, 1.2e-6, 1.5e-6, rising=False)
+        self.assertAlmostEqual(figures.turn_off(time, out, -current, 1e-6, 0.1), 0.3, places=2)
+
+    def test_tail_above_one_percent_is_still_on(self):
+        time, out, current = edge(1e-6, 1.3e-6, 1.5e-6)
+        current = np.where((time >= 1.5e-6) & (time < 2.1e-6), 0.011e-3, current)
+        self.assertAlmostEqual(figures.turn_off(time, out, current, 1e-6, 3.2), 0.8, places=2)
+        current = np.where((time >= 1.5e-6) & (time < 2.1e-6), 0.009e-3, current)
+        self.assertAlmostEqual(figures.turn_off(time, out, current, 1e-6, 3.2), 0.2, places=2)
+
+    def test_never_turns_off(self):
+        time, out, current = edge(1e-6, 1.3e-6, 9e-6)
+        self.assertEqual(figures.turn_off(time, out, current, 1e-6, 3.2), float("inf"))
+
+    def test_never_reaches_target_fails(self):
+        time, out, current = edge(1e-6, 1.3e-6, 1.75e-6)
+        with self.assertRaises(figures.FigureError):
+            figures.turn_off(time, out, current, 1e-6, 3.3)
+
+    def test_unequal_lengths_fail(self):
+        time, out, current = edge(1e-6, 1.3e-6, 1.75e-6)
+        with self.assertRaises(figures.FigureError):
+            figures.turn_off(time, out[:-1], current, 1e-6, 3.2)
+
+    def test_slower_edge_in_both_orders(self):
+        time = np.linspace(0.0, 11e-6, 11001)
+        for rise_us, fall_us in ((0.3, 0.5), (0.5, 0.3)):
+            out = np.where((time > 1.2e-6) & (time < 6.2e-6), 3.2, 0.1)
+            pmos = np.where((time > 1e-6) & (time < 1.2e-6 + rise_us * 1e-6), 1e-3, 0.0)
+            nmos = np.where((time > 6e-6) & (time < 6.2e-6 + fall_us * 1e-6), -1e-3, 0.0)
+            edges = [(1e-6, 0.1, 3.2), (6e-6, 3.2, 0.1)]
+            result = figures.step_turn_off(time, out, pmos, nmos, edges)
+            self.assertAlmostEqual(result["turnoff_us"], 0.5, places=2)
+            self.assertAlmostEqual(result["turnoff_rise_us"], rise_us, places=2)
+
+
+class RecoveryTest(unittest.TestCase):
+    def supply(self, until_us, level=9e-6):
+        time = np.linspace(0.0, 41e-6, 4101)
+        return time, np.where((time > 1e-6) & (time < until_us * 1e-6), level, 3.4e-6)
+
+    def test_time_until_the_current_stays_below_the_row(self):
+        time, supply = self.supply(18.0)
+        self.assertAlmostEqual(figures.recovery(time, supply, 1e-6), 17.0, places=1)
+
+    def test_just_above_the_row_is_not_recovered(self):
+        time, supply = self.supply(18.0, level=5.01e-6)
+        self.assertAlmostEqual(figures.recovery(time, supply, 1e-6), 17.0, places=1)
+        time, supply = self.supply(18.0, level=4.99e-6)
+        self.assertEqual(figures.recovery(time, supply, 1e-6), 0.0)
+
+    def test_never_recovers(self):
+        time, supply = self.supply(50.0)
+        self.assertEqual(figures.recovery(time, supply, 1e-6), float("inf"))
+
+    def test_record_must_cover_the_step(self):
+        time, supply = self.supply(18.0)
+        with self.assertRaises(figures.FigureError):
+            figures.recovery(time, supply, 50e-6)
+
+    def test_slower_level_in_both_orders(self):
+        for first, second in ((4.0, 17.0), (17.0, 4.0)):
+            result = {"recover_3.2": {"recovery_us": first}, "recover_0.1": {"recovery_us": second}}
+            self.assertEqual(run.summarize("a", "tt", result)[0]["recovery_us"], 17.0)
+
+    def test_long_holds(self):
+        runs = run.recovery_runs(run.BASE)
+        self.assertEqual([(name, extra["v0"], extra["v1"]) for _, name, extra in runs],
+                         [("recover_3.2", 0.1, 3.2), ("recover_0.1", 3.2, 0.1)])
+        self.assertAlmostEqual(runs[0][2]["tstop"], 41e-6)
+
+
+class ReadTest(unittest.TestCase):
+    def measure(self, name, text, deck, run_name, extra):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / name).write_text(text)
+            return run.measure(Path(folder), deck, run_name, extra)
+
+    def test_short_transient_record_fails(self):
+        row = " ".join(["0"] * 16)
+        with self.assertRaises(figures.FigureError):
+            self.measure("tran.dat", f"{row}\n{row}\n", "tran", "step", {"tstop": 11e-6})
+
+    def test_garbled_transient_fails(self):
+        with self.assertRaises(figures.FigureError):
+            self.measure("tran.dat", "0 1 2\nnot a number\n", "tran", "step", {"tstop": 11e-6})
+
+    def test_missing_transient_fails(self):
+        with self.assertRaises(figures.FigureError):
+            self.measure("other.dat", "", "tran", "step", {"tstop": 11e-6})
+
+    def test_transient_that_stops_early_fails(self):
+        rows = "\n".join(" ".join([f"{t * 1e-6:g}"] + ["1"] * 23) for t in range(5))
+        with self.assertRaises(figures.FigureError):
+            self.measure("tran.dat", rows + "\n", "tran", "hold_0.1_full_down_+0u",
+                         {"tstop": 11e-6, "iload": 0.0, "t1": 1e-6})
+
+    def test_garbled_dead_zone_fails(self):
+        with self.assertRaises(figures.FigureError):
+            self.measure("deadzone.dat", "1 2 3 x\n", "deadzone", "deadzone_0.1", {"level": 0.1})
+
+
+class LimitTest(unittest.TestCase):
+    def test_just_past_each_new_limit(self):
+        self.assertFalse(figures.judge("iq_ua", [5.01])[1])
+        self.assertTrue(figures.judge("iq_ua", [4.99])[1])
+        self.assertFalse(figures.judge("trip_mv", [-1.81])[1])
+        self.assertFalse(figures.judge("trip_mv", [1.81])[1])
+        self.assertTrue(figures.judge("trip_mv", [-1.79, 1.79])[1])
+        self.assertFalse(figures.judge("far_error_mv", [1.81])[1])
+        self.assertTrue(figures.judge("far_error_mv", [-1.79])[1])
+
+
+class CaseTest(unittest.TestCase):
+    def test_plan_rows(self):
+        self.assertEqual(len(run.PLAN_TABLE), 7)
+        start = {**run.BASE, **run.CASES["start"]}
+        self.assertEqual((start["kx"], start["mr"], start["rz"], start["cz"], start["cl"]), (0.5, 0.85, 0.35e6, 0.5e-12, 3e-6))
+        self.assertEqual((start["wp"], start["wn"], start["kit"]), (12e-6, 4.8e-6, 1))
+
+    def test_grid_names_reproduce_their_values(self):
+        for name in run.GROUPS_OF_CASES["map_k"]:
+            point = run.CASES[name]
+            self.assertIn(f"_m{run.tag(point['mr'])}_", name)
+            self.assertTrue(name.startswith(f"k{run.tag(point['kx'])}_"))
+
+
+if __name__ == "__main__":
+    unittest.main()
