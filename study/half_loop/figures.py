@@ -22,6 +22,16 @@ def read_complex(path, count):
     return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
 
 
+def read_table(path, columns, what):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FigureError(f"{path}: cannot read the {what} ({error})")
+    if data.shape[1] != columns:
+        raise FigureError(f"{path}: expected {columns} columns in the {what}, found {data.shape[1]}")
+    return data
+
+
 def phase_deg(values):
     phase = np.degrees(np.unwrap(np.angle(values)))
     return phase - 360.0 * math.ceil((phase[0] - 90.0) / 360.0)

@@ -273,6 +273,14 @@ def run_one(corner, case, params, deck, name, extra):
     return measure(folder, deck, name, extra)
 
 
+def end_of_record(data):
+    # gate nodes, output currents and the load lines of both halves
+    result = {key: float(data[-1, column]) for key, column in (
+        ("gp_v", 9), ("gn_v", 11), ("p_la_v", 17), ("p_lb_v", 19), ("n_la_v", 21), ("n_lb_v", 23))}
+    result["ioutp_ua"], result["ioutn_ua"] = abs(data[-1, 13]) * 1e6, abs(data[-1, 15]) * 1e6
+    return result
+
+
 def measure(folder, deck, name, extra):
     if deck == "loop":
         frequency, (gain, lines, gn, gp, zout) = figures.read_complex(folder / "loop.dat", 5)
@@ -283,19 +291,12 @@ def measure(folder, deck, name, extra):
             result["lines_lag_deg"] = figures.lag_at(frequency, lines, ugf)
             result["gate_lag_deg"] = figures.lag_at(frequency, gate / lines, ugf)
         result["ladder_deg"] = figures.angle_at(frequency, zout, ugf)
-        op = np.loadtxt(folder / "op.dat", ndmin=2)
-        if op.shape != (1, 8):
-            raise figures.FigureError(f"{folder}: unexpected operating-point columns")
+        op = figures.read_table(folder / "op.dat", 8, "operating point")
         result["out_v"], result["gp_v"], result["gn_v"], result["isupply_ua"] = (
             op[0, 1], op[0, 3], op[0, 5], op[0, 7] * 1e6)
         return result
     if deck == "tran":
-        try:
-            data = np.loadtxt(folder / "tran.dat", ndmin=2)
-        except (OSError, ValueError) as error:
-            raise figures.FigureError(f"{folder}: cannot read the transient ({error})")
-        if data.shape[1] != 24:
-            raise figures.FigureError(f"{folder}: unexpected transient columns")
+        data = figures.read_table(folder / "tran.dat", 24, "transient")
         time, target, out, far, supply = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
         pmos, nmos = data[:, 13], data[:, 15]
         tstop = extra["tstop"]
@@ -309,9 +310,7 @@ def measure(folder, deck, name, extra):
             return {**result, **figures.step_turn_off(time, out, pmos, nmos, edges)}
         if name.startswith("recover"):
             return {"recovery_us": figures.recovery(time, supply, extra["t1"]),
-                    "iq_end_ua": figures.average(time, supply, tstop - 1e-6) * 1e6,
-                    "p_la_v": float(data[-1, 17]), "p_lb_v": float(data[-1, 19]),
-                    "n_la_v": float(data[-1, 21]), "n_lb_v": float(data[-1, 23])}
+                    "iq_end_ua": figures.average(time, supply, tstop - 1e-6) * 1e6, **end_of_record(data)}
         result = {}
         if extra["iload"] == 0.0:
             result["iq_ua"] = figures.average(time, supply, tstop - 1e-6) * 1e6
@@ -319,23 +318,14 @@ def measure(folder, deck, name, extra):
             result["ripple_mv"] = figures.ripple(time, out, tstop - 2e-6)
             if extra["iload"] == 0.0:
                 result["far_error_mv"] = (far[-1] - target[-1]) * 1e3
-                # end of the hold: gate nodes, output currents and the load lines of both halves
-                for key, column in (("gp_v", 9), ("gn_v", 11), ("p_la_v", 17), ("p_lb_v", 19), ("n_la_v", 21),
-                                    ("n_lb_v", 23)):
-                    result[key] = float(data[-1, column])
-                result["ioutp_ua"], result["ioutn_ua"] = abs(pmos[-1]) * 1e6, abs(nmos[-1]) * 1e6
+                result.update(end_of_record(data))
         return result
     if deck == "nodes":
         frequency, (gn, gp, line) = figures.read_complex(folder / "nodes.dat", 3)
         gate = gn if extra["iload"] > 0 else gp
         return {**figures.node_pole(frequency, 1.0 / gate, "gate", 1.0),
                 **figures.node_pole(frequency, 1.0 / line, "line", 2.0)}
-    try:
-        data = np.loadtxt(folder / "deadzone.dat", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise figures.FigureError(f"{folder}: cannot read the dead-zone sweep ({error})")
-    if data.shape[1] != 4:
-        raise figures.FigureError(f"{folder}: unexpected dead-zone columns")
+    data = figures.read_table(folder / "deadzone.dat", 4, "dead-zone sweep")
     return figures.trip_points(data[:, 1], data[:, 3])
 
 
