@@ -181,7 +181,7 @@ full width over the levels.
 
 | Case | Change from the first cut | pm_deg | ugf_mhz | ripple_mv | settle_us | overshoot_mv | iq_ua | trip_mv | far_error_mv | deadzone_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| first_cut_half | PMOS-input half alone | -42 | 4.09 | not run | not run | not run | not run | 1 | not run | 1.8 to 1.8 |
+| first_cut_half | PMOS-input half alone | -42 | 4.09 | not run | not run | not run | not run | 1 | not run | 1.8 |
 | first_cut | none | -43.7 | 4.45 | 2.17e+03 | never | 23.6 | 111 | 1 | 190 | 1.4 to 1.8 |
 | miller_0p2 | cm 0.2 pF | -36.5 | 1.48 | 1.24e+03 | never | 63.2 | 38 | 1 | 135 | 1.4 to 1.8 |
 | miller_1p | cm 1 pF | -47.2 | 0.574 | 403 | never | 95.6 | 19.4 | 1 | -101 | 1.4 to 1.8 |
