@@ -231,8 +231,8 @@ def step_runs(params):
 
 
 def cut_runs(params):
-    return [("tran", "cut", dict(v0=0.1, v1=3.2, v2=0.1, iload=0.0, t1=1e-6, t2=6e-6, tstop=11e-6,
-                                 wp=params["wp"] / 10))]
+    (deck, _, extra), = step_runs(params)
+    return [(deck, "cut", dict(extra, wp=params["wp"] / 10))]
 
 
 def node_runs(params):
