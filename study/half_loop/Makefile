@@ -4,12 +4,12 @@ export PYTHONDONTWRITEBYTECODE := 1
 JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
-.PHONY: all test run short plan floor map corners idle study
+.PHONY: all test run short plan floor map corners idle mismatch study
 
 all: test run study
 
 test:
-	python3 -m unittest test_figures test_probe test_run
+	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot
 
 # the study of the first cut, at tt
 run:
@@ -19,7 +19,7 @@ short:
 	$(RUN) first_cut_half first_cut final --table short
 
 # the structure study, at tt and then at every corner and design case
-study: plan floor map corners idle
+study: plan floor map corners idle mismatch
 
 plan:
 	$(RUN) plan --table plan
@@ -35,3 +35,7 @@ corners:
 
 idle:
 	$(RUN) idle --corners all --benches hold,recovery --table idle
+
+# 40 fixed-seed samples of the kit's mismatch models
+mismatch:
+	$(RUN) mismatch --corners tt,ss_hot,ff_cold --samples 40 --table mismatch

@@ -1,13 +1,15 @@
+* the pair, the load and the floor devices lie between the choppers, which cancel their offset,
+* so mm_ok=0 keeps them out of the mismatch runs
 * pmos-input half
 .subckt phalf in fb gp gn vdd vss bias params: kx=0.8 kc=1 mr=0.8 wd=5u ld=4.5u cl=4.5u rs=0 cs=0 fl=0
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
-xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4
-xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4
-xloada la la vss vss sg13_hv_nmos w={wd} l={ld} ng=1
-xloadb lb lb vss vss sg13_hv_nmos w={wd} l={ld} ng=1
-xcrossa la lb vss vss sg13_hv_nmos w={kx*wd} l={ld} ng=1
-xcrossb lb la vss vss sg13_hv_nmos w={kx*wd} l={ld} ng=1
+xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
+xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
+xloada la la vss vss sg13_hv_nmos w={wd} l={ld} ng=1 mm_ok=0
+xloadb lb lb vss vss sg13_hv_nmos w={wd} l={ld} ng=1 mm_ok=0
+xcrossa la lb vss vss sg13_hv_nmos w={kx*wd} l={ld} ng=1 mm_ok=0
+xcrossb lb la vss vss sg13_hv_nmos w={kx*wd} l={ld} ng=1 mm_ok=0
 xlink link la vss vss sg13_hv_nmos w={kc*(1+kx)*wd*cl/ld} l={cl} ng=1
 xlinkd link link vdd vdd sg13_hv_pmos w=3u l=4u ng=1
 xupp gp link vdd vdd sg13_hv_pmos w=3u l=4u ng=1
@@ -16,8 +18,8 @@ xdownp gp lb vss vss sg13_hv_nmos w={mr*kc*(1+kx)*wd*cl/ld} l={cl} ng=1
 xdownn gn lb vss vss sg13_hv_nmos w={kc*(1+kx)*wd/mr*cl/ld} l={cl} ng=1
 * floor current fl times the bias into each load line keeps the copies of an idle half defined
 .if (fl > 0)
-xfloora la bias vdd vdd sg13_hv_pmos w={fl*10u} l=20u ng=1
-xfloorb lb bias vdd vdd sg13_hv_pmos w={fl*10u} l=20u ng=1
+xfloora la bias vdd vdd sg13_hv_pmos w={fl*10u} l=20u ng=1 mm_ok=0
+xfloorb lb bias vdd vdd sg13_hv_pmos w={fl*10u} l=20u ng=1 mm_ok=0
 .endif
 .if (rs > 0)
 rshunt la shunt {rs}
@@ -30,12 +32,12 @@ cshunt shunt lb {cs}
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
-xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4
-xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4
-xloada la la vdd vdd sg13_hv_pmos w={wd} l={ld} ng=1
-xloadb lb lb vdd vdd sg13_hv_pmos w={wd} l={ld} ng=1
-xcrossa la lb vdd vdd sg13_hv_pmos w={kx*wd} l={ld} ng=1
-xcrossb lb la vdd vdd sg13_hv_pmos w={kx*wd} l={ld} ng=1
+xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
+xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
+xloada la la vdd vdd sg13_hv_pmos w={wd} l={ld} ng=1 mm_ok=0
+xloadb lb lb vdd vdd sg13_hv_pmos w={wd} l={ld} ng=1 mm_ok=0
+xcrossa la lb vdd vdd sg13_hv_pmos w={kx*wd} l={ld} ng=1 mm_ok=0
+xcrossb lb la vdd vdd sg13_hv_pmos w={kx*wd} l={ld} ng=1 mm_ok=0
 xlink link la vdd vdd sg13_hv_pmos w={kc*(1+kx)*wd*cl/ld} l={cl} ng=1
 xlinkd link link vss vss sg13_hv_nmos w=1.5u l=4u ng=1
 xdownn gn link vss vss sg13_hv_nmos w=1.5u l=4u ng=1
@@ -43,8 +45,8 @@ xdownp gp link vss vss sg13_hv_nmos w=1.5u l=4u ng=1
 xupn gn lb vdd vdd sg13_hv_pmos w={mr*kc*(1+kx)*wd*cl/ld} l={cl} ng=1
 xupp gp lb vdd vdd sg13_hv_pmos w={kc*(1+kx)*wd/mr*cl/ld} l={cl} ng=1
 .if (fl > 0)
-xfloora la nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1
-xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1
+xfloora la nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1 mm_ok=0
+xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1 mm_ok=0
 .endif
 .if (rs > 0)
 rshunt la shunt {rs}

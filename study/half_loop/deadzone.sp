@@ -15,6 +15,8 @@ set num_threads=1
 run
 let offset = v(in)-v(out)
 let current = i(vforce)
-wrdata deadzone.dat offset current
+let ioutp = i(v.xb.xo.vsensep)
+let ioutn = i(v.xb.xo.vsensen)
+wrdata deadzone.dat offset current ioutp ioutn
 .endc
 .end

@@ -147,6 +147,62 @@ def trip_points(offset, current, threshold=100e-9):
     return {"lower_mv": lower * 1e3, "upper_mv": upper * 1e3, "deadzone_mv": (upper - lower) * 1e3}
 
 
+
+def device_window(offset, ioutp, ioutn, threshold=100e-9):
+    offset = np.asarray(offset, dtype=float)
+    pmos, nmos = np.abs(np.asarray(ioutp, dtype=float)), np.abs(np.asarray(ioutn, dtype=float))
+    if not offset.size == pmos.size == nmos.size or offset.size < 2 or np.any(np.diff(offset) <= 0):
+        raise FigureError("deadzone: offsets must rise and match the device currents")
+    if not np.all(np.isfinite(pmos)) or not np.all(np.isfinite(nmos)):
+        raise FigureError("deadzone: a device current is not finite")
+    if pmos[-1] < threshold or nmos[0] < threshold:
+        raise FigureError("deadzone: the sweep does not turn both output devices on")
+    pmos_off, nmos_off = np.where(pmos < threshold)[0], np.where(nmos < threshold)[0]
+    if pmos_off.size == 0 or nmos_off.size == 0:
+        raise FigureError("deadzone: an output device is on over the whole sweep")
+    # the last point with the pmos off and the first with the nmos off bound the window
+    j, i = pmos_off[-1], nmos_off[0]
+    upper = np.interp(threshold, [pmos[j], pmos[j + 1]], [offset[j], offset[j + 1]])
+    lower = np.interp(threshold, [nmos[i], nmos[i - 1]], [offset[i], offset[i - 1]])
+    return {"lower_device_mv": lower * 1e3, "upper_device_mv": upper * 1e3, "window_mv": (upper - lower) * 1e3}
+
+
+def mismatch_statistics(windows, expected):
+    missing = sorted(set(expected) - set(windows))
+    if missing:
+        raise FigureError(f"mismatch: no result for sample {', '.join(str(s) for s in missing)}")
+    extra = sorted(set(windows) - set(expected))
+    if extra:
+        raise FigureError(f"mismatch: unexpected sample {', '.join(str(s) for s in extra)}")
+    if len(expected) < 2:
+        raise FigureError("mismatch: at least two samples are needed")
+    levels = sorted(next(iter(windows.values())))
+    if not levels or any(sorted(w) != levels for w in windows.values()):
+        raise FigureError("mismatch: every sample must have the same levels")
+    result = {"levels": {}}
+    sides, closures = [], []
+    for level in levels:
+        lower = np.array([windows[s][level][0] for s in expected], dtype=float)
+        upper = np.array([windows[s][level][1] for s in expected], dtype=float)
+        width = upper - lower
+        if not np.all(np.isfinite(lower)) or not np.all(np.isfinite(upper)):
+            raise FigureError(f"mismatch: a trip point at {level:g} V is not finite")
+        figures = {}
+        for name, values in (("lower", lower), ("upper", upper), ("window", width)):
+            sigma = float(np.std(values, ddof=1))
+            if sigma <= 0.0:
+                raise FigureError(f"mismatch: no spread in the {name} side at {level:g} V")
+            figures[f"{name}_mean_mv"], figures[f"{name}_sigma_mv"] = float(np.mean(values)), sigma
+        for name in ("lower", "upper"):
+            figures[f"{name}_3sigma_mv"] = abs(figures[f"{name}_mean_mv"]) + 3.0 * figures[f"{name}_sigma_mv"]
+            sides.append((figures[f"{name}_3sigma_mv"], f"{name} at {level:g} V"))
+        figures["closure_sigma"] = figures["window_mean_mv"] / figures["window_sigma_mv"]
+        closures.append((figures["closure_sigma"], f"{level:g} V"))
+        result["levels"][level] = figures
+    result["side_3sigma_mv"], result["side_at"] = max(sides)
+    result["closure_sigma"], result["closure_at"] = min(closures)
+    return result
+
 def turn_off(time, out, current, start, target, fraction=0.01):
     time, out, current = (np.asarray(v, dtype=float) for v in (time, out, current))
     if not time.size == out.size == current.size or time.size < 2:
@@ -199,6 +255,7 @@ LIMITS = {
     "far_error_mv": ("magnitude", 1.8),
 }
 COMPACT_LIMITS = {**LIMITS, "settle_us": ("max", 2.0), "iq_ua": ("max", 3.0)}
+MISMATCH_LIMITS = {"side_3sigma_mv": ("max", 2.3), "closure_sigma": ("min", 5.0), "iq_ua": ("max", 5.0)}
 
 
 def judge(name, values, limits=LIMITS):

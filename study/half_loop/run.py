@@ -177,9 +177,15 @@ def corner_names(text):
     return names
 
 
-def corner_deck(setting):
-    return (f".lib cornerMOShv.lib {setting['mos']}\n.lib cornerRES.lib {setting['res']}\n"
-            f".lib cornerCAP.lib {setting['cap']}\n.temp {setting['temp']}\n")
+def corner_deck(setting, seed=None):
+    suffix = "" if seed is None else "_mismatch"
+    text = (f".lib cornerMOShv.lib {setting['mos']}{suffix}\n.lib cornerRES.lib {setting['res']}{suffix}\n"
+            f".lib cornerCAP.lib {setting['cap']}{suffix}\n.temp {setting['temp']}\n")
+    return text if seed is None else text + f".option seed={seed}\n"
+
+
+def seed_of(sample):
+    return 1000 + sample
 
 
 def loop_runs(params):
@@ -245,12 +251,15 @@ def deadzone_runs(params):
     return [("deadzone", f"deadzone_{v}", dict(level=v)) for v in levels]
 
 
+SIGMA_NAMES = ("xlink", "xlinkd", "xupp", "xupn", "xdownp", "xdownn", "xin", "xfb")
+SIGMA_DEVICES = tuple(f"{half}.{name}" for half in ("xp", "xn") for name in SIGMA_NAMES)
+
 MAKERS = {"loop": loop_runs, "hold": hold_runs, "recovery": recovery_runs, "step": step_runs, "cut": cut_runs,
           "deadzone": deadzone_runs, "nodes": node_runs}
 
 
-def run_one(corner, case, params, deck, name, extra):
-    folder = BUILD / corner / case / name
+def run_one(corner, case, params, deck, name, extra, sample=None):
+    folder = BUILD / corner / case / name if sample is None else BUILD / corner / case / f"s{sample:02d}" / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -259,7 +268,7 @@ def run_one(corner, case, params, deck, name, extra):
     shutil.copy(HERE / f"{deck}.sp", folder)
     setting = condition(corner)
     values = {**params, "rsec": setting["rsec"], "csec": setting["csec"], **extra}
-    (folder / "corner.sp").write_text(corner_deck(setting))
+    (folder / "corner.sp").write_text(corner_deck(setting, None if sample is None else seed_of(sample)))
     (folder / "case.sp").write_text(".param " + " ".join(f"{k}={v:g}" for k, v in values.items()) + "\n")
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     with open(folder / "ngspice.log", "w") as log:
@@ -270,7 +279,7 @@ def run_one(corner, case, params, deck, name, extra):
             raise figures.FigureError(f"{folder}: ngspice did not start ({error})")
     if done.returncode != 0:
         raise figures.FigureError(f"{folder}: ngspice returned {done.returncode}, see ngspice.log")
-    return measure(folder, deck, name, extra)
+    return measure(folder, deck, name, extra, sample)
 
 
 def end_of_record(data):
@@ -281,7 +290,7 @@ def end_of_record(data):
     return result
 
 
-def measure(folder, deck, name, extra):
+def measure(folder, deck, name, extra, sample=None):
     if deck == "loop":
         frequency, (gain, lines, gn, gp, zout) = figures.read_complex(folder / "loop.dat", 5)
         gate = gn if extra["iload"] > 0 else gp
@@ -325,8 +334,17 @@ def measure(folder, deck, name, extra):
         gate = gn if extra["iload"] > 0 else gp
         return {**figures.node_pole(frequency, 1.0 / gate, "gate", 1.0),
                 **figures.node_pole(frequency, 1.0 / line, "line", 2.0)}
-    data = figures.read_table(folder / "deadzone.dat", 4, "dead-zone sweep")
-    return figures.trip_points(data[:, 1], data[:, 3])
+    if deck == "sigma":
+        data = figures.read_table(folder / "sigma.dat", 2 * 4 * len(SIGMA_DEVICES), "operating point")
+        values = data[0, 1::2]
+        return {name: dict(zip(("gm", "ids", "w", "l"), np.abs(values[4 * n:4 * n + 4])))
+                for n, name in enumerate(SIGMA_DEVICES)}
+    data = figures.read_table(folder / "deadzone.dat", 8, "dead-zone sweep")
+    window = figures.device_window(data[:, 1], data[:, 5], data[:, 7])
+    # a mismatch sample may close its window, which the device currents still measure
+    if sample is not None:
+        return window
+    return {**figures.trip_points(data[:, 1], data[:, 3]), **window}
 
 
 COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "ripple_mv", "settle_us", "overshoot_mv", "turnoff_us",
@@ -363,6 +381,48 @@ def summarize(case, corner, entries):
     return row, failed, errors
 
 
+MISMATCH_BENCHES = ("hold", "deadzone")
+MISMATCH_COLUMNS = ("case", "corner", "samples", "side_3sigma_mv", "side_at", "closure_sigma", "closure_at",
+                    "iq_ua", "iq_sample", "ripple_mv", "far_error_mv", "misses")
+LEVEL_COLUMNS = ("case", "corner", "level", "lower_mean_mv", "lower_sigma_mv", "lower_3sigma_mv", "upper_mean_mv",
+                 "upper_sigma_mv", "upper_3sigma_mv", "window_mean_mv", "window_sigma_mv", "closure_sigma")
+
+
+def summarize_mismatch(case, corner, samples, names, count):
+    row, failed, broken = {"case": case, "corner": corner}, [], []
+    windows, currents = {}, {}
+    expected = list(range(1, count + 1))
+    for sample in expected:
+        entries = samples.get(sample, {})
+        if any(name not in entries or "error" in entries[name] for name in names):
+            broken.append(sample)
+            continue
+        levels = [float(name.split("_")[1]) for name in names if name.startswith("deadzone_")]
+        windows[sample] = {level: (entries[f"deadzone_{level:g}"]["lower_device_mv"],
+                                   entries[f"deadzone_{level:g}"]["upper_device_mv"]) for level in levels}
+        currents[sample] = [e["iq_ua"] for e in entries.values() if "iq_ua" in e]
+        if not currents[sample]:
+            broken.append(sample)
+    row["samples"] = count - len(broken)
+    if broken:
+        return row, failed, [f"s{s:02d}" for s in broken], []
+    statistics = figures.mismatch_statistics(windows, expected)
+    greatest = max(expected, key=lambda s: max(currents[s]))
+    row.update(side_3sigma_mv=statistics["side_3sigma_mv"], side_at=statistics["side_at"],
+               closure_sigma=statistics["closure_sigma"], closure_at=statistics["closure_at"],
+               iq_ua=max(currents[greatest]), iq_sample=f"s{greatest:02d}")
+    for figure in ("side_3sigma_mv", "closure_sigma", "iq_ua"):
+        if not figures.judge(figure, [row[figure]], figures.MISMATCH_LIMITS)[1]:
+            failed.append(figure)
+    for figure in ("ripple_mv", "far_error_mv"):
+        values = [e[figure] for s in expected for e in samples[s].values() if figure in e]
+        if values:
+            row[figure] = figures.judge(figure, values)[0]
+    levels = [{"case": case, "corner": corner, "level": level, **values}
+              for level, values in statistics["levels"].items()]
+    return row, failed, [], levels
+
+
 def cell(value):
     if isinstance(value, float):
         return "never" if value == float("inf") else f"{value:.3g}"
@@ -378,7 +438,8 @@ def table(rows, columns):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cases", nargs="*", default=list(CASES))
-    parser.add_argument("--benches", default="loop,nodes,hold,step,deadzone")
+    parser.add_argument("--benches", default=None)
+    parser.add_argument("--samples", type=int, default=0)
     parser.add_argument("--corners", default="tt")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--require", nargs="*", default=[])
@@ -394,7 +455,14 @@ def main():
         corners = corner_names(arguments.corners)
     except figures.FigureError as error:
         sys.exit(f"error: {error}")
-    benches = arguments.benches.split(",")
+    if arguments.samples < 0:
+        sys.exit("error: the number of samples must not be negative")
+    if arguments.samples and arguments.benches:
+        sys.exit(f"error: mismatch samples run the benches {','.join(MISMATCH_BENCHES)} only")
+    benches = (arguments.benches or "loop,nodes,hold,step,deadzone").split(",")
+    if arguments.samples:
+        benches = list(MISMATCH_BENCHES)
+    samples = list(range(1, arguments.samples + 1)) or [None]
     for bench in benches:
         if bench not in MAKERS:
             sys.exit(f"error: unknown bench {bench}")
@@ -405,18 +473,24 @@ def main():
             if bench in ("hold", "recovery", "step", "cut") and params["halves"] != 2:
                 continue
             for deck, name, extra in MAKERS[bench](params):
-                jobs.append((corner, case, params, deck, name, extra))
+                for sample in samples:
+                    jobs.append((corner, case, params, deck, name, extra, sample))
 
     # one ngspice thread a run
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         futures = {pool.submit(run_one, *job): job for job in jobs}
         for future in concurrent.futures.as_completed(futures):
-            corner, case, _, _, name, _ = futures[future]
+            corner, case, _, _, name, _, sample = futures[future]
             try:
-                results.setdefault((corner, case), {})[name] = future.result()
+                result = future.result()
             except (figures.FigureError, OSError, ValueError, IndexError) as error:
-                results.setdefault((corner, case), {})[name] = {"error": str(error)}
+                result = {"error": str(error)}
+            results.setdefault((corner, case), {}).setdefault(sample, {})[name] = result
+
+    if arguments.samples:
+        return report_mismatch(arguments, corners, jobs, results)
+    results = {key: value[None] for key, value in results.items()}
 
     broken, rows = False, []
     for corner, case in itertools.product(corners, arguments.cases):
@@ -438,6 +512,37 @@ def main():
         path.write_text(json.dumps(entries, indent=1))
     sides = ("case", "corner") + tuple(f"{side}_{level}" for level in LEVELS for side in ("lower", "upper"))
     text = table(rows, COLUMNS + ("misses",)) + "\n" + table(rows, sides)
+    (BUILD / f"{arguments.table}.md").write_text(text)
+    print(text)
+    return 1 if broken else 0
+
+
+def report_mismatch(arguments, corners, jobs, results):
+    broken, rows, levels = False, [], []
+    for corner, case in itertools.product(corners, arguments.cases):
+        names = sorted({job[4] for job in jobs if job[:2] == (corner, case)})
+        samples = results.get((corner, case), {})
+        print(f"== {case} at {corner}, {arguments.samples} mismatch samples")
+        try:
+            row, failed, missing, rows_of_levels = summarize_mismatch(case, corner, samples, names,
+                                                                      arguments.samples)
+        except figures.FigureError as error:
+            row, failed, missing, rows_of_levels = {"case": case, "corner": corner}, [], [str(error)], []
+        for sample in sorted(samples):
+            for name, entry in sorted(samples[sample].items()):
+                if "error" in entry:
+                    print(f"  error: s{sample:02d} {name}: {entry['error']}")
+        row["misses"] = " ".join(failed + [f"{m} did not run" for m in missing]) or "none"
+        rows.append(row)
+        levels += rows_of_levels
+        broken |= bool(missing)
+        if case in arguments.require and (failed or missing):
+            print(f"error: {case} misses {', '.join(failed + missing)} at {corner}")
+            broken = True
+        path = BUILD / corner / case / f"{arguments.table}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({f"s{s:02d}": samples[s] for s in sorted(samples)}, indent=1))
+    text = table(rows, MISMATCH_COLUMNS) + "\n" + table(levels, LEVEL_COLUMNS)
     (BUILD / f"{arguments.table}.md").write_text(text)
     print(text)
     return 1 if broken else 0
