@@ -52,6 +52,71 @@ cshunt shunt lb {cs}
 .endif
 .ends
 
+* pmos-input half with the comparator copies on the diode nodes of a link mirror
+.subckt phalf2 in fb gp gn vdd vss bias params: kx=0.8 kc=1 mr=0.8 wd=5u ld=4.5u cl=4.5u fl=0 kl=1 cw=5.5u mw=3u ml=4u
+xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
+xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4
+xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4
+xloada la la vss vss sg13_hv_nmos w={wd} l={ld} ng=1
+xloadb lb lb vss vss sg13_hv_nmos w={wd} l={ld} ng=1
+xcrossa la lb vss vss sg13_hv_nmos w={kx*wd} l={ld} ng=1
+xcrossb lb la vss vss sg13_hv_nmos w={kx*wd} l={ld} ng=1
+
+* link devices
+xlinka da la vss vss sg13_hv_nmos w={kl*(1+kx)*wd} l={ld} ng=1
+xlinkb db lb vss vss sg13_hv_nmos w={kl*(1+kx)*wd} l={ld} ng=1
+
+* pull-ups from da
+xdioda da da vdd vdd sg13_hv_pmos w={kl*mw} l={ml} ng=1
+xupp gp da vdd vdd sg13_hv_pmos w={kc*mw} l={ml} ng=1
+xupn gn da vdd vdd sg13_hv_pmos w={kc*mw} l={ml} ng=1
+
+* pull-downs from db through nb
+xdiodb db db vdd vdd sg13_hv_pmos w={kl*mw} l={ml} ng=1
+xturn nb db vdd vdd sg13_hv_pmos w={kl*mw} l={ml} ng=1
+xdiodnb nb nb vss vss sg13_hv_nmos w={kl*cw} l={cl} ng=1
+xdownp gp nb vss vss sg13_hv_nmos w={mr*kc*cw} l={cl} ng=1
+xdownn gn nb vss vss sg13_hv_nmos w={kc*cw/mr} l={cl} ng=1
+.if (fl > 0)
+xfloora la bias vdd vdd sg13_hv_pmos w={fl*10u} l=20u ng=1
+xfloorb lb bias vdd vdd sg13_hv_pmos w={fl*10u} l=20u ng=1
+.endif
+.ends
+
+* nmos-input half with the link mirror, the mirror image of phalf2
+.subckt nhalf2 in fb gp gn vdd vss bias params: kx=0.8 kc=1 mr=0.8 wd=5u ld=4.5u cl=4.5u fl=0 kl=1 cw=5.5u mw=3u ml=4u
+xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
+xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
+xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4
+xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4
+xloada la la vdd vdd sg13_hv_pmos w={wd} l={ld} ng=1
+xloadb lb lb vdd vdd sg13_hv_pmos w={wd} l={ld} ng=1
+xcrossa la lb vdd vdd sg13_hv_pmos w={kx*wd} l={ld} ng=1
+xcrossb lb la vdd vdd sg13_hv_pmos w={kx*wd} l={ld} ng=1
+
+* link devices
+xlinka da la vdd vdd sg13_hv_pmos w={kl*(1+kx)*wd} l={ld} ng=1
+xlinkb db lb vdd vdd sg13_hv_pmos w={kl*(1+kx)*wd} l={ld} ng=1
+
+* pull-downs from da
+xdioda da da vss vss sg13_hv_nmos w={kl*mw/2} l={ml} ng=1
+xdownn gn da vss vss sg13_hv_nmos w={kc*mw/2} l={ml} ng=1
+xdownp gp da vss vss sg13_hv_nmos w={kc*mw/2} l={ml} ng=1
+
+* pull-ups from db through nb
+xdiodb db db vss vss sg13_hv_nmos w={kl*mw/2} l={ml} ng=1
+xturn nb db vss vss sg13_hv_nmos w={kl*mw/2} l={ml} ng=1
+xdiodnb nb nb vdd vdd sg13_hv_pmos w={kl*cw} l={cl} ng=1
+xupn gn nb vdd vdd sg13_hv_pmos w={mr*kc*cw} l={cl} ng=1
+xupp gp nb vdd vdd sg13_hv_pmos w={kc*cw/mr} l={cl} ng=1
+.if (fl > 0)
+xfloora la nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1
+xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1
+.endif
+.ends
+
 * vsensep and vsensen read the currents of the output devices for the turn-off delay
 .subckt outstage gp gn drv vdd vss params: wp=2.5u wn=1u lo=0.5u
 vsensep vdd sp 0
@@ -73,11 +138,18 @@ r5 n4 far {rsec}
 c5 far 0 {csec}
 .ends
 
-* whole buffer, with the nmos-input half left out when halves=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u
+* whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u
+.if (form == 1)
+xp in fb gp gn vdd vss bias phalf2 kx={kx} kc={kc} mr={mr} cl={cl} fl={fl} wd={wd} ld={ld} kl={kl} cw={cw} mw={mw} ml={ml}
+.if (halves == 2)
+xn in fb gp gn vdd vss bias nhalf2 kx={kx} kc={kc} mr={mr} cl={cl} fl={fl} wd={wd} ld={ld} kl={kl} cw={cw} mw={mw} ml={ml}
+.endif
+.else
 xp in fb gp gn vdd vss bias phalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl} fl={fl} wd={wd} ld={ld}
 .if (halves == 2)
 xn in fb gp gn vdd vss bias nhalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl} fl={fl} wd={wd} ld={ld}
+.endif
 .endif
 xo gp gn drv vdd vss outstage wp={wp} wn={wn}
 .if (rz > 0 && kit == 0)

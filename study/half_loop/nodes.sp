@@ -6,7 +6,7 @@ node impedances of the column buffer with the feedback opened for ac only
 vdd vdd 0 3.3
 ibias bias 0 0.2u
 vin in 0 {vin}
-xb in fb out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld}
+xb in fb out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld} form={form} kl={kl} cw={cw} mw={mw} ml={ml}
 iload 0 out {iload}
 xl out far ladder rsec={rsec} csec={csec}
 

@@ -34,7 +34,7 @@ GROUPS["all"] = GROUPS["corners"] + GROUPS["cases"]
 
 BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, "wn": 1e-6,
         "rz": 0, "cz": 0, "cm": 0, "rs": 0, "cs": 0, "kit": 0, "fl": 0,
-        "wd": 5e-6, "ld": 4.5e-6}
+        "wd": 5e-6, "ld": 4.5e-6, "form": 0, "kl": 1, "cw": 5.5e-6, "mw": 3e-6, "ml": 4e-6}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -110,10 +110,19 @@ def grid(group, **axes):
             name += f"_kc{tag(point['kc'])}"
         if "wd" in point:
             name += f"_wd{tag(point['wd'] * 1e6)}"
+        for key in ("ld", "cw", "mw", "ml"):
+            if key in point:
+                name += f"_{key}{tag(point[key] * 1e6)}"
+        if "kl" in point:
+            name += f"_kl{tag(point['kl'])}"
+        if point.get("kit") == 2:
+            name += "_rppd"
+        if point.get("form") == 1:
+            name = "stage_" + name
         if point.pop("same_length", False):
             point["ld"] = point["cl"]
             name += "_ld"
-        CASES[name] = dict(point, wn=point["wp"] * 0.4, kit=1)
+        CASES[name] = {"kit": 1, **point, "wn": point["wp"] * 0.4}
         names.append(name)
     GROUPS_OF_CASES.setdefault(group, []).extend(n for n in names if n not in GROUPS_OF_CASES.get(group, []))
 
@@ -148,6 +157,41 @@ GROUPS_OF_CASES["rppd"] = ["rppd_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8", "rppd_k0p65
 grid("idle", kx=[0.65], mr=[0.85], rz=[0.5e6], cz=[1.4e-12], cl=[3e-6], wp=[8e-6], fl=[0])
 GROUPS_OF_CASES["idle"] += ["k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05", "start", "floor0p05_start",
                             "plan_k0p01_m0p95", "floor0p2_k0p01_m0p95"]
+
+# the second gain stage with the comparator copies on the link mirror, in three attempts
+grid("fallback_stage_1", form=[1], kx=[0.65, 0.8], mr=[0.85], rz=[0.5e6], cz=[1.4e-12], cl=[3e-6], wp=[8e-6],
+     fl=[0.05], wd=[1e-6], ld=[1e-6])
+
+# sweeps toward attempt 2, each run at fewer benches and conditions than the attempts
+grid("fallback_stage_2_sweep1", form=[1], kx=[0.7, 0.8], mr=[0.85], rz=[0.25e6, 0.35e6], cz=[1.4e-12, 2.8e-12],
+     cl=[3e-6], wp=[12e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[0.5, 1])
+grid("fallback_stage_2_sweep2", form=[1], kx=[0.7, 0.8], mr=[0.85], rz=[0.1e6, 0.15e6], cz=[0.7e-12, 1e-12],
+     cl=[3e-6], wp=[12e-6, 20e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1])
+grid("fallback_stage_2_sweep3", form=[1], kx=[0.7, 0.75], mr=[0.85], rz=[0.1e6, 0.125e6], cz=[0.6e-12, 0.8e-12],
+     cl=[3e-6], wp=[20e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[0.7, 1], kit=[1, 2])
+grid("fallback_stage_2_sweep4", form=[1], kx=[0.7], mr=[0.85], rz=[0.1e6, 0.125e6], cz=[0.8e-12, 1e-12], cl=[3e-6],
+     wp=[32e-6, 48e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
+grid("fallback_stage_2_sweep5", form=[1], kx=[0.7], mr=[0.85], rz=[0.09e6, 0.1e6], cz=[1.2e-12, 1.4e-12], cl=[3e-6],
+     wp=[48e-6, 64e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
+grid("fallback_stage_2_sweep6", form=[1], kx=[0.7], mr=[0.85], rz=[0.1e6, 0.11e6], cz=[1.3e-12, 1.4e-12], cl=[3e-6],
+     wp=[80e-6, 96e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
+
+grid("fallback_stage_2", form=[1], kx=[0.7], mr=[0.85], rz=[0.105e6], cz=[1.5e-12, 1.6e-12], cl=[3e-6],
+     wp=[72e-6, 80e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
+grid("fallback_stage_2", form=[1], kx=[0.7], mr=[0.85], rz=[0.105e6], cz=[1.5e-12], cl=[3e-6],
+     wp=[32e-6, 48e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
+grid("fallback_stage_2", form=[1], kx=[0.7], mr=[0.85], rz=[0.105e6], cz=[1.5e-12, 1.6e-12], cl=[3e-6],
+     wp=[80e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[1])
+
+# copies of four times the area, and copies in strong inversion at about the first area
+grid("fallback_stage_3", form=[1], kx=[0.7], mr=[0.85], rz=[0.105e6], cz=[1.5e-12], cl=[6e-6], cw=[11e-6],
+     mw=[6e-6], ml=[8e-6], wp=[80e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
+grid("fallback_stage_3", form=[1], kx=[0.7], mr=[0.85], rz=[0.07e6], cz=[2.2e-12], cl=[6e-6], cw=[11e-6],
+     mw=[6e-6], ml=[8e-6], wp=[80e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
+grid("fallback_stage_3", form=[1], kx=[0.7], mr=[0.85], rz=[0.105e6], cz=[1.5e-12], cl=[12e-6], cw=[1.2e-6],
+     mw=[1e-6], ml=[12e-6], wp=[80e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
+GROUPS_OF_CASES["fallback_stage"] = [name for attempt in ("fallback_stage_1", "fallback_stage_2", "fallback_stage_3")
+                                     for name in GROUPS_OF_CASES[attempt]]
 
 LEVELS = (0.1, 1.65, 3.2)
 LOADS = (0.0, 1e-6, -1e-6)
@@ -236,8 +280,12 @@ def cut_runs(params):
 
 
 def node_runs(params):
-    return [("nodes", f"nodes_{v}_{'source' if i > 0 else 'sink'}", dict(vin=v, iload=i))
+    runs = [("nodes", f"nodes_{v}_{'source' if i > 0 else 'sink'}", dict(vin=v, iload=i))
             for v in (0.1, 1.65) for i in (1e-6, -1e-6)]
+    if params["form"] == 1 and params["halves"] == 2:
+        runs += [("diodes", f"diodes_1.65_{'source' if i > 0 else 'sink'}", dict(vin=1.65, iload=i))
+                 for i in (1e-6, -1e-6)]
+    return runs
 
 
 def deadzone_runs(params):
@@ -325,6 +373,12 @@ def measure(folder, deck, name, extra):
         gate = gn if extra["iload"] > 0 else gp
         return {**figures.node_pole(frequency, 1.0 / gate, "gate", 1.0),
                 **figures.node_pole(frequency, 1.0 / line, "line", 2.0)}
+    if deck == "diodes":
+        frequency, impedances = figures.read_complex(folder / "diodes.dat", 6)
+        result = {}
+        for node, impedance in zip(("p_da", "p_db", "p_nb", "n_da", "n_db", "n_nb"), impedances):
+            result.update(figures.node_pole(frequency, 1.0 / impedance, node, 1.0))
+        return result
     data = figures.read_table(folder / "deadzone.dat", 4, "dead-zone sweep")
     return figures.trip_points(data[:, 1], data[:, 3])
 

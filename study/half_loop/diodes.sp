@@ -1,0 +1,49 @@
+diode nodes of the link mirrors with the feedback opened for ac only
+.include corner.sp
+.include cell.sp
+.include case.sp
+
+vdd vdd 0 3.3
+ibias bias 0 0.2u
+vin in 0 {vin}
+xb in fb out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld} form={form} kl={kl} cw={cw} mw={mw} ml={ml}
+iload 0 out {iload}
+xl out far ladder rsec={rsec} csec={csec}
+lopen out fb 1meg
+copen fb 0 1
+
+ipda 0 xb.xp.da dc 0 ac 1
+ipdb 0 xb.xp.db dc 0 ac 0
+ipnb 0 xb.xp.nb dc 0 ac 0
+inda 0 xb.xn.da dc 0 ac 0
+indb 0 xb.xn.db dc 0 ac 0
+innb 0 xb.xn.nb dc 0 ac 0
+
+.control
+set num_threads=1
+op
+ac dec 20 1 100meg
+alter @ipda[acmag]=0
+alter @ipdb[acmag]=1
+ac dec 20 1 100meg
+alter @ipdb[acmag]=0
+alter @ipnb[acmag]=1
+ac dec 20 1 100meg
+alter @ipnb[acmag]=0
+alter @inda[acmag]=1
+ac dec 20 1 100meg
+alter @inda[acmag]=0
+alter @indb[acmag]=1
+ac dec 20 1 100meg
+alter @indb[acmag]=0
+alter @innb[acmag]=1
+ac dec 20 1 100meg
+let zpda = ac1.v(xb.xp.da)
+let zpdb = ac2.v(xb.xp.db)
+let zpnb = ac3.v(xb.xp.nb)
+let znda = ac4.v(xb.xn.da)
+let zndb = ac5.v(xb.xn.db)
+let znnb = ac6.v(xb.xn.nb)
+wrdata diodes.dat zpda zpdb zpnb znda zndb znnb
+.endc
+.end
