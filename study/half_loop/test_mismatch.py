@@ -203,7 +203,8 @@ class DeckTest(unittest.TestCase):
             words = line.split()
             if not words or "sg13_hv_" not in line:
                 continue
-            inside = words[0] in ("xin", "xfb", "xloada", "xloadb", "xcrossa", "xcrossb", "xfloora", "xfloorb")
+            inside = words[0] in ("xin", "xfb", "xloada", "xloadb", "xcrossa", "xcrossb", "xfloora", "xfloorb",
+                                  "xlinka", "xlinkb")
             self.assertEqual("mm_ok=0" in words, inside, line)
 
 
