@@ -19,6 +19,7 @@ KIND = {**{f"{half}.{name}": "pmos" for half in ("xp", "xn") for name in ("xupp"
         **{f"xn.{name}": "pmos" for name in ("xlink",)}, **{f"xn.{name}": "nmos" for name in ("xlinkd", "xin", "xfb")}}
 # the pmos-input half alone works at 0.1 V and the nmos-input half alone at 3.2 V
 HALF_AT = {0.1: "xp", 3.2: "xn"}
+HALVES_AT = {0.1: ("xp",), 1.65: ("xp", "xn"), 3.2: ("xn",)}
 # comparator P sets the upper trip point and comparator N the lower one
 SIDES = {"upper": ("xlink", "xlinkd", "xupp", "xdownp"), "lower": ("xlink", "xlinkd", "xupn", "xdownn")}
 WINDOW = {"upper": ("xupp", "xdownp"), "lower": ("xupn", "xdownn")}
@@ -68,6 +69,21 @@ def estimate(points, half, kx, coefficients, window_mv):
     return result
 
 
+def one_sided_mv(m, kx, gm_id):
+    return 2.0 * (1.0 - m) / ((1.0 + m) * (1.0 + kx) / (1.0 - kx) * gm_id) * 1e3
+
+
+def factors(windows, pairs, m, kx):
+    rows = []
+    for level, window in sorted(windows.items()):
+        for side in ("lower", "upper"):
+            gm_id = float(np.mean([pairs[level, side][half] for half in HALVES_AT[level]]))
+            estimate = one_sided_mv(m, kx, gm_id)
+            rows.append({"level": level, "side": side, "trip_mv": window[f"{side}_device_mv"], "gm_id": gm_id,
+                         "estimate_mv": estimate, "factor": abs(window[f"{side}_device_mv"]) / estimate})
+    return rows
+
+
 def compare(hand, simulated):
     rows, agreed = [], True
     for figure in ("lower_sigma_mv", "upper_sigma_mv", "window_sigma_mv", "closure_sigma"):
@@ -81,9 +97,24 @@ def compare(hand, simulated):
     return rows, agreed
 
 
+def factor_table(case, corners):
+    params = {**run.BASE, **run.CASES[case]}
+    rows = []
+    for corner in corners:
+        windows, pairs = {}, {}
+        for level in HALVES_AT:
+            windows[level] = run.run_one(corner, case, params, "deadzone", f"deadzone_{level:g}", {"level": level})
+            for side in ("lower", "upper"):
+                pairs[level, side] = run.run_one(corner, case, params, "pairs", f"pairs_{side}_{level:g}",
+                                                 {"level": level, "offset": windows[level][f"{side}_device_mv"] * 1e-3})
+        rows += [{"corner": corner, **row} for row in factors(windows, pairs, params["mr"], params["kx"])]
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("case")
+    parser.add_argument("--factors", default=None, help="corners at which to read the factor of each side and level")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--level", type=float, default=0.1)
     parser.add_argument("--mismatch", default="mismatch", help="table name of the mismatch run to compare")
@@ -92,6 +123,16 @@ def main():
         sys.exit("error: PDK_ROOT is not set")
     if arguments.case not in run.CASES:
         sys.exit(f"error: unknown case {arguments.case}")
+    if arguments.factors:
+        try:
+            rows = factor_table(arguments.case, run.corner_names(arguments.factors))
+        except (figures.FigureError, OSError, KeyError) as error:
+            sys.exit(f"error: {error}")
+        text = f"Factor of each side and level against the one-sided estimate, {arguments.case}.\n\n"
+        text += run.table(rows, ("corner", "level", "side", "trip_mv", "gm_id", "estimate_mv", "factor"))
+        (run.BUILD / f"factors_{arguments.case}.md").write_text(text)
+        print(text)
+        return 0
     if arguments.level not in HALF_AT:
         sys.exit(f"error: the hand estimate needs one half alone, at {' or '.join(f'{v:g}' for v in HALF_AT)} V")
     try:
@@ -124,7 +165,7 @@ def main():
                                "ids_ua": points[side][key]["ids"] * 1e6,
                                "sigma_pct": 100 * current_sigma(points[side][key], KIND[key], coefficients)}
                               for side, key in devices], ("device", "side", "gm_id", "area_um2", "ids_ua", "sigma_pct"))
-    (run.BUILD / f"hand_{arguments.case}_{arguments.corner}.md").write_text(text)
+    (run.BUILD / f"hand_{arguments.case}_{arguments.corner}_{level:g}.md").write_text(text)
     print(text)
     return 0 if agreed else 1
 

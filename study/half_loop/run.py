@@ -190,7 +190,11 @@ grid("fallback_stage_3", form=[1], kx=[0.7], mr=[0.85], rz=[0.07e6], cz=[2.2e-12
      mw=[6e-6], ml=[8e-6], wp=[80e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
 grid("fallback_stage_3", form=[1], kx=[0.7], mr=[0.85], rz=[0.105e6], cz=[1.5e-12], cl=[12e-6], cw=[1.2e-6],
      mw=[1e-6], ml=[12e-6], wp=[80e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
-GROUPS_OF_CASES["fallback_stage"] = [name for attempt in ("fallback_stage_1", "fallback_stage_2", "fallback_stage_3")
+# copies in strong inversion at a quarter of the area, for matching without slowing the diode nodes
+grid("fallback_stage_4", form=[1], kx=[0.7], mr=[0.85], rz=[0.105e6], cz=[1.5e-12], cl=[10e-6, 12e-6], cw=[0.5e-6],
+     mw=[0.5e-6], ml=[12e-6], wp=[80e-6], fl=[0.05], wd=[1e-6], ld=[1e-6], kl=[1], kit=[2])
+GROUPS_OF_CASES["fallback_stage"] = [name for attempt in ("fallback_stage_1", "fallback_stage_2", "fallback_stage_3",
+                                                                       "fallback_stage_4")
                                      for name in GROUPS_OF_CASES[attempt]]
 
 LEVELS = (0.1, 1.65, 3.2)
@@ -388,6 +392,12 @@ def measure(folder, deck, name, extra, sample=None):
         for node, impedance in zip(("p_da", "p_db", "p_nb", "n_da", "n_db", "n_nb"), impedances):
             result.update(figures.node_pole(frequency, 1.0 / impedance, node, 1.0))
         return result
+    if deck == "pairs":
+        data = figures.read_table(folder / "pairs.dat", 16, "operating point")
+        gm, ids = np.abs(data[0, 1::4]), np.abs(data[0, 3::4])
+        if np.any(ids <= 0.0):
+            raise figures.FigureError(f"{folder}: a pair device carries no current")
+        return {"xp": float(np.mean(gm[:2] / ids[:2])), "xn": float(np.mean(gm[2:] / ids[2:]))}
     if deck == "sigma":
         data = figures.read_table(folder / "sigma.dat", 2 * 4 * len(SIGMA_DEVICES), "operating point")
         values = data[0, 1::2]

@@ -308,6 +308,18 @@ class HandTest(unittest.TestCase):
             self.assertIn(f"sg13_hv_{kind}", line)
         self.assertEqual(sorted(hand.KIND), sorted(run.SIGMA_DEVICES))
 
+    def test_one_sided_estimate_by_hand(self):
+        # 2 (1 - 0.85) / (1.85 x 3 x 25 /V) is 2.162 mV
+        self.assertAlmostEqual(hand.one_sided_mv(0.85, 0.5, 25.0), 2.162, places=3)
+
+    def test_factor_takes_the_pairs_that_work_at_each_level(self):
+        windows = {level: {"lower_device_mv": -1.0, "upper_device_mv": 2.0} for level in (0.1, 1.65, 3.2)}
+        pairs = {(level, side): {"xp": 20.0, "xn": 30.0} for level in (0.1, 1.65, 3.2) for side in ("lower", "upper")}
+        rows = hand.factors(windows, pairs, 0.85, 0.5)
+        self.assertEqual([row["gm_id"] for row in rows], [20.0, 20.0, 25.0, 25.0, 30.0, 30.0])
+        self.assertAlmostEqual(rows[1]["factor"], 2.0 / hand.one_sided_mv(0.85, 0.5, 20.0))
+        self.assertAlmostEqual(rows[0]["factor"], 1.0 / hand.one_sided_mv(0.85, 0.5, 20.0))
+
     def test_agreement_just_inside_and_past_in_both_senses(self):
         simulated = {"lower_sigma_mv": 1.0, "upper_sigma_mv": 1.0, "window_sigma_mv": 1.0, "closure_sigma": 1.0}
         for value, agrees in ((1.49, True), (1.51, False), (0.67, True), (0.66, False)):

@@ -1,0 +1,25 @@
+operating point of the input pairs of both halves at a trip point
+.include corner.sp
+.include cell.sp
+.include case.sp
+
+vdd vdd 0 3.3
+ibias bias 0 0.2u
+vin in 0 {level+offset}
+xb in out out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld} form={form} kl={kl} cw={cw} mw={mw} ml={ml}
+vforce out 0 {level}
+
+.control
+set num_threads=1
+op
+let gm_xp_xin = @n.xb.xp.xin.nsg13_hv_pmos[gm]
+let ids_xp_xin = @n.xb.xp.xin.nsg13_hv_pmos[ids]
+let gm_xp_xfb = @n.xb.xp.xfb.nsg13_hv_pmos[gm]
+let ids_xp_xfb = @n.xb.xp.xfb.nsg13_hv_pmos[ids]
+let gm_xn_xin = @n.xb.xn.xin.nsg13_hv_nmos[gm]
+let ids_xn_xin = @n.xb.xn.xin.nsg13_hv_nmos[ids]
+let gm_xn_xfb = @n.xb.xn.xfb.nsg13_hv_nmos[gm]
+let ids_xn_xfb = @n.xb.xn.xfb.nsg13_hv_nmos[ids]
+wrdata pairs.dat gm_xp_xin ids_xp_xin gm_xp_xfb ids_xp_xfb gm_xn_xin ids_xn_xin gm_xn_xfb ids_xn_xfb
+.endc
+.end
