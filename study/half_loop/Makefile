@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
-.PHONY: all test run short plan floor map corners idle study
+.PHONY: all test run short plan floor map corners idle study aid aidtrials
 
 all: test run study
 
@@ -35,3 +35,10 @@ corners:
 
 idle:
 	$(RUN) idle --corners all --benches hold,recovery --table idle
+
+# the turn-off aid of the second fallback, with its points run without the aid
+aid:
+	$(RUN) fallback_aid fallback_aid_reference --corners all --benches loop,nodes,hold,step,cut,deadzone --table fallback_aid
+
+aidtrials:
+	$(RUN) fallback_aid_trials --corners tt,ss_hot,sf_hot,fs_cold,ff_cold_rwcs,compact_tt --benches loop,hold,step,deadzone --table fallback_aid_trials

@@ -73,8 +73,70 @@ r5 n4 far {rsec}
 c5 far 0 {csec}
 .ends
 
+* turn-off aid, pulling gp and zp to vdd when comparator N trips and gn and zn to vss when comparator P trips
+.subckt offaid gp gn zp zn vdd vss bias params: mode=1 ratio=4 sense=1u switch=1u reset=0.5u clamp=0 kick=30f
+xref nref bias vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1
+xrefd nref nref vss vss sg13_hv_nmos w=0.5u l=4u ng=1
+
+* mode 1 reads the comparator current in rz, so that a gate held at its rail never hides a trip
+.if (mode == 1)
+xtailn ntail bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xgn nmirror gn ntail vdd sg13_hv_pmos w=1u l=1u ng=1
+xzn nout zn ntail vdd sg13_hv_pmos w=1u l=1u ng=1
+xmirrorn nmirror nmirror vss vss sg13_hv_nmos w=1u l=4u ng=1
+xcopyn nout nmirror vss vss sg13_hv_nmos w={ratio*1u} l=4u ng=1
+xdriven offp nout vss vss sg13_hv_nmos w=1u l=1u ng=1
+xloadn offp bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xtailp ptail nref vss vss sg13_hv_nmos w=2u l=4u ng=1
+xgp pmirror gp ptail vss sg13_hv_nmos w=1u l=1u ng=1
+xzp pout zp ptail vss sg13_hv_nmos w=1u l=1u ng=1
+xmirrorp pmirror pmirror vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+xcopyp pout pmirror vdd vdd sg13_hv_pmos w={ratio*1u} l=4u ng=1
+xdrivep offn pout vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+xloadp offn nref vss vss sg13_hv_nmos w=2u l=4u ng=1
+.endif
+
+* mode 2 reads the gate voltage against the threshold of a sense device
+.if (mode == 2)
+xsensen offp gn vss vss sg13_hv_nmos w={sense} l=1u ng=1
+xloadn offp bias vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1
+xsensep offn gp vdd vdd sg13_hv_pmos w={sense} l=1u ng=1
+xloadp offn nref vss vss sg13_hv_nmos w=0.5u l=4u ng=1
+.endif
+
+* mode 3 passes only the edge of the gate sense, through a kick capacitor
+.if (mode == 3)
+xsensen nsense gn vss vss sg13_hv_nmos w={sense} l=1u ng=1
+xloadn nsense bias vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1
+xsensep psense gp vdd vdd sg13_hv_pmos w={sense} l=1u ng=1
+xloadp psense nref vss vss sg13_hv_nmos w=0.5u l=4u ng=1
+xkickn nsense offp cap_cmim w={14u*sqrt(kick/0.296p)} l={14u*sqrt(kick/0.296p)}
+xrestoren offp bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xkickp psense offn cap_cmim w={14u*sqrt(kick/0.296p)} l={14u*sqrt(kick/0.296p)}
+xrestorep offn nref vss vss sg13_hv_nmos w=2u l=4u ng=1
+.endif
+
+* switches
+xpullgp gp offp vdd vdd sg13_hv_pmos w={switch} l=0.5u ng=1
+xpullgn gn offn vss vss sg13_hv_nmos w={switch} l=0.5u ng=1
+.if (clamp == 0)
+xpullzp zp offp vdd vdd sg13_hv_pmos w={switch} l={reset} ng=1
+xpullzn zn offn vss vss sg13_hv_nmos w={switch} l={reset} ng=1
+.endif
+
+* with clamp > 0 the capacitor nodes are reset to replicas of the output devices instead of the rails
+.if (clamp > 0)
+xclampp pclamp pclamp vdd vdd sg13_hv_pmos w={clamp} l=0.5u ng=1
+xsinkp pclamp nref vss vss sg13_hv_nmos w=0.5u l=4u ng=1
+xclampn nclamp nclamp vss vss sg13_hv_nmos w={0.4*clamp} l=0.5u ng=1
+xsourcen nclamp bias vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1
+xpullzp zp offp pclamp vdd sg13_hv_pmos w={switch} l={reset} ng=1
+xpullzn zn offn nclamp vss sg13_hv_nmos w={switch} l={reset} ng=1
+.endif
+.ends
+
 * whole buffer, with the nmos-input half left out when halves=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f
 xp in fb gp gn vdd vss bias phalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl} fl={fl} wd={wd} ld={ld}
 .if (halves == 2)
 xn in fb gp gn vdd vss bias nhalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl} fl={fl} wd={wd} ld={ld}
@@ -98,6 +160,9 @@ xrzn gn zn vss rppd w=0.5u l={1964u*rz/1meg}
 xczn zn vss cap_cmim w={14u*sqrt(cz/0.296p)} l={14u*sqrt(cz/0.296p)}
 xrzp gp zp vss rppd w=0.5u l={1964u*rz/1meg}
 xczp zp vdd cap_cmim w={14u*sqrt(cz/0.296p)} l={14u*sqrt(cz/0.296p)}
+.endif
+.if (aid > 0 && rz > 0)
+xaid gp gn zp zn vdd vss bias offaid mode={aid} ratio={aidratio} sense={aidsense} switch={aidswitch} reset={aidreset} clamp={aidclamp} kick={aidkick}
 .endif
 .if (cm > 0)
 cmn gn drv {cm}

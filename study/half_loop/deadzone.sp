@@ -6,7 +6,7 @@ dead zone of the column buffer with out held by a source
 vdd vdd 0 3.3
 ibias bias 0 0.2u
 vin in 0 {level}
-xb in out out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld}
+xb in out out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld} aid={aid} aidratio={aidratio} aidsense={aidsense} aidswitch={aidswitch} aidreset={aidreset} aidclamp={aidclamp} aidkick={aidkick}
 vforce out 0 {level}
 .dc vin {level-0.03} {level+0.03} 0.1m
 

@@ -6,7 +6,7 @@ loop gain of the column buffer by double injection at out
 vdd vdd 0 3.3
 ibias bias 0 0.2u
 vin in 0 {vin}
-xb in out drv vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld}
+xb in out drv vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld} aid={aid} aidratio={aidratio} aidsense={aidsense} aidswitch={aidswitch} aidreset={aidreset} aidclamp={aidclamp} aidkick={aidkick}
 vprobe out drv dc 0 ac 1
 iprobe 0 drv dc 0 ac 0
 iload 0 out {iload}

@@ -6,7 +6,7 @@ node impedances of the column buffer with the feedback opened for ac only
 vdd vdd 0 3.3
 ibias bias 0 0.2u
 vin in 0 {vin}
-xb in fb out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld}
+xb in fb out vdd 0 bias buffer halves={halves} kx={kx} kc={kc} mr={mr} rz={rz} cz={cz} cm={cm} wp={wp} wn={wn} rs={rs} cs={cs} kit={kit} cl={cl} fl={fl} wd={wd} ld={ld} aid={aid} aidratio={aidratio} aidsense={aidsense} aidswitch={aidswitch} aidreset={aidreset} aidclamp={aidclamp} aidkick={aidkick}
 iload 0 out {iload}
 xl out far ladder rsec={rsec} csec={csec}
 

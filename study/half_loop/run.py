@@ -34,7 +34,8 @@ GROUPS["all"] = GROUPS["corners"] + GROUPS["cases"]
 
 BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, "wn": 1e-6,
         "rz": 0, "cz": 0, "cm": 0, "rs": 0, "cs": 0, "kit": 0, "fl": 0,
-        "wd": 5e-6, "ld": 4.5e-6}
+        "wd": 5e-6, "ld": 4.5e-6, "aid": 0, "aidratio": 4, "aidsense": 1e-6, "aidswitch": 1e-6, "aidreset": 0.5e-6,
+        "aidclamp": 0, "aidkick": 30e-15}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -148,6 +149,52 @@ GROUPS_OF_CASES["rppd"] = ["rppd_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8", "rppd_k0p65
 grid("idle", kx=[0.65], mr=[0.85], rz=[0.5e6], cz=[1.4e-12], cl=[3e-6], wp=[8e-6], fl=[0])
 GROUPS_OF_CASES["idle"] += ["k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05", "start", "floor0p05_start",
                             "plan_k0p01_m0p95", "floor0p2_k0p01_m0p95"]
+
+
+AID_UNITS = {"aidratio": 1, "aidswitch": 1e6, "aidreset": 1e6, "aidclamp": 1e6}
+
+
+def aided(group, base, mode, **change):
+    name = f"aid{mode}_{base}" + "".join(f"_{key[3:]}{tag(value * AID_UNITS[key])}" for key, value in change.items())
+    CASES[name] = dict(CASES[base], aid=mode, **change)
+    GROUPS_OF_CASES.setdefault(group, []).append(name)
+
+
+# the turn-off aid on the best point of the structure study, reading rz (1), the gate level (2) and its edge (3)
+for mode in (1, 2, 3):
+    aided("fallback_aid_1", "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05", mode)
+
+# the aid with a lower rz and a larger cz, and the same points without it
+grid("fallback_aid_reference", kx=[0.65], mr=[0.85], rz=[0.25e6, 0.35e6], cz=[2e-12, 3e-12, 4e-12], cl=[3e-6],
+     wp=[8e-6], fl=[0.05])
+for name in list(GROUPS_OF_CASES["fallback_aid_reference"]):
+    aided("fallback_aid_2", name, 1)
+
+# trials between the second and third attempt, run at six conditions without the nodes and cut benches
+BEST = "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05"
+grid("fallback_aid_trial_points", kx=[0.65], mr=[0.85], rz=[0.3e6], cz=[1.4e-12, 2e-12], cl=[3e-6], wp=[8e-6],
+     fl=[0.05])
+for base, change in ((BEST, dict(aidratio=16)), ("k0p65_m0p85_rz350k_cz2p_cl3_wp8_fl0p05", dict(aidratio=16)),
+                     ("k0p65_m0p85_rz500k_cz1p4p_cl3_wp4p5_fl0p05", {}),
+                     ("k0p65_m0p85_rz350k_cz1p4p_cl3_wp4p5_fl0p05", dict(aidratio=16)),
+                     (BEST, dict(aidreset=8e-6)), (BEST, dict(aidreset=30e-6)),
+                     ("k0p65_m0p85_rz350k_cz2p_cl3_wp8_fl0p05", dict(aidreset=30e-6)),
+                     (BEST, dict(aidratio=2)), (BEST, dict(aidratio=8)), (BEST, dict(aidswitch=0.5e-6)),
+                     (BEST, dict(aidclamp=8e-6)), (BEST, dict(aidclamp=2e-6)),
+                     ("k0p65_m0p85_rz250k_cz3p_cl3_wp8_fl0p05", dict(aidclamp=8e-6)),
+                     ("k0p65_m0p85_rz300k_cz1p4p_cl3_wp8_fl0p05", dict(aidclamp=8e-6)),
+                     ("k0p65_m0p85_rz300k_cz2p_cl3_wp8_fl0p05", dict(aidclamp=8e-6)),
+                     ("k0p65_m0p85_rz350k_cz1p4p_cl3_wp8_fl0p05", dict(aidclamp=8e-6)),
+                     ("k0p65_m0p85_rz350k_cz2p_cl3_wp8_fl0p05", dict(aidclamp=8e-6))):
+    aided("fallback_aid_trials", base, 1, **change)
+
+# the aid resetting the capacitor nodes to a replica of the output devices, with half-width switches, on rz of
+# 400 and 500 kOhm and on the point of fewest misses
+grid("fallback_aid_reference", kx=[0.65], mr=[0.85], rz=[0.4e6], cz=[1.4e-12, 2e-12], cl=[3e-6], wp=[8e-6], fl=[0.05])
+for name in ("k0p65_m0p85_rz400k_cz1p4p_cl3_wp8_fl0p05", "k0p65_m0p85_rz400k_cz2p_cl3_wp8_fl0p05", BEST,
+             "k0p65_m0p85_rz500k_cz2p_cl3_wp8_fl0p05", "k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5"):
+    aided("fallback_aid_3", name, 1, aidswitch=0.5e-6, aidclamp=CASES[name]["wp"])
+GROUPS_OF_CASES["fallback_aid"] = [name for n in (1, 2, 3) for name in GROUPS_OF_CASES[f"fallback_aid_{n}"]]
 
 LEVELS = (0.1, 1.65, 3.2)
 LOADS = (0.0, 1e-6, -1e-6)

@@ -270,6 +270,21 @@ class CaseTest(unittest.TestCase):
             self.assertIn(f"_m{run.tag(point['mr'])}_", name)
             self.assertTrue(name.startswith(f"k{run.tag(point['kx'])}_"))
 
+    def test_aid_only_in_its_group(self):
+        aided = set(run.GROUPS_OF_CASES["fallback_aid"] + run.GROUPS_OF_CASES["fallback_aid_trials"])
+        self.assertEqual(len(run.GROUPS_OF_CASES["fallback_aid"]), 14)
+        for name, change in run.CASES.items():
+            self.assertEqual(change.get("aid", 0) > 0, name in aided, name)
+        self.assertEqual(run.BASE["aid"], 0)
+
+    def test_aid_names_reproduce_their_values(self):
+        for name in run.GROUPS_OF_CASES["fallback_aid"] + run.GROUPS_OF_CASES["fallback_aid_trials"]:
+            point = run.CASES[name]
+            self.assertTrue(name.startswith(f"aid{point['aid']}_k{run.tag(point['kx'])}_"), name)
+            for key, unit in run.AID_UNITS.items():
+                if key in point:
+                    self.assertIn(f"_{key[3:]}{run.tag(point[key] * unit)}", name)
+
 
 if __name__ == "__main__":
     unittest.main()
