@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
-.PHONY: all test run short plan floor map corners idle mismatch study
+.PHONY: all test run short plan floor map corners idle mismatch study aid aidtrials
 
 all: test run study
 
@@ -39,3 +39,10 @@ idle:
 # 40 fixed-seed samples of the kit's mismatch models
 mismatch:
 	$(RUN) mismatch --corners tt,ss_hot,ff_cold --samples 40 --table mismatch
+
+# the turn-off aid of the second fallback, with its points run without the aid
+aid:
+	$(RUN) fallback_aid fallback_aid_reference --corners all --benches loop,nodes,hold,step,cut,deadzone --table fallback_aid
+
+aidtrials:
+	$(RUN) fallback_aid_trials --corners tt,ss_hot,sf_hot,fs_cold,ff_cold_rwcs,compact_tt --benches loop,hold,step,deadzone --table fallback_aid_trials
