@@ -160,10 +160,11 @@ Review of the loop-structure change
 -----------------------------------
 
 The third review read the changed plan, its loop-structure table and the raw outputs of the runs
-behind it. The structure study (build step 2a) is the cover of every row. Its first part, the
-corners and design cases in ``study/half_loop``, is built. Its second part, the mismatch runs
-and the chosen point, is not built yet and stands in signoff/pending as build:structure_mismatch
-and build:loop_structure.
+behind it. The structure study (build step 2a) in ``study/half_loop`` is the cover of every row.
+Its corners, design cases, mismatch runs and both fallbacks of the plan are built. No point meets
+the structure table in full, so build:loop_structure stays in signoff/pending with the best
+figures, and the project document Loop structure gives the point and the rules that the engine
+starts from.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +182,9 @@ and build:loop_structure.
      - high
      - The error budget divides by the chosen g. Each side's trip point is bounded at mean plus
        3 sigma over 40 samples at tt, ss_hot and ff_cold, and the closure margin at 5 sigma.
-     - Mismatch runs of the structure study (step 2a, part 2, build:structure_mismatch); error
-       row with 40 samples (step 4).
+     - Mismatch runs of the structure study (``make -C study/half_loop mismatch``, with the
+       statistics, the missing-sample and worst-side cases in test_mismatch.py and the hand
+       estimate of ``make hand``); error row with 40 samples (step 4).
    * - L2
      - The worst side of the starting point is 1.97 mV, not the full width halved, and the centre
        of the window moves with the level.

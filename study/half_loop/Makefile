@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
-.PHONY: all test run short plan floor map corners idle mismatch study aid aidtrials
+.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study
 
 all: test run study
 
@@ -19,7 +19,7 @@ short:
 	$(RUN) first_cut_half first_cut final --table short
 
 # the structure study, at tt and then at every corner and design case
-study: plan floor map corners idle mismatch
+study: plan floor map corners idle stage aid both mismatch hand plot
 
 plan:
 	$(RUN) plan --table plan
@@ -36,6 +36,10 @@ corners:
 idle:
 	$(RUN) idle --corners all --benches hold,recovery --table idle
 
+# the second gain stage of the first fallback, in four attempts
+stage:
+	$(RUN) fallback_stage --corners all --benches loop,nodes,hold,step,cut,deadzone --table fallback_stage
+
 # 40 fixed-seed samples of the kit's mismatch models
 mismatch:
 	$(RUN) mismatch --corners tt,ss_hot,ff_cold --samples 40 --table mismatch
@@ -46,3 +50,17 @@ aid:
 
 aidtrials:
 	$(RUN) fallback_aid_trials --corners tt,ss_hot,sf_hot,fs_cold,ff_cold_rwcs,compact_tt --benches loop,hold,step,deadzone --table fallback_aid_trials
+
+# both fallbacks together
+both:
+	$(RUN) fallback_both --corners all --benches loop,nodes,hold,step,cut,deadzone --table fallback_both
+
+# hand estimates against the mismatch runs, and the factor of each side and level
+hand:
+	python3 hand.py k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 --level 0.1
+	python3 hand.py k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 --level 3.2
+	python3 hand.py k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 --factors all
+
+# the window against the margin over the map, drawn into doc/
+plot:
+	python3 plot.py --table map

@@ -84,6 +84,19 @@ def factors(windows, pairs, m, kx):
     return rows
 
 
+PIVOT = ("corner", *(f"{side}_{level:g}" for level in HALVES_AT for side in ("lower", "upper")),
+         *(f"gm_id_{level:g}" for level in HALVES_AT))
+
+
+def pivot(rows):
+    table = {}
+    for row in rows:
+        entry = table.setdefault(row["corner"], {"corner": row["corner"]})
+        entry[f"{row['side']}_{row['level']:g}"] = row["factor"]
+        entry[f"gm_id_{row['level']:g}"] = row["gm_id"]
+    return list(table.values())
+
+
 def compare(hand, simulated):
     rows, agreed = [], True
     for figure in ("lower_sigma_mv", "upper_sigma_mv", "window_sigma_mv", "closure_sigma"):
@@ -130,6 +143,7 @@ def main():
             sys.exit(f"error: {error}")
         text = f"Factor of each side and level against the one-sided estimate, {arguments.case}.\n\n"
         text += run.table(rows, ("corner", "level", "side", "trip_mv", "gm_id", "estimate_mv", "factor"))
+        text += "\n" + run.table(pivot(rows), PIVOT)
         (run.BUILD / f"factors_{arguments.case}.md").write_text(text)
         print(text)
         return 0

@@ -245,6 +245,21 @@ for name in ("k0p65_m0p85_rz400k_cz1p4p_cl3_wp8_fl0p05", "k0p65_m0p85_rz400k_cz2
     aided("fallback_aid_3", name, 1, aidswitch=0.5e-6, aidclamp=CASES[name]["wp"])
 GROUPS_OF_CASES["fallback_aid"] = [name for n in (1, 2, 3) for name in GROUPS_OF_CASES[f"fallback_aid_{n}"]]
 
+# both fallbacks together: the aid on the second-stage points of 32, 48 and 80 um outputs
+for width in (32, 48, 80):
+    name = f"stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp{width}_fl0p05_wd1_ld1_kl1_rppd"
+    aided("fallback_both", name, 1, aidswitch=0.5e-6, aidclamp=CASES[name]["wp"])
+
+# the points of the structure study run under mismatch
+GROUPS_OF_CASES["mismatch"] = [
+    "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
+    "k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5",
+    "k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld",
+    "aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8",
+    "stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd",
+    "stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd",
+]
+
 LEVELS = (0.1, 1.65, 3.2)
 LOADS = (0.0, 1e-6, -1e-6)
 HOLD_US = 10.0

@@ -320,6 +320,15 @@ class HandTest(unittest.TestCase):
         self.assertAlmostEqual(rows[1]["factor"], 2.0 / hand.one_sided_mv(0.85, 0.5, 20.0))
         self.assertAlmostEqual(rows[0]["factor"], 1.0 / hand.one_sided_mv(0.85, 0.5, 20.0))
 
+    def test_pivot_keeps_each_corner_in_one_row(self):
+        windows = {level: {"lower_device_mv": -1.0, "upper_device_mv": 2.0} for level in (0.1, 1.65, 3.2)}
+        pairs = {(level, side): {"xp": 20.0, "xn": 30.0} for level in (0.1, 1.65, 3.2) for side in ("lower", "upper")}
+        rows = [dict(row, corner=corner) for corner in ("tt", "ss_hot") for row in hand.factors(windows, pairs, 0.85, 0.5)]
+        table = hand.pivot(rows)
+        self.assertEqual([entry["corner"] for entry in table], ["tt", "ss_hot"])
+        self.assertEqual(sorted(table[0]), sorted(hand.PIVOT))
+        self.assertAlmostEqual(table[1]["upper_3.2"], 2.0 / hand.one_sided_mv(0.85, 0.5, 30.0))
+
     def test_agreement_just_inside_and_past_in_both_senses(self):
         simulated = {"lower_sigma_mv": 1.0, "upper_sigma_mv": 1.0, "window_sigma_mv": 1.0, "closure_sigma": 1.0}
         for value, agrees in ((1.49, True), (1.51, False), (0.67, True), (0.66, False)):

@@ -271,11 +271,18 @@ class CaseTest(unittest.TestCase):
             self.assertTrue(name.startswith(f"k{run.tag(point['kx'])}_"))
 
     def test_aid_only_in_its_group(self):
-        aided = set(run.GROUPS_OF_CASES["fallback_aid"] + run.GROUPS_OF_CASES["fallback_aid_trials"])
+        aided = set(run.GROUPS_OF_CASES["fallback_aid"] + run.GROUPS_OF_CASES["fallback_aid_trials"]
+                    + run.GROUPS_OF_CASES["fallback_both"])
         self.assertEqual(len(run.GROUPS_OF_CASES["fallback_aid"]), 14)
         for name, change in run.CASES.items():
             self.assertEqual(change.get("aid", 0) > 0, name in aided, name)
         self.assertEqual(run.BASE["aid"], 0)
+
+    def test_both_fallbacks_keep_the_second_stage(self):
+        self.assertEqual(len(run.GROUPS_OF_CASES["fallback_both"]), 3)
+        for name in run.GROUPS_OF_CASES["fallback_both"]:
+            point = run.CASES[name]
+            self.assertEqual((point["form"], point["aid"], point["aidclamp"]), (1, 1, point["wp"]), name)
 
     def test_aid_names_reproduce_their_values(self):
         for name in run.GROUPS_OF_CASES["fallback_aid"] + run.GROUPS_OF_CASES["fallback_aid_trials"]:

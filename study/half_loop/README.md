@@ -7,7 +7,10 @@ the first cut at tt until one schematic passes the loop, hold and step benches t
 second part is the structure study of build step 2a: it runs the decks at the five corners and in
 the two design cases, reproduces the loop-structure table of the plan, and maps the worst side of
 the window and the far-end error against the least phase margin over k, m, rz, cz, the copy size
-and the output width. Mismatch runs and the choice of the point are not part of it yet.
+and the output width. It then runs the kit's mismatch models, checks their spread against a hand
+estimate, and tries both fallbacks of the plan: a second stage that keeps the matched copies off
+the load lines, and a turn-off aid. The point and the rules that the engine takes from the study
+are given in the project document Loop structure.
 
 ## The case
 
@@ -971,17 +974,287 @@ tt on the full-range step, measured from out crossing the target until the outpu
 below 1% of its peak current. A slow tail counts in full, as in the starting point (3.04 us at tt
 with 17.1 mV of overshoot), so this delay bounds the overshoot only loosely.
 
+### Mismatch
+
+`make mismatch` runs 40 samples of the kit's mismatch sections (mos_tt_mismatch, mos_ss_mismatch,
+mos_ff_mismatch with the matching rhigh and cap_cmim sections) at tt, ss_hot and ff_cold. Sample n
+has its own folder and the seed 1000 + n (`.option seed`), so every sample draws the same numbers
+in every case and corner. Each sample runs the hold bench and the dead-zone deck. The pair, the
+load diodes, the cross-coupled devices, the floor devices and, in the second-stage halves, the
+link devices have mm_ok=0, because in the buffer they lie between the input and output choppers,
+which invert their offset every phase. The link mirror and the comparator copies keep the kit's
+mismatch.
+
+A sample reads its trip points from the currents of the two output devices, not from their sum:
+the lower trip point is where the output NMOS falls below 100 nA and the upper one where the
+output PMOS rises above it. While the window is open the two readings agree with the dead-zone
+figures above. When mismatch closes the window, both devices conduct together, the upper trip
+point lies below the lower one and the window width turns negative. For each side and level the
+table gives the mean and sigma over the samples and mean plus 3 sigma in magnitude. The closure
+margin at each level is the mean width of the window over its sigma. A common offset of the copies
+moves both trip points and leaves the width unchanged, and only the difference between the two
+comparators of a half can close the window. The summary row judges the worst side at mean plus
+3 sigma against 2.3 mV, the least closure margin against 5 and the greatest iq_ua of any sample
+against 5 uA. A sample with a missing or unreadable run fails the row.
+
+The table below is copied from build/study/half_loop/mismatch.md.
+
+| case | corner | samples | side_3sigma_mv | side_at | closure_sigma | closure_at | iq_ua | iq_sample | ripple_mv | far_error_mv | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | tt | 40 | 3.03 | upper at 0.1 V | 4.2 | 0.1 V | 3.74 | s05 | 0.845 | 2.34 | side_3sigma_mv closure_sigma |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | tt | 40 | 2.37 | upper at 0.1 V | 3.52 | 0.1 V | 4.76 | s05 | 0.511 | -1.77 | side_3sigma_mv closure_sigma |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | tt | 40 | 2.92 | upper at 0.1 V | 4.38 | 3.2 V | 3.73 | s05 | 0.722 | 2.09 | side_3sigma_mv closure_sigma |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | tt | 40 | 3.03 | upper at 0.1 V | 4.2 | 0.1 V | 4.39 | s05 | 0.844 | -3.56 | side_3sigma_mv closure_sigma |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | tt | 40 | 2.99 | lower at 0.1 V | 4.41 | 3.2 V | 5.25 | s14 | 2.91 | -2.92 | side_3sigma_mv closure_sigma iq_ua |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | tt | 40 | 2.23 | lower at 0.1 V | 10.1 | 3.2 V | 5.19 | s14 | 3.38 | 3.7 | iq_ua |
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | ss_hot | 40 | 3.47 | upper at 0.1 V | 5.83 | 0.1 V | 3.67 | s05 | 0.755 | 3.81 | side_3sigma_mv |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | ss_hot | 40 | 2.72 | upper at 0.1 V | 4.99 | 0.1 V | 4.67 | s05 | 1.15 | 2.49 | side_3sigma_mv closure_sigma |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | ss_hot | 40 | 3.38 | upper at 0.1 V | 5.94 | 3.2 V | 3.7 | s05 | 1.04 | 3.37 | side_3sigma_mv |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | ss_hot | 40 | 3.47 | upper at 0.1 V | 5.83 | 0.1 V | 4.27 | s05 | 1.56 | 3.84 | side_3sigma_mv |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | ss_hot | 40 | 3.11 | lower at 0.1 V | 5.94 | 3.2 V | 5.27 | s14 | 1.45 | 3.32 | side_3sigma_mv iq_ua |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | ss_hot | 40 | 2.43 | lower at 0.1 V | 13.9 | 3.2 V | 5.23 | s14 | 3.29 | 4.43 | side_3sigma_mv iq_ua |
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | ff_cold | 40 | 2.65 | upper at 0.1 V | 3.2 | 0.1 V | 3.84 | s05 | 1.49 | -1.9 | side_3sigma_mv closure_sigma |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | ff_cold | 40 | 2.09 | upper at 0.1 V | 2.57 | 0.1 V | 4.89 | s05 | 1 | -1.59 | closure_sigma |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | ff_cold | 40 | 2.55 | upper at 0.1 V | 3.4 | 3.2 V | 3.78 | s05 | 1.42 | -2.02 | side_3sigma_mv closure_sigma |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | ff_cold | 40 | 2.65 | upper at 0.1 V | 3.2 | 0.1 V | 4.54 | s05 | 1.35 | -3.09 | side_3sigma_mv closure_sigma |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | ff_cold | 40 | 3 | lower at 0.1 V | 3.4 | 0.1 V | 5.19 | s14 | 2.99 | 2.87 | side_3sigma_mv closure_sigma iq_ua |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | ff_cold | 40 | 2.16 | lower at 0.1 V | 8.91 | 0.1 V | 5.12 | s14 | 2.46 | 3.18 | iq_ua |
+
+Per side and level:
+
+| case | corner | level | lower_mean_mv | lower_sigma_mv | lower_3sigma_mv | upper_mean_mv | upper_sigma_mv | upper_3sigma_mv | window_mean_mv | window_sigma_mv | closure_sigma |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | tt | 0.1 | -0.664 | 0.48 | 2.1 | 1.41 | 0.539 | 3.03 | 2.07 | 0.493 | 4.2 |
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | tt | 1.65 | -0.857 | 0.342 | 1.88 | 1.05 | 0.299 | 1.94 | 1.9 | 0.361 | 5.27 |
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | tt | 3.2 | -1.04 | 0.455 | 2.41 | 0.834 | 0.385 | 1.99 | 1.88 | 0.404 | 4.65 |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | tt | 0.1 | -0.377 | 0.397 | 1.57 | 1.05 | 0.441 | 2.37 | 1.43 | 0.405 | 3.52 |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | tt | 1.65 | -0.588 | 0.293 | 1.47 | 0.776 | 0.247 | 1.52 | 1.36 | 0.303 | 4.5 |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | tt | 3.2 | -0.787 | 0.388 | 1.95 | 0.608 | 0.329 | 1.6 | 1.4 | 0.349 | 4 |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | tt | 0.1 | -0.987 | 0.417 | 2.24 | 1.48 | 0.479 | 2.92 | 2.47 | 0.433 | 5.69 |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | tt | 1.65 | -0.941 | 0.307 | 1.86 | 1.03 | 0.272 | 1.85 | 1.97 | 0.326 | 6.05 |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | tt | 3.2 | -0.964 | 0.436 | 2.27 | 0.762 | 0.367 | 1.86 | 1.73 | 0.394 | 4.38 |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | tt | 0.1 | -0.664 | 0.48 | 2.1 | 1.41 | 0.539 | 3.03 | 2.07 | 0.493 | 4.2 |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | tt | 1.65 | -0.857 | 0.342 | 1.88 | 1.05 | 0.299 | 1.94 | 1.9 | 0.361 | 5.27 |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | tt | 3.2 | -1.04 | 0.455 | 2.41 | 0.834 | 0.385 | 1.99 | 1.88 | 0.404 | 4.65 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | tt | 0.1 | -1.52 | 0.491 | 2.99 | 0.591 | 0.5 | 2.09 | 2.11 | 0.468 | 4.51 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | tt | 1.65 | -0.899 | 0.264 | 1.69 | 0.754 | 0.267 | 1.55 | 1.65 | 0.266 | 6.22 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | tt | 3.2 | -0.44 | 0.326 | 1.42 | 0.885 | 0.344 | 1.92 | 1.33 | 0.301 | 4.41 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | tt | 0.1 | -1.51 | 0.239 | 2.23 | 1.05 | 0.246 | 1.79 | 2.56 | 0.234 | 11 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | tt | 1.65 | -1.03 | 0.135 | 1.44 | 0.928 | 0.128 | 1.31 | 1.96 | 0.135 | 14.6 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | tt | 3.2 | -0.679 | 0.166 | 1.18 | 0.878 | 0.166 | 1.38 | 1.56 | 0.154 | 10.1 |
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | ss_hot | 0.1 | -1.1 | 0.488 | 2.57 | 1.82 | 0.548 | 3.47 | 2.92 | 0.502 | 5.83 |
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | ss_hot | 1.65 | -1.28 | 0.361 | 2.37 | 1.44 | 0.317 | 2.39 | 2.72 | 0.378 | 7.2 |
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | ss_hot | 3.2 | -1.46 | 0.485 | 2.91 | 1.19 | 0.413 | 2.42 | 2.65 | 0.435 | 6.08 |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | ss_hot | 0.1 | -0.721 | 0.405 | 1.94 | 1.36 | 0.453 | 2.72 | 2.08 | 0.417 | 4.99 |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | ss_hot | 1.65 | -0.917 | 0.308 | 1.84 | 1.06 | 0.267 | 1.86 | 1.98 | 0.324 | 6.12 |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | ss_hot | 3.2 | -1.1 | 0.421 | 2.37 | 0.874 | 0.355 | 1.94 | 1.98 | 0.374 | 5.29 |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | ss_hot | 0.1 | -1.37 | 0.442 | 2.7 | 1.88 | 0.5 | 3.38 | 3.25 | 0.46 | 7.06 |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | ss_hot | 1.65 | -1.37 | 0.333 | 2.37 | 1.44 | 0.303 | 2.35 | 2.81 | 0.358 | 7.87 |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | ss_hot | 3.2 | -1.46 | 0.49 | 2.93 | 1.19 | 0.417 | 2.44 | 2.64 | 0.445 | 5.94 |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | ss_hot | 0.1 | -1.1 | 0.488 | 2.57 | 1.82 | 0.548 | 3.47 | 2.92 | 0.502 | 5.83 |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | ss_hot | 1.65 | -1.28 | 0.361 | 2.37 | 1.44 | 0.317 | 2.39 | 2.72 | 0.378 | 7.2 |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | ss_hot | 3.2 | -1.46 | 0.485 | 2.91 | 1.19 | 0.413 | 2.42 | 2.65 | 0.435 | 6.08 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | ss_hot | 0.1 | -1.77 | 0.448 | 3.11 | 0.846 | 0.455 | 2.21 | 2.61 | 0.426 | 6.13 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | ss_hot | 1.65 | -1.23 | 0.271 | 2.05 | 1.08 | 0.282 | 1.93 | 2.31 | 0.276 | 8.37 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | ss_hot | 3.2 | -0.742 | 0.377 | 1.87 | 1.27 | 0.389 | 2.44 | 2.01 | 0.339 | 5.94 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | ss_hot | 0.1 | -1.77 | 0.222 | 2.43 | 1.3 | 0.226 | 1.98 | 3.07 | 0.215 | 14.3 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | ss_hot | 1.65 | -1.38 | 0.135 | 1.79 | 1.27 | 0.136 | 1.67 | 2.65 | 0.136 | 19.5 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | ss_hot | 3.2 | -1.03 | 0.183 | 1.58 | 1.26 | 0.19 | 1.84 | 2.3 | 0.165 | 13.9 |
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | ff_cold | 0.1 | -0.359 | 0.458 | 1.73 | 1.13 | 0.507 | 2.65 | 1.49 | 0.465 | 3.2 |
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | ff_cold | 1.65 | -0.574 | 0.324 | 1.54 | 0.792 | 0.271 | 1.6 | 1.37 | 0.327 | 4.18 |
+| k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | ff_cold | 3.2 | -0.775 | 0.424 | 2.05 | 0.602 | 0.344 | 1.63 | 1.38 | 0.378 | 3.64 |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | ff_cold | 0.1 | -0.134 | 0.373 | 1.25 | 0.839 | 0.418 | 2.09 | 0.974 | 0.379 | 2.57 |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | ff_cold | 1.65 | -0.363 | 0.267 | 1.16 | 0.58 | 0.229 | 1.27 | 0.943 | 0.276 | 3.42 |
+| k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 | ff_cold | 3.2 | -0.575 | 0.356 | 1.64 | 0.433 | 0.295 | 1.32 | 1.01 | 0.315 | 3.2 |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | ff_cold | 0.1 | -0.732 | 0.388 | 1.9 | 1.2 | 0.449 | 2.55 | 1.93 | 0.405 | 4.77 |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | ff_cold | 1.65 | -0.669 | 0.271 | 1.48 | 0.763 | 0.243 | 1.49 | 1.43 | 0.287 | 5 |
+| k0p65_m0p85_rz500k_cz1p4p_cl4p5_wp8_fl0p05_wd1_ld | ff_cold | 3.2 | -0.661 | 0.379 | 1.8 | 0.503 | 0.322 | 1.47 | 1.16 | 0.342 | 3.4 |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | ff_cold | 0.1 | -0.359 | 0.458 | 1.73 | 1.13 | 0.507 | 2.65 | 1.49 | 0.465 | 3.2 |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | ff_cold | 1.65 | -0.574 | 0.324 | 1.54 | 0.792 | 0.271 | 1.6 | 1.37 | 0.327 | 4.18 |
+| aid1_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05_switch0p5_clamp8 | ff_cold | 3.2 | -0.775 | 0.424 | 2.05 | 0.602 | 0.344 | 1.63 | 1.38 | 0.378 | 3.64 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | ff_cold | 0.1 | -1.38 | 0.539 | 3 | 0.347 | 0.541 | 1.97 | 1.73 | 0.508 | 3.4 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | ff_cold | 1.65 | -0.655 | 0.245 | 1.39 | 0.518 | 0.242 | 1.24 | 1.17 | 0.246 | 4.77 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd | ff_cold | 3.2 | -0.241 | 0.277 | 1.07 | 0.627 | 0.288 | 1.49 | 0.868 | 0.255 | 3.4 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | ff_cold | 0.1 | -1.37 | 0.265 | 2.16 | 0.863 | 0.266 | 1.66 | 2.23 | 0.25 | 8.91 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | ff_cold | 1.65 | -0.776 | 0.117 | 1.13 | 0.67 | 0.123 | 1.04 | 1.45 | 0.125 | 11.6 |
+| stage_k0p7_m0p85_rz105k_cz1p5p_cl6_wp80_fl0p05_wd1_ld1_cw11_mw6_ml8_kl1_rppd | ff_cold | 3.2 | -0.447 | 0.134 | 0.848 | 0.629 | 0.135 | 1.03 | 1.08 | 0.116 | 9.27 |
+
+The points are:
+
+- k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05, the best point of the trade at tt,
+- the same with K = 1.5 and m = 0.88 (copies 1.5 times larger), and with load diodes of 1 um and
+  the copies at 4.5 um (_wd1_ld),
+- the same point with the turn-off aid of the second fallback,
+- the second-stage point of the first fallback (attempt 2, B below), and the same with matched
+  copies of four times the area (attempt 3, P below).
+
+The gate-RC point and the same point with the turn-off aid share their trip points, since the
+aid is off at DC. Each side at mean plus 3 sigma reaches 2.65 to 3.47 mV and the closure margin
+falls to 3.2 sigma at ff_cold, where the window is narrowest (1.49 mV at 0.1 V). K = 1.5 with
+m = 0.88 brings the worst side to 2.09 to 2.72 mV but narrows the window, and its closure margin
+falls to 2.57. The second-stage point B has three matched pairs in each comparator path instead
+of two and does not do better (2.99 to 3.11 mV, 3.4 to 5.94 sigma), and its link mirror takes the
+supply current of every sample past 5 uA. With copies of four times the area (P) the closure
+margin is 8.9 to 13.9 sigma and the sides 2.16 to 2.43 mV, which is what the copy-size rule of
+the Loop structure document predicts, but P has no phase margin.
+
+The seed of a sample fixes the draws of the instances in the order of the netlist, so all points
+of one form (phalf with or without the aid, or phalf2) share their draws. An earlier run of the
+gate-RC point, made before phalf2 was added to cell.sp, drew other numbers with the same seeds:
+its window sigma at 0.1 V at tt was 0.429 mV against 0.493 mV here, and the worst side 2.60
+against 3.03 mV. A sigma from 40 samples carries about 11 % of sampling uncertainty, and this pair
+of runs differs by about 1.3 times that.
+
+### Hand estimate
+
+hand.py checks the sigma of the trip points and the closure margin against a hand estimate. It
+runs the operating point (sigma.sp) at each nominal trip point and takes gm/ID, the drain current
+and the area of every copy from the PSP instances. Each copy's current sigma is
+
+    sigma_I / I = sqrt((gm/ID x A / sqrt(W L))^2 + (B / sqrt(W L))^2 + (3 nm / W)^2 + (3 nm / L)^2)
+
+with A and B the kit's one-device coefficients (7 mV um and 0.5 % um for sg13_hv_nmos, 4.5 mV um
+and 0.4 % um for sg13_hv_pmos), which hand.py reads from the installed kit. The upper trip point
+depends on xlink, xlinkd, xupp and xdownp, the lower one on xlink, xlinkd, xupn and xdownn. Their
+current sigmas add in squares and the sum divides by g = (1 + k)/(1 - k) and the gm/ID of the
+pair. The window width depends only on xupp, xdownp, xupn and xdownn, because the link is common
+to both comparators. The estimate is made at 0.1 V and 3.2 V, where one half works alone, on
+k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 at tt (`make hand`, build/study/half_loop/hand_*.md).
+hand.py fails when a ratio falls outside 0.67 to 1.5.
+
+At 0.1 V:
+
+| figure | hand | simulated | ratio | agrees |
+|---|---|---|---|---|
+| lower_sigma_mv | 0.404 | 0.48 | 0.842 | yes |
+| upper_sigma_mv | 0.437 | 0.539 | 0.81 | yes |
+| window_sigma_mv | 0.42 | 0.493 | 0.853 | yes |
+| closure_sigma | 4.79 | 4.2 | 1.14 | yes |
+
+At 3.2 V:
+
+| figure | hand | simulated | ratio | agrees |
+|---|---|---|---|---|
+| lower_sigma_mv | 0.368 | 0.455 | 0.81 | yes |
+| upper_sigma_mv | 0.349 | 0.385 | 0.908 | yes |
+| window_sigma_mv | 0.358 | 0.404 | 0.886 | yes |
+| closure_sigma | 5.08 | 4.65 | 1.09 | yes |
+
+The copies at the trip points of 0.1 V:
+
+| device | side | gm_id | area_um2 | ids_ua | sigma_pct |
+|---|---|---|---|---|---|
+| xp.xlink | upper | 19.8 | 16.5 | 0.277 | 3.42 |
+| xp.xlinkd | upper | 10.4 | 12 | 0.278 | 1.36 |
+| xp.xupp | upper | 10.4 | 12 | 0.277 | 1.36 |
+| xp.xdownp | upper | 19.2 | 14 | 0.276 | 3.59 |
+| xp.xin | upper | 25.9 | 24 | 0.296 | 2.4 |
+| xp.xlink | lower | 19.3 | 16.5 | 0.312 | 3.33 |
+| xp.xlinkd | lower | 9.93 | 12 | 0.312 | 1.3 |
+| xp.xupn | lower | 9.93 | 12 | 0.314 | 1.3 |
+| xp.xdownn | lower | 19.7 | 19.4 | 0.312 | 3.13 |
+| xp.xin | lower | 25.8 | 24 | 0.304 | 2.39 |
+
+The rows of xin give the gm/ID that the estimate divides by; the pair carries no mismatch in the
+samples. The copies of lb (xdownp, 14 um2, and xdownn, 19.4 um2) and the link copy (xlink,
+16.5 um2) work at a gm/ID near 19 to 20 /V and carry 3.1 to 3.6 % of current sigma each. The PMOS
+link mirror (12 um2) works near 10 /V and adds 1.3 to 1.4 % each. The NMOS copies set the result.
+The estimate reads 0.81 to 0.91 of the simulated sigmas. It leaves out the bias and tail devices,
+which keep their mismatch in the samples, and a sigma from 40 samples carries about 11 % of
+sampling uncertainty.
+
+### Factor of each side and level
+
+`hand.py --factors` reads the pair's gm/ID at every trip point (pairs.sp) and divides each side
+by the one-sided estimate 2 (1 - m) / ((1 + m) g gm/ID). At 1.65 V it takes the mean gm/ID of the
+two pairs. The factors of k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 (`make hand`,
+build/study/half_loop/factors_k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05.md):
+
+| corner | lower_0.1 | upper_0.1 | lower_1.65 | upper_1.65 | lower_3.2 | upper_3.2 | gm_id_0.1 | gm_id_1.65 | gm_id_3.2 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.531 | 0.983 | 0.708 | 0.751 | 0.949 | 0.614 | 25.8 | 26.9 | 29.6 |
+| ss_hot | 0.654 | 0.987 | 0.785 | 0.781 | 0.994 | 0.72 | 19.8 | 20.3 | 22.5 |
+| ff_cold | 0.381 | 0.967 | 0.602 | 0.697 | 0.882 | 0.541 | 32.4 | 34.2 | 37.1 |
+| sf_hot | 0.644 | 0.987 | 0.779 | 0.778 | 0.99 | 0.666 | 20.1 | 20.6 | 22.6 |
+| fs_cold | 0.458 | 1.02 | 0.652 | 0.699 | 0.957 | 0.581 | 31.8 | 33.7 | 36.9 |
+| ff_cold_rwcs | 0.381 | 0.967 | 0.602 | 0.697 | 0.882 | 0.541 | 32.4 | 34.2 | 37.1 |
+| compact_tt | 0.531 | 0.983 | 0.708 | 0.751 | 0.949 | 0.614 | 25.8 | 26.9 | 29.6 |
+
+The outer side at each end of the range (upper at 0.1 V, lower at 3.2 V) stays at 0.88 to 1.02 of
+the estimate at every condition. The inner sides are 0.38 to 0.78 of it and fall at the cold
+corners. The estimate itself follows the pair's gm/ID, which goes from 37 /V at ff_cold to 20 /V
+at ss_hot, so the worst side is set at the hot corners.
+
+### First fallback: a second stage without matched copies
+
+In the halves phalf2 and nhalf2 (form = 1) the load lines carry no matched copy. A small link
+device on each line (xlinka, xlinkb) copies the line current into a PMOS diode (da, db). The
+pull-ups of gp and gn (xupp, xupn) are copies of da. The pull-downs come from db through a PMOS
+copy (xturn) into an NMOS diode nb, whose copies sink m and 1/m of it from gp and gn (xdownp,
+xdownn). A diode node has the pole gm/C instead of (1 - k) gm/C, so the matched copies can hang
+there. The output chopper then swaps the drains of the link devices, which puts them between the
+choppers with the pair and the load. The NMOS-input half is the mirror image. diodes.sp reads the
+poles of da, db and nb of both halves at 1.65 V with 1 uA sourced and sunk, as part of the nodes
+bench.
+
+| Device (phalf2) | Type | W / L (um) | Function |
+|---|---|---|---|
+| xbias, xtail, xin, xfb | as in phalf | | bias, tail and pair |
+| xloada, xloadb | sg13_hv_nmos | wd / ld | diode loads on la and lb |
+| xcrossa, xcrossb | sg13_hv_nmos | k wd / ld | cross-coupled pair |
+| xlinka, xlinkb | sg13_hv_nmos | kl (1 + k) wd / ld | link devices into da and db |
+| xdioda, xdiodb | sg13_hv_pmos | kl mw / ml | link diodes da and db |
+| xupp, xupn | sg13_hv_pmos | K mw / ml | copies of da, pull-ups of gp and gn |
+| xturn | sg13_hv_pmos | kl mw / ml | copy of db into nb |
+| xdiodnb | sg13_hv_nmos | kl cw / cl | diode nb |
+| xdownp, xdownn | sg13_hv_nmos | m K cw / cl and K cw / (m cl) | copies of nb, pull-downs of gp and gn |
+| xfloora, xfloorb | sg13_hv_pmos | fl x 10 / 20 | floor current |
+
+In nhalf2 the link diodes, xturn and the gate-node copies of da are sg13_hv_nmos of mw/2 by ml, and
+nb with its copies is sg13_hv_pmos. kl is the link current over the line current. `make stage`
+runs the four attempts at every condition (build/study/half_loop/fallback_stage.md); the case
+names carry the values, with _rppd for rppd in place of rhigh.
+
+| Attempt | Point | What it showed |
+|---|---|---|
+| 1 | k 0.65 and 0.8, rz 0.5 MOhm, cz 1.4 pF (rhigh), wp 8 um, 1 um load diodes, copies as at cl = 3 um | The line pole moves from 1.2 to 1.3 MHz to 15 MHz at tt. Without it the loop gain stays high above the gate zero and the crossing climbs to 6.7 MHz at tt and 10.3 MHz at ff_cold_rwcs, where the gate path with the da and nb poles lags 115 to 133 degrees. The margin is 21 degrees at tt and negative at fs_cold and ff_cold_rwcs. |
+| 2 | k 0.7, rz 105 kOhm, cz 1.5 and 1.6 pF, rppd, wp 32 to 80 um (sweeps in the groups fallback_stage_2_sweep1 to 6) | With rz cut to a fifth and rppd, whose temperature coefficient is small, the margin is at least 45 degrees at all five corners and at ff_cold_rwcs (B, wp 80 um: 46.2 to 59.4 degrees). The same point with rhigh keeps 32.3 degrees at ff_cold_rwcs. The holds of B fail at every condition but ss_hot (ripple 1.1 to 3.5 mV), and its far-end error reaches 2.3 to 2.8 mV at ss_hot, sf_hot and fs_cold: after a 20 mV step the output passes the far trip point and the other gate creeps from its rail through cz. The hot overshoot stays within 30 mV only with outputs of 48 to 80 um. iq_ua reaches 4.97 uA at the hot corners, because the link mirror adds about 1.2 uA. compact_tt keeps 38 degrees. |
+| 3 | attempt 2 with the matched copies at four times the area (P), with a lower crossing (Q), and in strong inversion at the first area (R) | The diode nodes now carry the capacitance that the lines carried. P puts da and nb at 1.25 to 1.3 MHz against a crossing of 1.9 to 2.1 MHz at the cold corners, and the margin falls to 22 to 32 degrees at every condition. Q collapses at hot (85 mV overshoot), and R keeps 29 to 38 degrees. |
+| 4 | attempt 2 with the copies in strong inversion at a quarter of the area (cw 0.5 um, cl 10 and 12 um, mw 0.5 um, ml 12 um) | The margin stays at 36 to 47 degrees, below 45 at ss_hot, ff_cold, sf_hot and ff_cold_rwcs, and iq_ua reaches 5.5 and 5.7 uA at sf_hot. |
+
+Point B of attempt 2 meets the phase margin where the gate-RC structure cannot, and misses the
+holds, the supply current under mismatch and the compact ladder. The copy size that the closure
+margin asks for brings the slow node back, now at the diode nodes.
+
+### Second fallback: the turn-off aid
+
+{{AID}}
+
+### Both fallbacks together
+
+`make both` runs the aid of the third attempt on the second-stage points of 32, 48 and 80 um
+outputs (build/study/half_loop/fallback_both.md). The aid does not shorten the hot turn-off of
+these points (overshoot 26.1 to 67.2 mV at ss_hot, against 24.8 to 66.1 mV without it), the holds
+still ripple by 1.7 to 3.4 mV at the cold corners, and the aid's own bias raises iq_ua to 5.4 to
+5.6 uA at every condition.
+
 ## Conclusion of the structure study
 
 No point of this structure meets the structure table at every corner and in both design cases.
 At tt 11 mapped points meet every figure. At the corners the cold cases need a lower loop gain
 and the hot cases a faster turn-off and a narrower window, and rz, cz, K and m each move one of
 these against the other. The plan expects one point of this structure to hold at every corner,
-so here the study and the plan disagree. The plan's next steps, in its order, are a second gain
-stage without matched copies and a turn-off aid that pulls a gate to its rail when the opposite
-comparator trips. Both attack what the corners show: the gate node that must be both slow for the
-loop and fast for the turn-off. They belong to the second part of the study, with the mismatch
-runs.
+so here the study and the plan disagree.
+
+Neither fallback of the plan closes the table. The second stage takes the load lines out of the
+loop and holds 45 degrees at every corner and at ff_cold_rwcs, but only with rppd, 80 um outputs
+and a link mirror that takes the supply current past 5 uA under mismatch, and its holds miss. The
+turn-off aid fixes the hot overshoot of the gate-RC point and leaves its cold margin where it
+was. Under mismatch the copies at 3 um give each side 2.65 to 3.47 mV at mean plus 3 sigma and a
+closure margin of 3.2 to 5.8 sigma. Copies large enough for the closure margin slow whichever node
+carries them below the crossing. The gate-RC point with the aid has the fewest misses over the
+whole table (19 of 58 judged figures) and is the point that the engine starts from; the rules that
+the study gives for the engine are collected in the project document Loop structure.
 
 Rules that the corners give for the engine:
 
@@ -996,17 +1269,42 @@ Rules that the corners give for the engine:
   wider (1.40 against 1.31 mV), while each copy has less than half the area. They are a start for
   the copy size under mismatch.
 
+## Known limits of the benches
+
+- With the default trapezoidal integration of ngspice, a fast edge on a gate node leaves the PSP
+  output PMOS with a false terminal current of 0.3 to 0.8 uA at a gate-source voltage near zero,
+  which lasts microseconds. Gear integration removes it, and the same device alone does not show
+  it. It was seen on the aided points, where the aid snaps a gate to its rail, and it enters the
+  output-device currents that end_of_record reads at the end of the holds (ioutp_ua). The judged
+  figures moved little in a Gear check of the hold and step benches at the seven conditions, run on
+  the best point without the aid and with the aid of the first and third attempts (far-end error
+  at tt 1.80 and 1.92 mV with the two methods, iq_ua unchanged). That check was run on a copy of
+  tran.sp and is not reproduced by run.py.
+- ripple_mv is the peak-to-peak of out in the last 2 us of a hold, so a slow final approach that
+  is still under way reads as ripple, as in the holds of the second stage.
+- The tables print three significant digits. A figure just past its limit can print as the limit
+  (a trip point printed as -1.8 and listed as a miss lies past -1.8 mV by less than the last
+  digit); the misses column is judged on the full value.
+- The gate capacitance of the nodes bench is read at 1 MHz with the rz-cz branch on the node, so
+  gate_c_ff and gate_pole_khz include about 69 fF from that branch at 500 kOhm and 1.4 pF.
+- The turn-off delay of the best point at sf_hot reads never because both output devices conduct
+  2 to 5 uA late in the edge, above 1% of the 236 uA peak, and not because a gate fails to return.
+
 ## Not run
 
-- Mismatch samples, the choice of the point and the fallbacks of the plan. They are the second
-  part of the structure study.
-- The crossing study.
 - The chop, quiescent and deadzone benches in their specified form with choppers (the choppers
-  are not in these decks), and the error row.
+  are not in these decks), and the error row. The mismatch runs leave the devices between the
+  choppers without mismatch instead.
+- The crossing study.
 - The compact ladder at corners other than tt, and a compact buffer with its own currents. The
   study keeps the 0.2 uA bias of column_buffer.
-- Layout, width and area. The rhigh resistors of the candidates are 154 um long each and were not
-  placed.
+- Mismatch samples at sf_hot, fs_cold and in the design cases, and mismatch of the loop, step and
+  cut benches. The mismatch runs cover the hold bench and the dead-zone deck at tt, ss_hot and
+  ff_cold.
+- The hand estimate at 1.65 V, where both halves drive the gate nodes, and for the second-stage
+  halves, whose copies hand.py does not read.
+- Layout, width and area. The rhigh resistors of the candidates are 154 um long each, the rppd of
+  105 kOhm 206 um, and none was placed.
 - The floor devices were not checked against the kit's layout rules. At fl = 0.05 the NMOS ones
   are 0.25 um wide and 20 um long.
 - In the first part, sweeps of k, rz, cz and output width with the kit parts were run outside
@@ -1016,16 +1314,21 @@ Rules that the corners give for the engine:
 
 From the project root, with PDK_ROOT set:
 
-    make -C study/half_loop test      # tests of the figures, the probe and the corner handling
+    make -C study/half_loop test      # tests of the figures, the probe, the corner handling and the mismatch statistics
     make -C study/half_loop run       # the first part, at tt
-    make -C study/half_loop study     # plan, floor, map, corners and idle
+    make -C study/half_loop study     # plan, floor, map, corners, idle, stage, aid, both, mismatch, hand and plot
     make -C study/half_loop short     # first_cut_half, first_cut and final
     cd study/half_loop && python3 run.py start --corners ss_hot,compact_tt --benches loop,step
+    cd study/half_loop && python3 run.py start --corners tt --samples 40
 
 The Makefile sets PDK=ihp-sg13g2 and one ngspice thread, and run.py runs JOBS decks at once (4
 unless JOBS is given). Every run gets its own folder under build/study/half_loop/CORNER/CASE/RUN
-with a copy of the kit's .spiceinit, the decks, corner.sp and case.sp. The figures of each case go
-to TABLE.json in its case folder and the table of all cases to build/study/half_loop/TABLE.md, where
-TABLE is the name that the make target passes with --table. On this machine (8 cores) `make plan
-floor run map corners idle JOBS=8` took 23 minutes. run.py returns a failure when a run breaks or a
-figure cannot be read, and when a case given with --require misses a limit.
+with a copy of the kit's .spiceinit, the decks, corner.sp and case.sp, and a mismatch sample under
+build/study/half_loop/CORNER/CASE/sNN/RUN. The figures of each case go to TABLE.json in its case
+folder and the table of all cases to build/study/half_loop/TABLE.md, where TABLE is the name that
+the make target passes with --table. With --samples the benches are fixed to hold and deadzone.
+On this machine (8 cores) `make plan floor run map corners idle JOBS=8` took 23 minutes, and
+`make mismatch JOBS=8` (20880 runs) took 78 minutes with other runs on the same cores for most of
+that time. run.py returns a failure when a run breaks or a figure cannot be read, and when a case
+given with --require misses a limit. hand.py returns a failure when a hand estimate and the
+mismatch run differ by more than a factor of 1.5.
