@@ -978,8 +978,8 @@ with 17.1 mV of overshoot), so this delay bounds the overshoot only loosely.
 
 `make mismatch` runs 40 samples of the kit's mismatch sections (mos_tt_mismatch, mos_ss_mismatch,
 mos_ff_mismatch with the matching rhigh and cap_cmim sections) at tt, ss_hot and ff_cold. Sample n
-has its own folder and the seed 1000 + n (`.option seed`), so every sample draws the same numbers
-in every case and corner. Each sample runs the hold bench and the dead-zone deck. The pair, the
+has its own folder and the seed 1000 + n (`.option seed`), so every sample of a point reproduces.
+Each sample runs the hold bench and the dead-zone deck. The pair, the
 load diodes, the cross-coupled devices, the floor devices and, in the second-stage halves, the
 link devices have mm_ok=0, because in the buffer they lie between the input and output choppers,
 which invert their offset every phase. The link mirror and the comparator copies keep the kit's
@@ -1228,7 +1228,37 @@ margin asks for brings the slow node back, now at the diode nodes.
 
 ### Second fallback: the turn-off aid
 
-{{AID}}
+The aid (subcircuit offaid, aid = 1 to 3) pulls gp to vdd when comparator N trips and gn to vss
+when comparator P trips, through switches of aidswitch by 0.5 um, and resets the capacitor node
+behind rz (zp, zn) with it, so that cz does not hold the gate off its rail. Mode 1 reads the trip
+from the comparator current itself: a pair of 1 / 1 um devices compares the gate node with its
+capacitor node, whose difference is the comparator current times rz, so a gate that already sits
+at its rail cannot hide a trip. The pair's tail (0.2 uA), a mirror of ratio aidratio and a driver
+against a 0.2 uA load turn the switches. Mode 2 compares the gate voltage with the threshold of a
+sense device, and mode 3 passes only the edge of that sense through a cap_cmim of 30 fF. With
+aidclamp > 0 the capacitor node is reset not to the rail but to a diode replica of the output
+device (aidclamp wide, 0.5 um long, carrying a copy of the bias), which leaves cz at the
+threshold of the output device. All currents of the aid are copies of the 0.2 uA bias.
+
+| Device (mode 1, one side) | Type | W / L (um) | Function |
+|---|---|---|---|
+| xref, xrefd | sg13_hv_pmos, sg13_hv_nmos | 0.5 / 4 | NMOS bias of the aid (nref) |
+| xtailn | sg13_hv_pmos | 2 / 4 | tail of the sense pair, a copy of the bias |
+| xgn, xzn | sg13_hv_pmos | 1 / 1 | sense pair on gn and zn |
+| xmirrorn, xcopyn | sg13_hv_nmos | 1 / 4, aidratio / 4 | mirror that turns the pair's difference into one node |
+| xdriven, xloadn | sg13_hv_nmos, sg13_hv_pmos | 1 / 1, 2 / 4 | driver of the switch gate offp |
+| xpullgp, xpullzp | sg13_hv_pmos | aidswitch / 0.5, aidswitch / aidreset | switches on gp and zp |
+| xclampp, xsinkp | sg13_hv_pmos, sg13_hv_nmos | aidclamp / 0.5, 0.5 / 4 | replica of the output PMOS that zp is reset to |
+
+The side that pulls gn and zn to vss is the mirror image. `make aid` runs the three attempts and
+the points without the aid at every condition (build/study/half_loop/fallback_aid.md), and `make
+aidtrials` the trials between them.
+
+| Attempt | Point | What it showed |
+|---|---|---|
+| 1 | the three modes on k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 | Mode 1 cuts the turn-off at tt from 0.745 to 0.555 us and the hot overshoot from 45.8 and 58.9 mV to 28.1 and 27.1 mV. The cold margins stay where they were (39.2, 30.7 and 22.1 degrees), because the aid does not act on the small-signal loop, and the far-end error grows past 1.8 mV at most conditions. Under 1 uA of load the low margins turn into relaxation oscillations (12.1 mV at ff_cold_rwcs, 66.1 mV at compact_tt): ringing trips the opposite comparator, the aid resets the conducting gate, and restarting it through cz takes microseconds. Mode 2 locks, because while the PMOS conducts gn is held at vss and comparator N's trip cannot be seen. Modes 2 and 3 turn off later (0.735 to 1.02 us) and leave the hot overshoot at 47.8 to 71 mV. |
+| 2 | mode 1 with rz 0.25 and 0.35 MOhm and cz 2 to 4 pF | At rz = 0.25 MOhm the cold corners and ff_cold_rwcs keep 46.8 to 61.4 degrees, but the full-range step at tt does not settle within the edge at any cz, and with cz of 3 and 4 pF the cold corners miss the 3 us too. At rz = 0.35 MOhm ff_cold_rwcs keeps only 36.4 to 37.3 degrees. The holds ripple past 1 mV at most conditions. |
+| 3 | mode 1 with the capacitor node reset to the replica and half-width switches, on rz of 0.4 and 0.5 MOhm and on the K = 1.5 point | The overshoot is 0.99 to 31 mV at every condition of the main ladder. The cold margins are still 16 to 47.2 degrees, the worst far-end error of each point is 2.2 to 4.2 mV, and the aid adds 0.64 uA of supply current (4.11 against 3.47 uA at tt). |
 
 ### Both fallbacks together
 
