@@ -628,20 +628,24 @@ def main():
         row, failed, errors = summarize(case, corner, entries)
         for name in errors:
             print(f"  error: {name}: {entries[name]['error']}")
-        row["misses"] = " ".join(failed + [f"{name} did not run" for name in errors]) or "none"
         rows.append(row)
-        broken |= bool(errors)
-        if case in arguments.require and (failed or errors):
-            print(f"error: {case} misses {', '.join(failed + errors)} at {corner}")
-            broken = True
-        path = BUILD / corner / case / f"{arguments.table}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(entries, indent=1))
+        broken |= close_row(arguments, case, corner, row, failed, errors, entries)
     sides = ("case", "corner") + tuple(f"{side}_{level}" for level in LEVELS for side in ("lower", "upper"))
     text = table(rows, COLUMNS + ("misses",)) + "\n" + table(rows, sides)
     (BUILD / f"{arguments.table}.md").write_text(text)
     print(text)
     return 1 if broken else 0
+
+
+def close_row(arguments, case, corner, row, failed, errors, record):
+    row["misses"] = " ".join(failed + [f"{name} did not run" for name in errors]) or "none"
+    path = BUILD / corner / case / f"{arguments.table}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1))
+    if case in arguments.require and (failed or errors):
+        print(f"error: {case} misses {', '.join(failed + errors)} at {corner}")
+        return True
+    return bool(errors)
 
 
 def report_mismatch(arguments, corners, jobs, results):
@@ -659,16 +663,10 @@ def report_mismatch(arguments, corners, jobs, results):
             for name, entry in sorted(samples[sample].items()):
                 if "error" in entry:
                     print(f"  error: s{sample:02d} {name}: {entry['error']}")
-        row["misses"] = " ".join(failed + [f"{m} did not run" for m in missing]) or "none"
         rows.append(row)
         levels += rows_of_levels
-        broken |= bool(missing)
-        if case in arguments.require and (failed or missing):
-            print(f"error: {case} misses {', '.join(failed + missing)} at {corner}")
-            broken = True
-        path = BUILD / corner / case / f"{arguments.table}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps({f"s{s:02d}": samples[s] for s in sorted(samples)}, indent=1))
+        record = {f"s{s:02d}": samples[s] for s in sorted(samples)}
+        broken |= close_row(arguments, case, corner, row, failed, missing, record)
     text = table(rows, MISMATCH_COLUMNS) + "\n" + table(levels, LEVEL_COLUMNS)
     (BUILD / f"{arguments.table}.md").write_text(text)
     print(text)

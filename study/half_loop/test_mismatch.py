@@ -60,6 +60,12 @@ class DeviceWindowTest(unittest.TestCase):
             figures.device_window(offset, pmos, nmos)
 
 
+def both_orders(one, other, levels):
+    for first, second in ((one, other), (other, one)):
+        data = {s: {levels[0]: first[s], levels[1]: second[s]} for s in (1, 2, 3)}
+        yield first, figures.mismatch_statistics(data, [1, 2, 3])
+
+
 class StatisticsTest(unittest.TestCase):
     def test_mean_sigma_and_closure(self):
         data = {1: {0.1: (-1.0, 1.0)}, 2: {0.1: (-1.2, 1.4)}, 3: {0.1: (-0.8, 1.2)}}
@@ -75,9 +81,7 @@ class StatisticsTest(unittest.TestCase):
     def test_worst_side_in_both_orders(self):
         wide = {1: (-1.0, 1.0), 2: (-1.05, 1.6), 3: (-0.95, 1.2)}
         narrow = {1: (-1.0, 1.0), 2: (-1.1, 1.1), 3: (-0.9, 1.0)}
-        for first, second in ((wide, narrow), (narrow, wide)):
-            data = {s: {0.1: first[s], 3.2: second[s]} for s in (1, 2, 3)}
-            result = figures.mismatch_statistics(data, [1, 2, 3])
+        for first, result in both_orders(wide, narrow, (0.1, 3.2)):
             level = 0.1 if first is wide else 3.2
             self.assertEqual(result["side_at"], f"upper at {level:g} V")
             self.assertAlmostEqual(result["side_3sigma_mv"], np.mean([1.0, 1.6, 1.2]) + 3 * np.std([1.0, 1.6, 1.2], ddof=1))
@@ -90,9 +94,7 @@ class StatisticsTest(unittest.TestCase):
     def test_least_closure_in_both_orders(self):
         steady = {1: (-1.0, 1.0), 2: (-1.05, 1.0), 3: (-1.0, 1.05)}
         spread = {1: (-1.0, 1.0), 2: (-0.2, 0.2), 3: (-1.0, 1.6)}
-        for first, second in ((steady, spread), (spread, steady)):
-            data = {s: {0.1: first[s], 1.65: second[s]} for s in (1, 2, 3)}
-            result = figures.mismatch_statistics(data, [1, 2, 3])
+        for first, result in both_orders(steady, spread, (0.1, 1.65)):
             self.assertEqual(result["closure_at"], "0.1 V" if first is spread else "1.65 V")
             self.assertLess(result["closure_sigma"], 3.0)
 
@@ -312,18 +314,19 @@ class HandTest(unittest.TestCase):
         # 2 (1 - 0.85) / (1.85 x 3 x 25 /V) is 2.162 mV
         self.assertAlmostEqual(hand.one_sided_mv(0.85, 0.5, 25.0), 2.162, places=3)
 
-    def test_factor_takes_the_pairs_that_work_at_each_level(self):
+    def factor_rows(self):
         windows = {level: {"lower_device_mv": -1.0, "upper_device_mv": 2.0} for level in (0.1, 1.65, 3.2)}
         pairs = {(level, side): {"xp": 20.0, "xn": 30.0} for level in (0.1, 1.65, 3.2) for side in ("lower", "upper")}
-        rows = hand.factors(windows, pairs, 0.85, 0.5)
+        return hand.factors(windows, pairs, 0.85, 0.5)
+
+    def test_factor_takes_the_pairs_that_work_at_each_level(self):
+        rows = self.factor_rows()
         self.assertEqual([row["gm_id"] for row in rows], [20.0, 20.0, 25.0, 25.0, 30.0, 30.0])
         self.assertAlmostEqual(rows[1]["factor"], 2.0 / hand.one_sided_mv(0.85, 0.5, 20.0))
         self.assertAlmostEqual(rows[0]["factor"], 1.0 / hand.one_sided_mv(0.85, 0.5, 20.0))
 
     def test_pivot_keeps_each_corner_in_one_row(self):
-        windows = {level: {"lower_device_mv": -1.0, "upper_device_mv": 2.0} for level in (0.1, 1.65, 3.2)}
-        pairs = {(level, side): {"xp": 20.0, "xn": 30.0} for level in (0.1, 1.65, 3.2) for side in ("lower", "upper")}
-        rows = [dict(row, corner=corner) for corner in ("tt", "ss_hot") for row in hand.factors(windows, pairs, 0.85, 0.5)]
+        rows = [dict(row, corner=corner) for corner in ("tt", "ss_hot") for row in self.factor_rows()]
         table = hand.pivot(rows)
         self.assertEqual([entry["corner"] for entry in table], ["tt", "ss_hot"])
         self.assertEqual(sorted(table[0]), sorted(hand.PIVOT))
