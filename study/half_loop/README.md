@@ -1282,9 +1282,11 @@ and a link mirror that takes the supply current past 5 uA under mismatch, and it
 turn-off aid fixes the hot overshoot of the gate-RC point and leaves its cold margin where it
 was. Under mismatch the copies at 3 um give each side 2.65 to 3.47 mV at mean plus 3 sigma and a
 closure margin of 3.2 to 5.8 sigma. Copies large enough for the closure margin slow whichever node
-carries them below the crossing. The gate-RC point with the aid has the fewest misses over the
-whole table (19 of 58 judged figures) and is the point that the engine starts from; the rules that
-the study gives for the engine are collected in the project document Loop structure.
+carries them below the crossing. Of the six points run at every condition and under mismatch,
+k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 misses the fewest figures of the whole table (15 of
+58), the same point at K = 1 and m = 0.85 misses 20 and 19 with the aid, and the engine starts from
+the first. The rules that the study gives for the engine are collected in the project document
+Loop structure.
 
 Rules that the corners give for the engine:
 
