@@ -20,8 +20,9 @@ ring of the bulk type and an outer ring of the other type. The first-cut sizes a
 sizes/first_cut.tcl, and doc/input_pairs.md gives their offset calculation and measured size.
 The device tables in tables/ hold the gm/ID data of both devices at seven corners and their
 matching coefficients, read by lib/sizer/tables.tcl and lib/sizer/matching.tcl, and
-doc/device_tables.md and doc/matching.md describe them. Everything still missing is listed in
-signoff/pending.
+doc/device_tables.md and doc/matching.md describe them. The structure study in study/half_loop
+fixes the loop structure that the engine will size, and doc/loop_structure.md gives its chosen
+point and the rules for the engine. Everything still missing is listed in signoff/pending.
 
 ## Tools
 
