@@ -1335,6 +1335,12 @@ Rules that the corners give for the engine:
   ff_cold.
 - The hand estimate at 1.65 V, where both halves drive the gate nodes, and for the second-stage
   halves, whose copies hand.py does not read.
+- The groups fallback_aid_trials and fallback_stage_2_sweep1 to 6 hold the trials between the
+  attempts. No table of this README quotes them, and they were not run again after both fallbacks
+  were merged into one cell.sp. `make study` does not include them (`make aidtrials` runs the
+  first).
+- Mismatch of the turn-off aid's own sense pairs, whose offset moves its threshold of about 47 mV,
+  and the recovery and idle benches of the aided points.
 - Layout, width and area. The rhigh resistors of the candidates are 154 um long each, the rppd of
   105 kOhm 206 um, and none was placed.
 - The floor devices were not checked against the kit's layout rules. At fl = 0.05 the NMOS ones
