@@ -147,7 +147,6 @@ def trip_points(offset, current, threshold=100e-9):
     return {"lower_mv": lower * 1e3, "upper_mv": upper * 1e3, "deadzone_mv": (upper - lower) * 1e3}
 
 
-
 def device_window(offset, ioutp, ioutn, threshold=100e-9):
     offset = np.asarray(offset, dtype=float)
     pmos, nmos = np.abs(np.asarray(ioutp, dtype=float)), np.abs(np.asarray(ioutn, dtype=float))
@@ -202,6 +201,7 @@ def mismatch_statistics(windows, expected):
     result["side_3sigma_mv"], result["side_at"] = max(sides)
     result["closure_sigma"], result["closure_at"] = min(closures)
     return result
+
 
 def turn_off(time, out, current, start, target, fraction=0.01):
     time, out, current = (np.asarray(v, dtype=float) for v in (time, out, current))

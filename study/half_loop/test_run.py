@@ -257,6 +257,20 @@ class LimitTest(unittest.TestCase):
         self.assertTrue(figures.judge("far_error_mv", [-1.79])[1])
 
 
+class DeckTest(unittest.TestCase):
+    def test_every_deck_passes_every_buffer_parameter(self):
+        cell = (run.HERE / "cell.sp").read_text()
+        header = next(line for line in cell.splitlines() if line.startswith(".subckt buffer "))
+        names = [word.split("=")[0] for word in header.split("params:")[1].split()]
+        self.assertEqual(sorted(n for n in names if n in run.BASE), sorted(names))
+        for deck in sorted(run.HERE.glob("*.sp")):
+            for line in deck.read_text().splitlines():
+                words = line.split()
+                if words[:1] == ["xb"] and "buffer" in words:
+                    passed = {word.split("=")[0] for word in words if "=" in word}
+                    self.assertEqual(sorted(set(names) - passed), [], deck.name)
+
+
 class CaseTest(unittest.TestCase):
     def test_plan_rows(self):
         self.assertEqual(len(run.PLAN_TABLE), 7)
