@@ -119,6 +119,115 @@ xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1 mm_ok=0
 .endif
 .ends
 
+* pmos-input half of the two-stage preamp: diode line loads in strong inversion, a second pair in weak
+* inversion with an adaptive tail, and the comparator copies on its diode nodes da and db
+.subckt ptwo in fb gp gn vdd vss bias nref params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0
+xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
+xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
+xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
+xloada la la vss vss sg13_hv_nmos w={wl} l={ll} ng=1 mm_ok=0
+xloadb lb lb vss vss sg13_hv_nmos w={wl} l={ll} ng=1 mm_ok=0
+xsa da la t2 vss sg13_hv_nmos w={w2} l={l2} ng=1 mm_ok=0
+xsb db lb t2 vss sg13_hv_nmos w={w2} l={l2} ng=1 mm_ok=0
+
+* second-pair tail from the reference, or copies of both lines, which carry the first pair's current
+.if (tail2 == 0)
+xtail2 t2 nref vss vss sg13_hv_nmos w=1u l=4u ng=1
+.else
+xtail2a t2 la vss vss sg13_hv_nmos w={tail2*wl} l={ll} ng=1
+xtail2b t2 lb vss vss sg13_hv_nmos w={tail2*wl} l={ll} ng=1
+.endif
+.if (share == 0)
+xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
+.endif
+
+* diode nodes and the up copies
+xda da da vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xdb db db vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xupp gp da vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xupn gn da vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+
+* link from db and the down copies, m to gp and 1/m to gn
+xlink dn db vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xdn dn dn vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xdownp gp dn vss vss sg13_hv_nmos w={mr*wcn} l={lcn} ng=1
+xdownn gn dn vss vss sg13_hv_nmos w={wcn/mr} l={lcn} ng=1
+
+* rectifiers: u1 carries the excess of da over db, u2 that of db over da, both copied into the tail
+ximage dna da vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xdna dna dna vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xr1p u1 da vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
+xr1n u1 dn vss vss sg13_hv_nmos w={rect*wcn} l={lcn} ng=1
+xu1 u1 u1 vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xr2p u2 db vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
+xr2n u2 dna vss vss sg13_hv_nmos w={rect*wcn} l={lcn} ng=1
+xu2 u2 u2 vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xboost1 t2 u1 vss vss sg13_hv_nmos w={boost*wcn} l={lcn} ng=1
+xboost2 t2 u2 vss vss sg13_hv_nmos w={boost*wcn} l={lcn} ng=1
+.ends
+
+* nmos-input half of the two-stage preamp, the mirror image of ptwo
+.subckt ntwo in fb gp gn vdd vss bias nref params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0
+xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
+xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
+xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
+xloada la la vdd vdd sg13_hv_pmos w={wl} l={ll} ng=1 mm_ok=0
+xloadb lb lb vdd vdd sg13_hv_pmos w={wl} l={ll} ng=1 mm_ok=0
+xsa da la t2 vdd sg13_hv_pmos w={w2} l={l2} ng=1 mm_ok=0
+xsb db lb t2 vdd sg13_hv_pmos w={w2} l={l2} ng=1 mm_ok=0
+.if (tail2 == 0)
+xtail2 t2 bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+.else
+xtail2a t2 la vdd vdd sg13_hv_pmos w={tail2*wl} l={ll} ng=1
+xtail2b t2 lb vdd vdd sg13_hv_pmos w={tail2*wl} l={ll} ng=1
+.endif
+.if (share == 0)
+xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
+.endif
+
+* diode nodes and the down copies
+xda da da vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xdb db db vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xdownn gn da vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xdownp gp da vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+
+* link from db and the up copies, m to gn and 1/m to gp
+xlink dp db vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xdp dp dp vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xupn gn dp vdd vdd sg13_hv_pmos w={mr*wcp} l={lcp} ng=1
+xupp gp dp vdd vdd sg13_hv_pmos w={wcp/mr} l={lcp} ng=1
+
+* rectifiers
+ximage dpa da vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xdpa dpa dpa vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xr1n u1 da vss vss sg13_hv_nmos w={rect*wcn} l={lcn} ng=1
+xr1p u1 dp vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
+xu1 u1 u1 vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xr2n u2 db vss vss sg13_hv_nmos w={rect*wcn} l={lcn} ng=1
+xr2p u2 dpa vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
+xu2 u2 u2 vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xboost1 t2 u1 vdd vdd sg13_hv_pmos w={boost*wcp} l={lcp} ng=1
+xboost2 t2 u2 vdd vdd sg13_hv_pmos w={boost*wcp} l={lcp} ng=1
+.ends
+
+* replica clamps that hold each gate short of its output device's threshold at balance
+.subckt clamps gp gn vdd vss bias nref params: wp=8u wn=3.2u lo=0.5u share=0
+.if (share == 0)
+xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
+.endif
+xsink refp nref vss vss sg13_hv_nmos w=0.1u l=4u ng=1
+xsource refn bias vdd vdd sg13_hv_pmos w=0.2u l=4u ng=1
+xrepp rp rp vdd vdd sg13_hv_pmos w={wp} l={lo} ng=1
+xshiftp refp refp rp rp sg13_hv_pmos w=4u l={lo} ng=1
+xclampp vss refp gp gp sg13_hv_pmos w=1u l={lo} ng=1
+xrepn rn rn vss vss sg13_hv_nmos w={wn} l={lo} ng=1
+xshiftn refn refn rn vss sg13_hv_nmos w=2u l={lo} ng=1
+xclampn vdd refn gn vss sg13_hv_nmos w=0.5u l={lo} ng=1
+.ends
+
 * vsensep and vsensen read the currents of the output devices for the turn-off delay
 .subckt outstage gp gn drv vdd vss params: wp=2.5u wn=1u lo=0.5u
 vsensep vdd sp 0
@@ -203,8 +312,19 @@ xpullzn zn offn nclamp vss sg13_hv_nmos w={switch} l={reset} ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f
-.if (form == 1)
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0
+.if (form == 2)
+xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+.if (share == 1)
+xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
+.endif
+xp in fb gp gn vdd vss bias nref ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share}
+xn in fb gp gn vdd vss bias nref ntwo wl={wln} ll={ll} w2={w2n} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share}
+.if (clamp == 1)
+xclamps gp gn vdd vss bias nref clamps wp={wp} wn={wn} lo={lo} share={share}
+.endif
+.elseif (form == 1)
 xp in fb gp gn vdd vss bias phalf2 kx={kx} kc={kc} mr={mr} cl={cl} fl={fl} wd={wd} ld={ld} kl={kl} cw={cw} mw={mw} ml={ml}
 .if (halves == 2)
 xn in fb gp gn vdd vss bias nhalf2 kx={kx} kc={kc} mr={mr} cl={cl} fl={fl} wd={wd} ld={ld} kl={kl} cw={cw} mw={mw} ml={ml}
@@ -215,7 +335,7 @@ xp in fb gp gn vdd vss bias phalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl
 xn in fb gp gn vdd vss bias nhalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl} fl={fl} wd={wd} ld={ld}
 .endif
 .endif
-xo gp gn drv vdd vss outstage wp={wp} wn={wn}
+xo gp gn drv vdd vss outstage wp={wp} wn={wn} lo={lo}
 .if (rz > 0 && kit == 0)
 rzn gn zn {rz}
 czn zn vss {cz}
@@ -238,8 +358,28 @@ xczp zp vdd cap_cmim w={14u*sqrt(cz/0.296p)} l={14u*sqrt(cz/0.296p)}
 .if (aid > 0 && rz > 0)
 xaid gp gn zp zn vdd vss bias offaid mode={aid} ratio={aidratio} sense={aidsense} switch={aidswitch} reset={aidreset} clamp={aidclamp} kick={aidkick}
 .endif
-.if (cm > 0)
+.if (cm > 0 && form != 2)
 cmn gn drv {cm}
 cmp gp drv {cm}
+.endif
+
+* miller capacitor and nulling resistor from each gate to the output
+.if (form == 2 && kit == 0)
+rmn gn mn {rm}
+cmn mn drv {cm}
+rmp gp mp {rm}
+cmp mp drv {cm}
+.endif
+.if (form == 2 && kit == 1)
+xrmn gn mn vss rhigh w=0.5u l={308u*rm/1meg}
+xrmp gp mp vss rhigh w=0.5u l={308u*rm/1meg}
+.endif
+.if (form == 2 && kit == 2)
+xrmn gn mn vss rppd w=0.5u l={1964u*rm/1meg}
+xrmp gp mp vss rppd w=0.5u l={1964u*rm/1meg}
+.endif
+.if (form == 2 && kit > 0)
+xcmn mn drv cap_cmim w={14u*sqrt(cm/0.296p)} l={14u*sqrt(cm/0.296p)}
+xcmp mp drv cap_cmim w={14u*sqrt(cm/0.296p)} l={14u*sqrt(cm/0.296p)}
 .endif
 .ends

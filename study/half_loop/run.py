@@ -17,14 +17,16 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 BUILD = ROOT / "build" / "study" / "half_loop"
 
+# scale is the bias generator's current, T / 300.15 K over the rppd resistance against res_typ at 27 C
 CORNERS = {
-    "tt": dict(mos="mos_tt", temp=27, res="res_typ", cap="cap_typ"),
-    "ss_hot": dict(mos="mos_ss", temp=125, res="res_wcs", cap="cap_wcs"),
-    "ff_cold": dict(mos="mos_ff", temp=-40, res="res_bcs", cap="cap_bcs"),
-    "sf_hot": dict(mos="mos_sf", temp=125, res="res_typ", cap="cap_typ"),
-    "fs_cold": dict(mos="mos_fs", temp=-40, res="res_typ", cap="cap_typ"),
-    "ff_cold_rwcs": dict(mos="mos_ff", temp=-40, res="res_wcs", cap="cap_bcs"),
+    "tt": dict(mos="mos_tt", temp=27, res="res_typ", cap="cap_typ", scale=1.000),
+    "ss_hot": dict(mos="mos_ss", temp=125, res="res_wcs", cap="cap_wcs", scale=1.182),
+    "ff_cold": dict(mos="mos_ff", temp=-40, res="res_bcs", cap="cap_bcs", scale=0.871),
+    "sf_hot": dict(mos="mos_sf", temp=125, res="res_typ", cap="cap_typ", scale=1.300),
+    "fs_cold": dict(mos="mos_fs", temp=-40, res="res_typ", cap="cap_typ", scale=0.784),
+    "ff_cold_rwcs": dict(mos="mos_ff", temp=-40, res="res_wcs", cap="cap_bcs", scale=0.713),
 }
+BIAS_A = 0.2e-6
 LADDERS = {"main": (2e3, 10e-12), "compact": (1e3, 5e-12)}
 GROUPS = {
     "corners": ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"],
@@ -36,7 +38,9 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "rz": 0, "cz": 0, "cm": 0, "rs": 0, "cs": 0, "kit": 0, "fl": 0,
         "wd": 5e-6, "ld": 4.5e-6, "form": 0, "kl": 1, "cw": 5.5e-6, "mw": 3e-6, "ml": 4e-6,
         "aid": 0, "aidratio": 4, "aidsense": 1e-6, "aidswitch": 1e-6, "aidreset": 0.5e-6, "aidclamp": 0,
-        "aidkick": 30e-15}
+        "aidkick": 30e-15, "wlp": 0.5e-6, "wln": 2.5e-6, "ll": 10e-6, "w2p": 4e-6, "w2n": 8e-6, "l2": 1e-6,
+        "wcp": 0.8e-6, "lcp": 5e-6, "wcn": 0.4e-6, "lcn": 10e-6, "rect": 0.5, "boost": 1.2, "tail2": 0, "share": 0,
+        "clamp": 0, "lo": 0.5e-6, "rm": 0, "scaled": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -250,6 +254,11 @@ for width in (32, 48, 80):
     name = f"stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp{width}_fl0p05_wd1_ld1_kl1_rppd"
     aided("fallback_both", name, 1, aidswitch=0.5e-6, aidclamp=CASES[name]["wp"])
 
+# the two-stage preamp: the prototype of the architecture, with the bias scaled and ideal miller elements
+TWO_STAGE = dict(form=2, scaled=1, mr=0.85, wp=8e-6, wn=3.2e-6, lo=0.5e-6, cm=0.5e-12, rm=0.5e6, kit=0, clamp=1)
+CASES["prototype"] = dict(TWO_STAGE)
+GROUPS_OF_CASES["two_stage_prototype"] = ["prototype"]
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
@@ -293,6 +302,10 @@ def corner_deck(setting, seed=None):
     text = (f".lib cornerMOShv.lib {setting['mos']}{suffix}\n.lib cornerRES.lib {setting['res']}{suffix}\n"
             f".lib cornerCAP.lib {setting['cap']}{suffix}\n.temp {setting['temp']}\n")
     return text if seed is None else text + f".option seed={seed}\n"
+
+
+def bias_current(setting, params):
+    return BIAS_A * (setting["scale"] if params["scaled"] else 1.0)
 
 
 def seed_of(sample):
@@ -382,7 +395,8 @@ def run_one(corner, case, params, deck, name, extra, sample=None):
     shutil.copy(HERE / "cell.sp", folder)
     shutil.copy(HERE / f"{deck}.sp", folder)
     setting = condition(corner)
-    values = {**params, "rsec": setting["rsec"], "csec": setting["csec"], **extra}
+    values = {**params, "rsec": setting["rsec"], "csec": setting["csec"], "ibias": bias_current(setting, params),
+              **extra}
     (folder / "corner.sp").write_text(corner_deck(setting, None if sample is None else seed_of(sample)))
     (folder / "case.sp").write_text(".param " + " ".join(f"{k}={v:g}" for k, v in values.items()) + "\n")
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}

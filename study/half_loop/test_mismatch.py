@@ -206,7 +206,7 @@ class DeckTest(unittest.TestCase):
             if not words or "sg13_hv_" not in line:
                 continue
             inside = words[0] in ("xin", "xfb", "xloada", "xloadb", "xcrossa", "xcrossb", "xfloora", "xfloorb",
-                                  "xlinka", "xlinkb")
+                                  "xlinka", "xlinkb", "xsa", "xsb")
             self.assertEqual("mm_ok=0" in words, inside, line)
 
 
