@@ -245,6 +245,110 @@ def step_turn_off(time, out, pmos, nmos, edges):
     return {"turnoff_rise_us": rising, "turnoff_fall_us": falling, "turnoff_us": max(rising, falling)}
 
 
+def through_charge(time, ioutp, ioutn, edges):
+    time = np.asarray(time, dtype=float)
+    pmos, nmos = np.abs(np.asarray(ioutp, dtype=float)), np.abs(np.asarray(ioutn, dtype=float))
+    if not time.size == pmos.size == nmos.size or time.size < 2:
+        raise FigureError("through: time and both device currents must have the same length")
+    if not np.all(np.isfinite(pmos)) or not np.all(np.isfinite(nmos)):
+        raise FigureError("through: a device current is not finite")
+    if len(edges) != 2:
+        raise FigureError("through: two edges are needed, a rising and a falling one")
+    both = np.minimum(pmos, nmos)
+    charges = []
+    for n, (start, _, _) in enumerate(edges):
+        stop = edges[n + 1][0] if n + 1 < len(edges) else time[-1]
+        if not time[0] <= start < stop <= time[-1]:
+            raise FigureError(f"through: edge at {start * 1e6:.3g} us lies outside the record")
+        keep = (time >= start) & (time <= stop)
+        charges.append(float(np.trapezoid(both[keep], time[keep])) * 1e12)
+    return {"through_rise_pc": charges[0], "through_fall_pc": charges[1], "through_pc": max(charges)}
+
+
+def supply_charge(time, supply, far, edges, capacitance, before=0.5e-6):
+    # the supply charge of an edge less the charge the ladder keeps and the standing current before the step;
+    # the standing current is read before the first edge, because a fight may still go on at the second
+    time, supply, far = (np.asarray(v, dtype=float) for v in (time, supply, far))
+    if not time.size == supply.size == far.size or time.size < 2:
+        raise FigureError("supply charge: time, supply and far end must have the same length")
+    if len(edges) != 2:
+        raise FigureError("supply charge: two edges are needed, a rising and a falling one")
+    first = edges[0][0]
+    if not time[0] <= first - before:
+        raise FigureError(f"supply charge: no record {before * 1e6:.3g} us before the step")
+    standing = average(time[time <= first], supply[time <= first], first - before)
+    result = []
+    for n, (start, _, _) in enumerate(edges):
+        stop = edges[n + 1][0] if n + 1 < len(edges) else time[-1]
+        if not time[0] <= start < stop <= time[-1]:
+            raise FigureError(f"supply charge: edge at {start * 1e6:.3g} us lies outside the record")
+        keep = (time >= start) & (time <= stop)
+        kept = capacitance * (np.interp(stop, time, far) - np.interp(start, time, far))
+        charge = np.trapezoid(supply[keep], time[keep]) - max(0.0, kept) - standing * (stop - start)
+        result.append(float(charge) * 1e12)
+    return {"supply_rise_pc": result[0], "supply_fall_pc": result[1]}
+
+
+def fade_level(inputs, current, half, fraction=0.5, middle=1.65):
+    # the input at which a half's first-pair current has fallen to a fraction of its value at mid-range
+    inputs, current = np.asarray(inputs, dtype=float), np.abs(np.asarray(current, dtype=float))
+    if inputs.size != current.size or inputs.size < 2 or np.any(np.diff(inputs) <= 0):
+        raise FigureError("fade: inputs must rise and match the currents")
+    if not np.all(np.isfinite(current)):
+        raise FigureError("fade: a current is not finite")
+    if not inputs[0] < middle < inputs[-1]:
+        raise FigureError(f"fade: the sweep does not cover {middle:g} V")
+    reference = float(np.interp(middle, inputs, current))
+    if reference <= 0.0:
+        raise FigureError("fade: the half carries no current at mid-range")
+    level = fraction * reference
+    if half == "p":
+        above = np.where((inputs > middle) & (current < level))[0]
+        if above.size == 0:
+            raise FigureError("fade: the pmos-input half does not fade within the sweep")
+        j = above[0]
+        return float(np.interp(level, [current[j], current[j - 1]], [inputs[j], inputs[j - 1]]))
+    if half == "n":
+        below = np.where((inputs < middle) & (current < level))[0]
+        if below.size == 0:
+            raise FigureError("fade: the nmos-input half does not fade within the sweep")
+        j = below[-1]
+        return float(np.interp(level, [current[j], current[j + 1]], [inputs[j], inputs[j + 1]]))
+    raise FigureError(f"fade: unknown half '{half}'")
+
+
+def supply_devices(listing, supply="vdd"):
+    # mos instances of the expanded listing with a terminal on the supply: (name, drain, gate, source, bulk)
+    devices = []
+    for line in listing.splitlines():
+        words = line.split(":", 1)[-1].split()
+        if not words or not words[0].startswith("n."):
+            continue
+        if len(words) < 6:
+            raise FigureError(f"budget: cannot read the listing line '{line.strip()[:60]}'")
+        name, nodes = words[0], words[1:5]
+        if supply in nodes[:3]:
+            devices.append((name, *nodes))
+    if not devices:
+        raise FigureError(f"budget: no device on {supply} in the listing")
+    return devices
+
+
+def branch_budget(devices, currents, branches):
+    # branches maps the instance path below the buffer (xp.xtail) to the name of its branch
+    if len(devices) != len(currents):
+        raise FigureError("budget: one current is needed for every device")
+    result = {}
+    for (name, *_), current in zip(devices, currents):
+        if not math.isfinite(current):
+            raise FigureError(f"budget: the current of {name} is not finite")
+        path = ".".join(name.split(".")[2:-1])
+        if path not in branches:
+            raise FigureError(f"budget: device {path} belongs to no branch")
+        result[branches[path]] = result.get(branches[path], 0.0) + abs(current) * 1e6
+    return result
+
+
 LIMITS = {
     "pm_deg": ("min", 45.0),
     "ripple_mv": ("max", 1.0),
@@ -254,7 +358,10 @@ LIMITS = {
     "trip_mv": ("magnitude", 1.8),
     "far_error_mv": ("magnitude", 1.8),
 }
+TWO_STAGE_LIMITS = {**LIMITS, "turnoff_us": ("max", 0.6), "through_pc": ("max", 15.0), "ioff_na": ("max", 50.0),
+                    "window_mv": ("above", 0.0), "side_mv": ("magnitude", 1.8), "vds_mv": ("min", 150.0)}
 COMPACT_LIMITS = {**LIMITS, "settle_us": ("max", 2.0), "iq_ua": ("max", 3.0)}
+TT_LIMITS = {**TWO_STAGE_LIMITS, "iq_ua": ("max", 3.5)}
 MISMATCH_LIMITS = {"side_3sigma_mv": ("max", 2.3), "closure_sigma": ("min", 5.0), "iq_ua": ("max", 5.0)}
 
 
@@ -270,6 +377,9 @@ def judge(name, values, limits=LIMITS):
     if kind == "magnitude":
         worst = max(values, key=abs)
         return worst, abs(worst) <= limit
+    if kind == "above":
+        worst = min(values)
+        return worst, worst > limit
     worst = min(values) if kind == "min" else max(values)
     passed = worst >= limit if kind == "min" else worst <= limit
     return worst, passed

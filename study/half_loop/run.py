@@ -376,14 +376,36 @@ def node_runs(params):
 
 def deadzone_runs(params):
     levels = LEVELS if params["halves"] == 2 else (0.1, 1.65)
-    return [("deadzone", f"deadzone_{v}", dict(level=v)) for v in levels]
+    runs = [("deadzone", f"deadzone_{v}", dict(level=v)) for v in levels]
+    # the level in each band where a half fades is found at run time, per condition
+    if params["form"] == 2:
+        runs += [("deadzone", f"deadzone_fade_{half}", dict(level=0.0, fade=half)) for half in ("p", "n")]
+    return runs
+
+
+def budget_runs(params):
+    return [("budget", f"budget_{v}", dict(level=v)) for v in LEVELS]
+
+
+# the branch of every device on vdd, by its instance path below the buffer
+BRANCHES = {"xbias": "bias input", "xref": "references", "xrefd": "references",
+            "xp.xref": "references", "xn.xref": "references", "xn.xtail2": "references",
+            "xp.xtail": "first pairs", "xn.xloada": "first pairs", "xn.xloadb": "first pairs",
+            "xp.xda": "second pairs", "xp.xdb": "second pairs", "xn.xtail2a": "second pairs",
+            "xn.xtail2b": "second pairs", "xn.xboost1": "second pairs", "xn.xboost2": "second pairs",
+            **{f"{half}.{name}": "copies, links and rectifiers" for half, names in (
+                ("xp", ("xupp", "xupn", "xlink", "ximage", "xr1p", "xr2p")),
+                ("xn", ("xdp", "xupp", "xupn", "xdpa", "xr1p", "xr2p", "xu1", "xu2"))) for name in names},
+            **{f"xclamps.{name}": "clamps and replicas" for name in ("xref", "xsource", "xrepp", "xclampn")}}
+BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copies, links and rectifiers",
+                "clamps and replicas", "output devices")
 
 
 SIGMA_NAMES = ("xlink", "xlinkd", "xupp", "xupn", "xdownp", "xdownn", "xin", "xfb")
 SIGMA_DEVICES = tuple(f"{half}.{name}" for half in ("xp", "xn") for name in SIGMA_NAMES)
 
 MAKERS = {"loop": loop_runs, "hold": hold_runs, "recovery": recovery_runs, "step": step_runs, "cut": cut_runs,
-          "deadzone": deadzone_runs, "nodes": node_runs}
+          "deadzone": deadzone_runs, "nodes": node_runs, "budget": budget_runs}
 
 
 def run_one(corner, case, params, deck, name, extra, sample=None):
@@ -398,17 +420,43 @@ def run_one(corner, case, params, deck, name, extra, sample=None):
     values = {**params, "rsec": setting["rsec"], "csec": setting["csec"], "ibias": bias_current(setting, params),
               **extra}
     (folder / "corner.sp").write_text(corner_deck(setting, None if sample is None else seed_of(sample)))
-    (folder / "case.sp").write_text(".param " + " ".join(f"{k}={v:g}" for k, v in values.items()) + "\n")
+    fade = {}
+    if "fade" in extra:
+        write_case(folder, values)
+        shutil.copy(HERE / "fade.sp", folder)
+        ngspice(folder, "fade")
+        data = figures.read_table(folder / "fade.dat", 4, "fade sweep")
+        column = 1 if extra["fade"] == "p" else 3
+        fade = {"level_v": figures.fade_level(data[:, 0], data[:, column], extra["fade"]),
+                "fade_start_v": figures.fade_level(data[:, 0], data[:, column], extra["fade"], fraction=0.9)}
+        values["level"] = round(fade["level_v"], 4)
+    write_case(folder, values)
+    ngspice(folder, deck)
+    if deck == "budget":
+        devices = figures.supply_devices((folder / "listing.txt").read_text())
+        text = (folder / "budget.sp").read_text()
+        line = "wrdata currents.dat " + " ".join(f"@{d[0]}[ids]" for d in devices)
+        (folder / "budget.sp").write_text(text.replace("listing e > listing.txt", line))
+        ngspice(folder, deck)
+        return measure(folder, deck, name, {**values, "devices": devices}, sample)
+    return {**fade, **measure(folder, deck, name, {**values, **extra}, sample)}
+
+
+def write_case(folder, values):
+    (folder / "case.sp").write_text(".param " + " ".join(f"{k}={v:g}" for k, v in values.items()
+                                                         if isinstance(v, (int, float))) + "\n")
+
+
+def ngspice(folder, deck):
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    with open(folder / "ngspice.log", "w") as log:
+    with open(folder / f"{deck}.log", "w") as log:
         try:
             done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, env=environment,
                                   stdout=log, stderr=subprocess.STDOUT)
         except OSError as error:
             raise figures.FigureError(f"{folder}: ngspice did not start ({error})")
     if done.returncode != 0:
-        raise figures.FigureError(f"{folder}: ngspice returned {done.returncode}, see ngspice.log")
-    return measure(folder, deck, name, extra, sample)
+        raise figures.FigureError(f"{folder}: ngspice returned {done.returncode} on {deck}.sp, see {deck}.log")
 
 
 def end_of_record(data):
@@ -445,7 +493,11 @@ def measure(folder, deck, name, extra, sample=None):
             result = figures.step_figures(time, far, edges)
             if name == "cut":
                 return {"cut_settle_us": result["settle_us"], "cut_overshoot_mv": result["overshoot_mv"]}
-            return {**result, **figures.step_turn_off(time, out, pmos, nmos, edges)}
+            result.update(figures.step_turn_off(time, out, pmos, nmos, edges))
+            if extra.get("form") == 2:
+                result.update(figures.through_charge(time, pmos, nmos, edges))
+                result.update(figures.supply_charge(time, supply, far, edges, 5 * extra["csec"]))
+            return result
         if name.startswith("recover"):
             return {"recovery_us": figures.recovery(time, supply, extra["t1"]),
                     "iq_end_ua": figures.average(time, supply, tstop - 1e-6) * 1e6, **end_of_record(data)}
@@ -457,7 +509,11 @@ def measure(folder, deck, name, extra, sample=None):
             if extra["iload"] == 0.0:
                 result["far_error_mv"] = (far[-1] - target[-1]) * 1e3
                 result.update(end_of_record(data))
+        if name.startswith("quiet") and extra.get("form") == 2:
+            result.update(end_of_record(data))
         return result
+    if deck == "budget":
+        return budget(folder, extra)
     if deck == "nodes":
         frequency, (gn, gp, line) = figures.read_complex(folder / "nodes.dat", 3)
         gate = gn if extra["iload"] > 0 else gp
@@ -485,22 +541,74 @@ def measure(folder, deck, name, extra, sample=None):
     # a mismatch sample may close its window, which the device currents still measure
     if sample is not None:
         return window
+    if extra.get("form") == 2:
+        try:
+            return {**figures.trip_points(data[:, 1], data[:, 3]), **window}
+        except figures.FigureError:
+            return window
     return {**figures.trip_points(data[:, 1], data[:, 3]), **window}
+
+
+def budget(folder, extra):
+    data = figures.read_table(folder / "budget.dat", 16, "operating point")
+    devices = extra["devices"]
+    currents = figures.read_table(folder / "currents.dat", 2 * len(devices), "device currents")[0, 1::2]
+    lines = figures.branch_budget(devices, currents, BRANCHES)
+    supply, output = data[0, 1] * 1e6, abs(data[0, 3]) * 1e6
+    lines["output devices"] = output
+    if abs(sum(lines.values()) - supply) > 0.01 * supply + 1e-3:
+        raise figures.FigureError(f"{folder}: the branches add up to {sum(lines.values()):.4g} uA "
+                                  f"against {supply:.4g} uA from vdd")
+    ptail, pla, plb, ntail, nla, nlb = data[0, 5::2]
+    result = {"isupply_ua": supply, **{f"budget {line}": lines.get(line, 0.0) for line in BUDGET_LINES},
+              "vds_p_mv": min(ptail - pla, ptail - plb) * 1e3, "vds_n_mv": min(nla - ntail, nlb - ntail) * 1e3}
+    # only the half that works alone at an end of the range is judged there
+    if extra["level"] < 1.0:
+        result["vds_mv"] = result["vds_p_mv"]
+    elif extra["level"] > 3.0:
+        result["vds_mv"] = result["vds_n_mv"]
+    return result
 
 
 COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "ripple_mv", "settle_us", "overshoot_mv", "turnoff_us",
            "iq_ua", "trip_mv", "far_error_mv", "cut_settle_us", "recovery_us", "iq_end_ua")
 JUDGED = ("pm_deg", "ripple_mv", "settle_us", "overshoot_mv", "iq_ua", "trip_mv", "far_error_mv")
+TWO_STAGE_JUDGED = ("pm_deg", "ripple_mv", "settle_us", "overshoot_mv", "iq_ua", "turnoff_us", "through_pc",
+                    "ioff_na", "window_mv", "side_mv", "far_error_mv", "vds_mv")
+TWO_STAGE_COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "ripple_mv", "settle_us", "overshoot_mv", "turnoff_us",
+                     "through_pc", "iq_ua", "ioff_na", "window_mv", "side_mv", "far_error_mv", "vds_mv",
+                     "cut_settle_us", "misses")
+
+
+def two_stage(case):
+    return CASES.get(case, {}).get("form") == 2
+
+
+def limits_for(case, corner):
+    compact = condition(corner)["ladder"] == "compact"
+    if not two_stage(case):
+        return figures.COMPACT_LIMITS if compact else figures.LIMITS
+    if compact:
+        return {**figures.TWO_STAGE_LIMITS, "settle_us": ("max", 2.0), "iq_ua": ("max", 3.0)}
+    return figures.TT_LIMITS if corner == "tt" else figures.TWO_STAGE_LIMITS
+
+
+def values_of(figure, entries):
+    if figure == "trip_mv":
+        return [e[side] for e in entries.values() for side in ("lower_mv", "upper_mv") if side in e]
+    if figure == "side_mv":
+        return [e[side] for e in entries.values() for side in ("lower_device_mv", "upper_device_mv") if side in e]
+    if figure == "ioff_na":
+        return [e[device] * 1e3 for e in entries.values() for device in ("ioutp_ua", "ioutn_ua") if device in e]
+    return [e[figure] for e in entries.values() if figure in e]
 
 
 def summarize(case, corner, entries):
     errors = sorted(n for n, e in entries.items() if "error" in e)
     row, failed = {"case": case, "corner": corner}, []
-    limits = figures.COMPACT_LIMITS if condition(corner)["ladder"] == "compact" else figures.LIMITS
-    for figure in JUDGED:
-        values = [e[figure] for e in entries.values() if figure in e]
-        if figure == "trip_mv":
-            values = [e[side] for e in entries.values() for side in ("lower_mv", "upper_mv") if side in e]
+    limits = limits_for(case, corner)
+    for figure in TWO_STAGE_JUDGED if two_stage(case) else JUDGED:
+        values = values_of(figure, entries)
         if not values:
             continue
         worst, passed = figures.judge(figure, values, limits)
@@ -519,6 +627,20 @@ def summarize(case, corner, entries):
         for side in ("lower_mv", "upper_mv"):
             if side in entry:
                 row[f"{side[:5]}_{level}"] = entry[side]
+    if two_stage(case):
+        for level in (*LEVELS, "fade_p", "fade_n"):
+            entry = entries.get(f"deadzone_{level}", {})
+            for side in ("lower_device_mv", "upper_device_mv", "level_v"):
+                if side in entry:
+                    row[f"{side.split('_')[0]}_{level}"] = entry[side]
+        for level in LEVELS:
+            entry = entries.get(f"budget_{level}", {})
+            for line in ("isupply_ua", *(f"budget {name}" for name in BUDGET_LINES), "vds_p_mv", "vds_n_mv"):
+                if line in entry:
+                    row[f"{line}_{level}"] = entry[line]
+        for figure in ("through_rise_pc", "through_fall_pc", "supply_rise_pc", "supply_fall_pc"):
+            if figure in entries.get("step", {}):
+                row[figure] = entries["step"][figure]
     return row, failed, errors
 
 
@@ -538,7 +660,7 @@ def summarize_mismatch(case, corner, samples, names, count):
         if any(name not in entries or "error" in entries[name] for name in names):
             broken.append(sample)
             continue
-        levels = [float(name.split("_")[1]) for name in names if name.startswith("deadzone_")]
+        levels = [float(name.split("_")[1]) for name in names if name.startswith("deadzone_") and "fade" not in name]
         windows[sample] = {level: (entries[f"deadzone_{level:g}"]["lower_device_mv"],
                                    entries[f"deadzone_{level:g}"]["upper_device_mv"]) for level in levels}
         currents[sample] = [e["iq_ua"] for e in entries.values() if "iq_ua" in e]
@@ -645,10 +767,24 @@ def main():
         rows.append(row)
         broken |= close_row(arguments, case, corner, row, failed, errors, entries)
     sides = ("case", "corner") + tuple(f"{side}_{level}" for level in LEVELS for side in ("lower", "upper"))
-    text = table(rows, COLUMNS + ("misses",)) + "\n" + table(rows, sides)
+    if all(two_stage(case) for case in arguments.cases):
+        text = two_stage_tables(rows, sides)
+    else:
+        text = table(rows, COLUMNS + ("misses",)) + "\n" + table(rows, sides)
     (BUILD / f"{arguments.table}.md").write_text(text)
     print(text)
     return 1 if broken else 0
+
+
+def two_stage_tables(rows, sides):
+    fades = tuple(f"{side}_fade_{half}" for half in ("n", "p") for side in ("level", "lower", "upper"))
+    charges = ("case", "corner", "vds_p_mv_0.1", "vds_n_mv_3.2", "through_rise_pc", "supply_rise_pc",
+               "through_fall_pc", "supply_fall_pc")
+    lines = [{"case": row["case"], "corner": row["corner"], "level": level,
+              **{line: row.get(f"budget {line}_{level}", "not run") for line in BUDGET_LINES},
+              "total": row.get(f"isupply_ua_{level}", "not run")} for row in rows for level in LEVELS]
+    return "\n".join((table(rows, TWO_STAGE_COLUMNS), table(rows, sides + fades), table(rows, charges),
+                      table(lines, ("case", "corner", "level") + BUDGET_LINES + ("total",))))
 
 
 def close_row(arguments, case, corner, row, failed, errors, record):
