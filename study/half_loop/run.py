@@ -389,7 +389,7 @@ def budget_runs(params):
 
 # the branch of every device on vdd, by its instance path below the buffer
 BRANCHES = {"xbias": "bias input", "xref": "references", "xrefd": "references",
-            "xp.xref": "references", "xn.xref": "references", "xn.xtail2": "references",
+            "xp.xref": "references", "xn.xref": "references", "xn.xtail2": "second pairs",
             "xp.xtail": "first pairs", "xn.xloada": "first pairs", "xn.xloadb": "first pairs",
             "xp.xda": "second pairs", "xp.xdb": "second pairs", "xn.xtail2a": "second pairs",
             "xn.xtail2b": "second pairs", "xn.xboost1": "second pairs", "xn.xboost2": "second pairs",
