@@ -9,7 +9,7 @@ RUN := python3 run.py --jobs $(JOBS)
 all: test run study
 
 test:
-	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot
+	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot test_two_stage
 
 # the study of the first cut, at tt
 run:
