@@ -259,6 +259,25 @@ TWO_STAGE = dict(form=2, scaled=1, mr=0.85, wp=8e-6, wn=3.2e-6, lo=0.5e-6, cm=0.
 CASES["prototype"] = dict(TWO_STAGE)
 GROUPS_OF_CASES["two_stage_prototype"] = ["prototype"]
 
+# headroom of the nmos-input pair at 3.2 V, by wider line loads in that half, and the second-pair tail as a copy
+# of the first pair's current
+for width in (3.5, 5.0):
+    CASES[f"prototype_wln{tag(width)}"] = dict(TWO_STAGE, wln=width * 1e-6)
+CASES["prototype_tail2"] = dict(TWO_STAGE, tail2=1 / 3)
+CASES["prototype_tail2_wln5"] = dict(TWO_STAGE, tail2=1 / 3, wln=5e-6)
+GROUPS_OF_CASES["two_stage_headroom"] = ["prototype_wln3p5", "prototype_wln5", "prototype_tail2",
+                                         "prototype_tail2_wln5"]
+for ratio in (0.2, 0.25):
+    CASES[f"prototype_tail2_{tag(ratio)}"] = dict(TWO_STAGE, tail2=ratio)
+    CASES[f"prototype_tail2_{tag(ratio)}_wln3p5"] = dict(TWO_STAGE, tail2=ratio, wln=3.5e-6)
+for cm in (0.5, 0.8, 1.2):
+    for rm in (0.25, 0.5, 1.0):
+        CASES[f"compact_cm{tag(cm)}p_rm{tag(rm * 1e3)}k"] = dict(TWO_STAGE, cm=cm * 1e-12, rm=rm * 1e6)
+GROUPS_OF_CASES["compact_miller"] = [f"compact_cm{tag(cm)}p_rm{tag(rm * 1e3)}k" for cm in (0.5, 0.8, 1.2)
+                                     for rm in (0.25, 0.5, 1.0)]
+GROUPS_OF_CASES["two_stage_tail"] = [f"prototype_tail2_{tag(ratio)}{suffix}" for ratio in (0.2, 0.25)
+                                     for suffix in ("", "_wln3p5")]
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
