@@ -228,6 +228,38 @@ xshiftn refn refn rn vss sg13_hv_nmos w=2u l={lo} ng=1
 xclampn vdd refn gn vss sg13_hv_nmos w=0.5u l={lo} ng=1
 .ends
 
+* clamps whose replicas see the output devices' largest drain voltage; a mirror loop sets each replica's
+* gate so that it carries half the level-shift current, and the shift device is wider than the clamp.
+* the loops need 0.25 pF on rp and rn, without which they oscillate near 3 MHz
+.subckt heldclamps gp gn vdd vss bias nref params: wp=8u wn=3.2u lo=0.5u share=0 shiftp=8 shiftn=8
+.if (share == 0)
+xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
+.endif
+
+* pmos replica, its drain on the diode yp near vss
+xrepp yp rp vdd vdd sg13_hv_pmos w={wp/4} l={lo} ng=1
+xdiodp yp yp vss vss sg13_hv_nmos w=1u l=4u ng=1
+xturnp tp yp vss vss sg13_hv_nmos w=1u l=4u ng=1
+xloadp tp tp vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+xpushp rp tp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xshiftp refp refp rp rp sg13_hv_pmos w={shiftp*1u} l=2u ng=1
+xsinkp refp nref vss vss sg13_hv_nmos w=0.5u l=20u ng=1
+xclampp vss refp gp gp sg13_hv_pmos w=1u l=2u ng=1
+xcapp rp vdd cap_cmim w=13u l=13u
+
+* nmos replica, its drain on the diode yn near vdd
+xrepn yn rn vss vss sg13_hv_nmos w={wn/2} l={lo} ng=1
+xdiodn yn yn vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+xturnn tn yn vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+xloadn tn tn vss vss sg13_hv_nmos w=1u l=4u ng=1
+xpulln rn tn vss vss sg13_hv_nmos w=2u l=4u ng=1
+xshiftn refn refn rn vss sg13_hv_nmos w={shiftn*1u} l=2u ng=1
+xsourcen refn bias vdd vdd sg13_hv_pmos w=1u l=20u ng=1
+xclampn vdd refn gn vss sg13_hv_nmos w=1u l=2u ng=1
+xcapn rn vss cap_cmim w=13u l=13u
+.ends
+
 * vsensep and vsensen read the currents of the output devices for the turn-off delay
 .subckt outstage gp gn drv vdd vss params: wp=2.5u wn=1u lo=0.5u
 vsensep vdd sp 0
@@ -312,17 +344,26 @@ xpullzn zn offn nclamp vss sg13_hv_nmos w={switch} l={reset} ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 .if (share == 1)
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 .endif
+
+* share=2 runs the shared reference at half the bias current, at the same density
+.if (share == 2)
+xref nref bias vdd vdd sg13_hv_pmos w=2u l=8u ng=1
+xrefd nref nref vss vss sg13_hv_nmos w=1u l=8u ng=1
+.endif
 xp in fb gp gn vdd vss bias nref ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share}
 xn in fb gp gn vdd vss bias nref ntwo wl={wln} ll={ll} w2={w2n} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share}
 .if (clamp == 1)
 xclamps gp gn vdd vss bias nref clamps wp={wp} wn={wn} lo={lo} share={share}
+.endif
+.if (clamp == 2)
+xclamps gp gn vdd vss bias nref heldclamps wp={wp} wn={wn} lo={lo} share={share} shiftp={shiftp} shiftn={shiftn}
 .endif
 .elseif (form == 1)
 xp in fb gp gn vdd vss bias phalf2 kx={kx} kc={kc} mr={mr} cl={cl} fl={fl} wd={wd} ld={ld} kl={kl} cw={cw} mw={mw} ml={ml}

@@ -40,7 +40,7 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "aid": 0, "aidratio": 4, "aidsense": 1e-6, "aidswitch": 1e-6, "aidreset": 0.5e-6, "aidclamp": 0,
         "aidkick": 30e-15, "wlp": 0.5e-6, "wln": 2.5e-6, "ll": 10e-6, "w2p": 4e-6, "w2n": 8e-6, "l2": 1e-6,
         "wcp": 0.8e-6, "lcp": 5e-6, "wcn": 0.4e-6, "lcn": 10e-6, "rect": 0.5, "boost": 1.2, "tail2": 0, "share": 0,
-        "clamp": 0, "lo": 0.5e-6, "rm": 0, "scaled": 0}
+        "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "scaled": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -259,6 +259,11 @@ TWO_STAGE = dict(form=2, scaled=1, mr=0.85, wp=8e-6, wn=3.2e-6, lo=0.5e-6, cm=0.
 CASES["prototype"] = dict(TWO_STAGE)
 GROUPS_OF_CASES["two_stage_prototype"] = ["prototype"]
 
+# clamps whose replicas see the largest drain voltage, with one reference for the buffer, in three attempts
+HELD = dict(TWO_STAGE, clamp=2, share=1)
+CASES["held_p8_n8"] = dict(HELD, shiftp=8, shiftn=8)
+GROUPS_OF_CASES["clamp_1"] = ["held_p8_n8"]
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
@@ -396,7 +401,8 @@ BRANCHES = {"xbias": "bias input", "xref": "references", "xrefd": "references",
             **{f"{half}.{name}": "copies, links and rectifiers" for half, names in (
                 ("xp", ("xupp", "xupn", "xlink", "ximage", "xr1p", "xr2p")),
                 ("xn", ("xdp", "xupp", "xupn", "xdpa", "xr1p", "xr2p", "xu1", "xu2"))) for name in names},
-            **{f"xclamps.{name}": "clamps and replicas" for name in ("xref", "xsource", "xrepp", "xclampn")}}
+            **{f"xclamps.{name}": "clamps and replicas" for name in (
+                "xref", "xsource", "xrepp", "xclampn", "xloadp", "xpushp", "xdiodn", "xturnn", "xsourcen")}}
 BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copies, links and rectifiers",
                 "clamps and replicas", "output devices")
 
