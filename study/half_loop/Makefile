@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
-.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study
+.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp
 
 all: test run study
 
@@ -64,3 +64,12 @@ hand:
 # the window against the margin over the map, drawn into doc/
 plot:
 	python3 plot.py --table map
+
+# clamps held at the largest drain voltage and the shared reference, in three attempts, with the gate rest levels
+CLAMP_BENCHES := --corners all --benches loop,hold,step,cut,deadzone,budget
+
+clamp: clamp_1 clamp_2 clamp_3
+
+clamp_%:
+	$(RUN) clamp_$* $(CLAMP_BENCHES) --table clamp_$*
+	python3 rest.py clamp_$* --corners all --table clamp_$*

@@ -18,5 +18,6 @@ let current = i(vforce)
 let ioutp = i(v.xb.xo.vsensep)
 let ioutn = i(v.xb.xo.vsensen)
 wrdata deadzone.dat offset current ioutp ioutn
+wrdata gates.dat v(xb.gp) v(xb.gn)
 .endc
 .end

@@ -166,6 +166,37 @@ def device_window(offset, ioutp, ioutn, threshold=100e-9):
     return {"lower_device_mv": lower * 1e3, "upper_device_mv": upper * 1e3, "window_mv": (upper - lower) * 1e3}
 
 
+
+def gate_rest(offset, gate, current, device, threshold=100e-9):
+    # the gate at zero offset against the gate at which its output device passes the threshold, both read from
+    # the dead-zone sweep, so the device sees the drain voltage of the level
+    offset, gate = np.asarray(offset, dtype=float), np.asarray(gate, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    if not offset.size == gate.size == current.size or offset.size < 2 or np.any(np.diff(offset) <= 0):
+        raise FigureError("gate rest: offsets must rise and match the gate and the current")
+    if not np.all(np.isfinite(gate)) or not np.all(np.isfinite(current)):
+        raise FigureError("gate rest: a gate voltage or a current is not finite")
+    if not offset[0] <= 0.0 <= offset[-1]:
+        raise FigureError("gate rest: the sweep does not cover zero offset")
+    if device not in ("p", "n"):
+        raise FigureError(f"gate rest: unknown device '{device}'")
+    off, on = np.where(current < threshold)[0], np.where(current >= threshold)[0]
+    if off.size == 0 or on.size == 0:
+        raise FigureError(f"gate rest: the {device}mos output device does not cross {threshold * 1e9:g} nA")
+    # the pmos conducts above its last point off, the nmos below its first point off
+    j = off[-1] if device == "p" else off[0] - 1
+    if not 0 <= j < offset.size - 1:
+        raise FigureError(f"gate rest: the {device}mos output device does not cross {threshold * 1e9:g} nA")
+    if not np.all(current[j:j + 2] > 0.0):
+        raise FigureError("gate rest: a current next to the crossing is not positive")
+    fraction = (math.log(threshold) - math.log(current[j])) / (math.log(current[j + 1]) - math.log(current[j]))
+    conducting = float(gate[j] + fraction * (gate[j + 1] - gate[j]))
+    rest = float(np.interp(0.0, offset, gate))
+    sign = 1.0 if device == "p" else -1.0
+    return {f"gate_{device}_v": rest, f"gate_{device}_100n_v": conducting,
+            f"short_{device}_mv": sign * (rest - conducting) * 1e3,
+            f"rest_{device}_na": float(np.interp(0.0, offset, current)) * 1e9}
+
 def mismatch_statistics(windows, expected):
     missing = sorted(set(expected) - set(windows))
     if missing:

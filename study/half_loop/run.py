@@ -548,11 +548,20 @@ def measure(folder, deck, name, extra, sample=None):
     if sample is not None:
         return window
     if extra.get("form") == 2:
+        window.update(gate_rest(folder, data))
         try:
             return {**figures.trip_points(data[:, 1], data[:, 3]), **window}
         except figures.FigureError:
             return window
     return {**figures.trip_points(data[:, 1], data[:, 3]), **window}
+
+
+def gate_rest(folder, data):
+    gates = figures.read_table(folder / "gates.dat", 4, "gate sweep")
+    if gates.shape[0] != data.shape[0]:
+        raise figures.FigureError(f"{folder}: the gate sweep has {gates.shape[0]} points against {data.shape[0]}")
+    return {**figures.gate_rest(data[:, 1], gates[:, 1], data[:, 5], "p"),
+            **figures.gate_rest(data[:, 1], gates[:, 3], data[:, 7], "n")}
 
 
 def budget(folder, extra):

@@ -192,6 +192,59 @@ class DeadZoneTest(unittest.TestCase):
             figures.trip_points(np.linspace(-1e-3, 1e-3, 21), np.zeros(21))
 
 
+
+def gate_sweep(rest_na, device="p", slope=0.05, swing=0.04):
+    # the gate moves toward conduction fast past zero offset and away from it slowly before, and the output
+    # current grows exponentially with the swing
+    offset = np.arange(-30e-3, 30e-3 + 0.05e-3, 0.1e-3)
+    toward = offset * 1e3 if device == "p" else -offset * 1e3
+    moved = np.where(toward > 0.0, slope * toward, 0.02 * toward)
+    if device == "p":
+        gate = 2.9 - moved
+        return offset, gate, rest_na * 1e-9 * np.exp((2.9 - gate) / swing)
+    gate = 0.4 + moved
+    return offset, gate, -rest_na * 1e-9 * np.exp((gate - 0.4) / swing)
+
+
+class GateRestTest(unittest.TestCase):
+    def test_rest_and_conduction_of_each_device(self):
+        for device, rest in (("p", 2.9), ("n", 0.4)):
+            result = figures.gate_rest(*gate_sweep(5.0, device), device)
+            self.assertAlmostEqual(result[f"gate_{device}_v"], rest, places=6)
+            self.assertAlmostEqual(result[f"short_{device}_mv"], 40.0 * math.log(20.0), delta=0.05)
+            self.assertAlmostEqual(result[f"rest_{device}_na"], 5.0, places=6)
+            self.assertAlmostEqual(abs(result[f"gate_{device}_100n_v"] - rest) * 1e3, 119.8, delta=0.05)
+
+    def test_just_past_conduction_at_rest_is_negative(self):
+        for device in ("p", "n"):
+            self.assertLess(figures.gate_rest(*gate_sweep(101.0, device), device)[f"short_{device}_mv"], 0.0)
+            self.assertGreater(figures.gate_rest(*gate_sweep(99.0, device), device)[f"short_{device}_mv"], 0.0)
+
+    def test_device_that_never_conducts_fails(self):
+        offset, gate, current = gate_sweep(5.0)
+        with self.assertRaises(figures.FigureError):
+            figures.gate_rest(offset, gate, np.full_like(current, 1e-9), "p")
+        with self.assertRaises(figures.FigureError):
+            figures.gate_rest(offset, gate, np.full_like(current, 1e-6), "p")
+
+    def test_sweep_without_zero_offset_fails(self):
+        offset, gate, current = gate_sweep(5.0)
+        with self.assertRaises(figures.FigureError):
+            figures.gate_rest(offset + 0.05, gate, current, "p")
+
+    def test_garbled_sweeps_fail(self):
+        offset, gate, current = gate_sweep(5.0)
+        with self.assertRaises(figures.FigureError):
+            figures.gate_rest(offset, gate[:-1], current, "p")
+        with self.assertRaises(figures.FigureError):
+            figures.gate_rest(offset[::-1], gate, current, "p")
+        broken = gate.copy()
+        broken[3] = np.nan
+        with self.assertRaises(figures.FigureError):
+            figures.gate_rest(offset, broken, current, "p")
+        with self.assertRaises(figures.FigureError):
+            figures.gate_rest(offset, gate, current, "nokit")
+
 class LagTest(unittest.TestCase):
     def test_single_pole_lags_45_degrees_at_its_pole(self):
         frequency = np.logspace(2, 8, 601)

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 import figures
+import rest
 import run
 
 
@@ -245,6 +246,96 @@ class ReadTest(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             self.measure("deadzone.dat", "1 2 3 x\n", "deadzone", "deadzone_0.1", {"level": 0.1})
 
+
+
+def dead_zone_record(rows=601):
+    offset = np.linspace(-30e-3, 30e-3, rows)
+    gp = 2.9 - 0.05 * np.maximum(0.0, offset * 1e3) + 0.02 * np.minimum(0.0, offset * 1e3)
+    gn = 0.4 + 0.05 * np.maximum(0.0, -offset * 1e3) - 0.02 * np.minimum(0.0, -offset * 1e3)
+    pmos, nmos = 5e-9 * np.exp((2.9 - gp) / 0.04), -5e-9 * np.exp((gn - 0.4) / 0.04)
+    sweep = "".join(f"{o:g} {o:g} {o:g} {p + n:g} {o:g} {p:g} {o:g} {n:g}\n"
+                    for o, p, n in zip(offset, pmos, nmos))
+    gates = "".join(f"{o:g} {p:g} {o:g} {n:g}\n" for o, p, n in zip(offset, gp, gn))
+    return sweep, gates
+
+
+class GateRestReadTest(unittest.TestCase):
+    def measure(self, sweep, gates):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "deadzone.dat").write_text(sweep)
+            if gates is not None:
+                (Path(folder) / "gates.dat").write_text(gates)
+            return run.measure(Path(folder), "deadzone", "deadzone_0.1", {"level": 0.1, "form": 2})
+
+    def test_two_stage_run_reads_both_gates(self):
+        result = self.measure(*dead_zone_record())
+        self.assertAlmostEqual(result["gate_p_v"], 2.9, places=4)
+        self.assertAlmostEqual(result["gate_n_v"], 0.4, places=4)
+        self.assertAlmostEqual(result["short_p_mv"], 119.8, delta=0.1)
+        self.assertAlmostEqual(result["short_n_mv"], 119.8, delta=0.1)
+        self.assertAlmostEqual(result["rest_p_na"], 5.0, delta=0.01)
+
+    def test_missing_gate_record_fails(self):
+        sweep, _ = dead_zone_record()
+        with self.assertRaises(figures.FigureError):
+            self.measure(sweep, None)
+
+    def test_garbled_or_short_gate_record_fails(self):
+        sweep, gates = dead_zone_record()
+        with self.assertRaises(figures.FigureError):
+            self.measure(sweep, gates.replace("2.9", "2.x9", 1))
+        with self.assertRaises(figures.FigureError):
+            self.measure(sweep, "".join(gates.splitlines(keepends=True)[:300]))
+
+
+def rest_entry(level="0.1", **change):
+    entry = {"gate_p_v": 2.9, "gate_p_100n_v": 2.78, "short_p_mv": 120.0, "rest_p_na": 5.0, "gate_n_v": 0.4,
+             "gate_n_100n_v": 0.52, "short_n_mv": 120.0, "rest_n_na": 4.0}
+    if level.startswith("fade"):
+        entry["level_v"] = 2.7
+    return {**entry, **change}
+
+
+class RestTableTest(unittest.TestCase):
+    def record(self):
+        return {f"deadzone_{level}": rest_entry(level) for level in rest.LEVELS}
+
+    def test_one_row_a_level(self):
+        rows = rest.rest_rows(self.record(), "a", "tt")
+        self.assertEqual([row["level"] for row in rows], list(rest.LEVELS))
+        self.assertEqual([row["out_v"] for row in rows], [0.1, 1.65, 3.2, 2.7, 2.7])
+
+    def test_missing_level_or_figure_fails(self):
+        record = self.record()
+        del record["deadzone_fade_p"]
+        with self.assertRaises(figures.FigureError):
+            rest.rest_rows(record, "a", "tt")
+        record = self.record()
+        del record["deadzone_3.2"]["short_n_mv"]
+        with self.assertRaises(figures.FigureError):
+            rest.rest_rows(record, "a", "tt")
+
+    def test_failed_run_or_garbled_value_fails(self):
+        record = self.record()
+        record["deadzone_1.65"] = {"error": "ngspice returned 1"}
+        with self.assertRaises(figures.FigureError):
+            rest.rest_rows(record, "a", "tt")
+        record = self.record()
+        record["deadzone_0.1"]["rest_p_na"] = "5"
+        with self.assertRaises(figures.FigureError):
+            rest.rest_rows(record, "a", "tt")
+
+    def test_garbled_or_missing_record_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "clamp.json"
+            with self.assertRaises(figures.FigureError):
+                rest.read_record(path)
+            path.write_text('{"deadzone_0.1": {')
+            with self.assertRaises(figures.FigureError):
+                rest.read_record(path)
+            path.write_text("[1, 2]")
+            with self.assertRaises(figures.FigureError):
+                rest.read_record(path)
 
 class LimitTest(unittest.TestCase):
     def test_just_past_each_new_limit(self):
