@@ -231,7 +231,7 @@ xclampn vdd refn gn vss sg13_hv_nmos w=0.5u l={lo} ng=1
 * clamps whose replicas see the output devices' largest drain voltage; a mirror loop sets each replica's
 * gate so that it carries half the level-shift current, and the shift device is wider than the clamp.
 * the loops need 0.25 pF on rp and rn, without which they oscillate near 3 MHz
-.subckt heldclamps gp gn vdd vss bias nref params: wp=8u wn=3.2u lo=0.5u share=0 shiftp=8 shiftn=8
+.subckt heldclamps in gp gn vdd vss bias nref params: wp=8u wn=3.2u lo=0.5u share=0 shiftp=8 shiftn=8 tilt=0
 .if (share == 0)
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
@@ -247,6 +247,13 @@ xshiftp refp refp rp rp sg13_hv_pmos w={shiftp*1u} l=2u ng=1
 xsinkp refp nref vss vss sg13_hv_nmos w=0.5u l=20u ng=1
 xclampp vss refp gp gp sg13_hv_pmos w=1u l=2u ng=1
 xcapp rp vdd cap_cmim w=13u l=13u
+
+* with tilt > 0 a second sink doubles the pmos shift current once the input passes about 0.5 V, where the
+* nmos-input half adds its excess to gp, so that the pmos rests near the same current at 0.1 V and 3.2 V
+.if (tilt > 0)
+xtiltp refp in tilt vss sg13_hv_nmos w=1u l=1u ng=1
+xsinktp tilt nref vss vss sg13_hv_nmos w=0.5u l=20u ng=1
+.endif
 
 * nmos replica, its drain on the diode yn near vdd
 xrepn yn rn vss vss sg13_hv_nmos w={wn/2} l={lo} ng=1
@@ -344,7 +351,7 @@ xpullzn zn offn nclamp vss sg13_hv_nmos w={switch} l={reset} ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 .if (share == 1)
@@ -363,7 +370,7 @@ xn in fb gp gn vdd vss bias nref ntwo wl={wln} ll={ll} w2={w2n} l2={l2} wcp={wcp
 xclamps gp gn vdd vss bias nref clamps wp={wp} wn={wn} lo={lo} share={share}
 .endif
 .if (clamp == 2)
-xclamps gp gn vdd vss bias nref heldclamps wp={wp} wn={wn} lo={lo} share={share} shiftp={shiftp} shiftn={shiftn}
+xclamps in gp gn vdd vss bias nref heldclamps wp={wp} wn={wn} lo={lo} share={share} shiftp={shiftp} shiftn={shiftn} tilt={tilt}
 .endif
 .elseif (form == 1)
 xp in fb gp gn vdd vss bias phalf2 kx={kx} kc={kc} mr={mr} cl={cl} fl={fl} wd={wd} ld={ld} kl={kl} cw={cw} mw={mw} ml={ml}

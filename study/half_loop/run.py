@@ -40,7 +40,7 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "aid": 0, "aidratio": 4, "aidsense": 1e-6, "aidswitch": 1e-6, "aidreset": 0.5e-6, "aidclamp": 0,
         "aidkick": 30e-15, "wlp": 0.5e-6, "wln": 2.5e-6, "ll": 10e-6, "w2p": 4e-6, "w2n": 8e-6, "l2": 1e-6,
         "wcp": 0.8e-6, "lcp": 5e-6, "wcn": 0.4e-6, "lcn": 10e-6, "rect": 0.5, "boost": 1.2, "tail2": 0, "share": 0,
-        "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "scaled": 0}
+        "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "scaled": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -263,6 +263,14 @@ GROUPS_OF_CASES["two_stage_prototype"] = ["prototype"]
 HELD = dict(TWO_STAGE, clamp=2, share=1)
 CASES["held_p8_n8"] = dict(HELD, shiftp=8, shiftn=8)
 GROUPS_OF_CASES["clamp_1"] = ["held_p8_n8"]
+
+# the gates rest closer to conduction, so that the pmos turns on within the side at 3.2 V and 125 C
+CASES["held_p2_n4_share2"] = dict(HELD, shiftp=2, shiftn=4, share=2)
+GROUPS_OF_CASES["clamp_2"] = ["held_p2_n4_share2"]
+
+# the pmos shift current doubled above about 0.5 V, so the pmos rests near one current at every level
+CASES["held_p6_n4_tilt_share2"] = dict(HELD, shiftp=6, shiftn=4, tilt=1, share=2)
+GROUPS_OF_CASES["clamp_3"] = ["held_p6_n4_tilt_share2"]
 
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
