@@ -187,9 +187,10 @@ def gate_rest(offset, gate, current, device, threshold=100e-9):
     j = off[-1] if device == "p" else off[0] - 1
     if not 0 <= j < offset.size - 1:
         raise FigureError(f"gate rest: the {device}mos output device does not cross {threshold * 1e9:g} nA")
-    if not np.all(current[j:j + 2] > 0.0):
-        raise FigureError("gate rest: a current next to the crossing is not positive")
-    fraction = (math.log(threshold) - math.log(current[j])) / (math.log(current[j + 1]) - math.log(current[j]))
+    if current[j] > 0.0:
+        fraction = (math.log(threshold) - math.log(current[j])) / (math.log(current[j + 1]) - math.log(current[j]))
+    else:
+        fraction = threshold / current[j + 1]
     conducting = float(gate[j] + fraction * (gate[j + 1] - gate[j]))
     rest = float(np.interp(0.0, offset, gate))
     sign = 1.0 if device == "p" else -1.0

@@ -227,6 +227,13 @@ class GateRestTest(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             figures.gate_rest(offset, gate, np.full_like(current, 1e-6), "p")
 
+    def test_zero_current_next_to_the_crossing(self):
+        offset, gate, current = gate_sweep(5.0)
+        j = int(np.where(current < 100e-9)[0][-1])
+        current[j] = 0.0
+        result = figures.gate_rest(offset, gate, current, "p")
+        self.assertTrue(gate[j + 1] <= result["gate_p_100n_v"] <= gate[j])
+
     def test_sweep_without_zero_offset_fails(self):
         offset, gate, current = gate_sweep(5.0)
         with self.assertRaises(figures.FigureError):
