@@ -229,7 +229,7 @@ xclampn vdd refn gn vss sg13_hv_nmos w=0.5u l={lo} ng=1
 .ends
 
 * replica clamps held at the output devices' largest drain voltage, with a level shift wider than the clamp
-* each replica loop keeps its 0.25 pF on rp or rn, because without it the loop oscillates near 3 MHz
+* each replica loop keeps its 0.25 pF on rp or rn, because without it the loop oscillates
 .subckt heldclamps in gp gn vdd vss bias nref params: wp=8u wn=3.2u lo=0.5u share=0 shiftp=8 shiftn=8 tilt=0
 .if (share == 0)
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
