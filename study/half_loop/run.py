@@ -40,7 +40,7 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "aid": 0, "aidratio": 4, "aidsense": 1e-6, "aidswitch": 1e-6, "aidreset": 0.5e-6, "aidclamp": 0,
         "aidkick": 30e-15, "wlp": 0.5e-6, "wln": 2.5e-6, "ll": 10e-6, "w2p": 4e-6, "w2n": 8e-6, "l2": 1e-6,
         "wcp": 0.8e-6, "lcp": 5e-6, "wcn": 0.4e-6, "lcn": 10e-6, "rect": 0.5, "boost": 1.2, "tail2": 0, "share": 0,
-        "clamp": 0, "lo": 0.5e-6, "rm": 0, "scaled": 0}
+        "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "scaled": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -278,6 +278,19 @@ GROUPS_OF_CASES["compact_miller"] = [f"compact_cm{tag(cm)}p_rm{tag(rm * 1e3)}k" 
 GROUPS_OF_CASES["two_stage_tail"] = [f"prototype_tail2_{tag(ratio)}{suffix}" for ratio in (0.2, 0.25)
                                      for suffix in ("", "_wln3p5")]
 
+# clamps whose replicas see the largest drain voltage, with one reference for the buffer, in three attempts
+HELD = dict(TWO_STAGE, clamp=2, share=1)
+CASES["held_p8_n8"] = dict(HELD, shiftp=8, shiftn=8)
+GROUPS_OF_CASES["clamp_1"] = ["held_p8_n8"]
+
+# the gates rest closer to conduction, so that the pmos turns on within the side at 3.2 V and 125 C
+CASES["held_p2_n4_share2"] = dict(HELD, shiftp=2, shiftn=4, share=2)
+GROUPS_OF_CASES["clamp_2"] = ["held_p2_n4_share2"]
+
+# the pmos shift current doubled above about 0.5 V, so the pmos rests near one current at every level
+CASES["held_p6_n4_tilt_share2"] = dict(HELD, shiftp=6, shiftn=4, tilt=1, share=2)
+GROUPS_OF_CASES["clamp_3"] = ["held_p6_n4_tilt_share2"]
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
@@ -415,7 +428,8 @@ BRANCHES = {"xbias": "bias input", "xref": "references", "xrefd": "references",
             **{f"{half}.{name}": "copies, links and rectifiers" for half, names in (
                 ("xp", ("xupp", "xupn", "xlink", "ximage", "xr1p", "xr2p")),
                 ("xn", ("xdp", "xupp", "xupn", "xdpa", "xr1p", "xr2p", "xu1", "xu2"))) for name in names},
-            **{f"xclamps.{name}": "clamps and replicas" for name in ("xref", "xsource", "xrepp", "xclampn")}}
+            **{f"xclamps.{name}": "clamps and replicas" for name in (
+                "xref", "xsource", "xrepp", "xclampn", "xloadp", "xpushp", "xdiodn", "xturnn", "xsourcen")}}
 BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copies, links and rectifiers",
                 "clamps and replicas", "output devices")
 
@@ -561,11 +575,20 @@ def measure(folder, deck, name, extra, sample=None):
     if sample is not None:
         return window
     if extra.get("form") == 2:
+        window.update(gate_rest(folder, data))
         try:
             return {**figures.trip_points(data[:, 1], data[:, 3]), **window}
         except figures.FigureError:
             return window
     return {**figures.trip_points(data[:, 1], data[:, 3]), **window}
+
+
+def gate_rest(folder, data):
+    gates = figures.read_table(folder / "gates.dat", 4, "gate sweep")
+    if gates.shape[0] != data.shape[0]:
+        raise figures.FigureError(f"{folder}: the gate sweep has {gates.shape[0]} points against {data.shape[0]}")
+    return {**figures.gate_rest(data[:, 1], gates[:, 1], data[:, 5], "p"),
+            **figures.gate_rest(data[:, 1], gates[:, 3], data[:, 7], "n")}
 
 
 def budget(folder, extra):
