@@ -291,6 +291,14 @@ GROUPS_OF_CASES["clamp_2"] = ["held_p2_n4_share2"]
 CASES["held_p6_n4_tilt_share2"] = dict(HELD, shiftp=6, shiftn=4, tilt=1, share=2)
 GROUPS_OF_CASES["clamp_3"] = ["held_p6_n4_tilt_share2"]
 
+# the held clamps with the headroom and tail of the two-stage halves, over the miller elements
+COMBINED = dict(CASES["held_p6_n4_tilt_share2"], wln=3.5e-6, tail2=0.2)
+for cm in (0.5, 0.7):
+    for rm in (0.35, 0.5, 0.7):
+        CASES[f"combined_cm{tag(cm)}p_rm{tag(rm * 1e3)}k"] = dict(COMBINED, cm=cm * 1e-12, rm=rm * 1e6)
+GROUPS_OF_CASES["combined_miller"] = [f"combined_cm{tag(cm)}p_rm{tag(rm * 1e3)}k" for cm in (0.5, 0.7)
+                                      for rm in (0.35, 0.5, 0.7)]
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
