@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
-.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study
+.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study zero kit
 
 all: test run study
 
@@ -64,3 +64,12 @@ hand:
 # the window against the margin over the map, drawn into doc/
 plot:
 	python3 plot.py --table map
+
+# the zero of each miller branch with the nulling resistor as rhigh, rppd and a triode device
+zero:
+	$(RUN) two_stage_kit --corners all --benches zero --table kit_zero
+	python3 zero.py --table kit_zero
+
+# the prototype with each of these resistors and cap_cmim, against its ideal elements
+kit: zero
+	$(RUN) prototype two_stage_kit --corners all --benches loop,hold,step,cut,deadzone --table two_stage_kit

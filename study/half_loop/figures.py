@@ -245,6 +245,59 @@ def step_turn_off(time, out, pmos, nmos, edges):
     return {"turnoff_rise_us": rising, "turnoff_fall_us": falling, "turnoff_us": max(rising, falling)}
 
 
+def branch_zero(frequency, impedance, low_hz=10e3, decade=10.0):
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.size != impedance.size or frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise FigureError("zero: frequency must be positive, rise and match the impedance")
+    if not np.all(np.isfinite(impedance)):
+        raise FigureError("zero: the impedance is not finite")
+    if not frequency[0] <= low_hz <= frequency[-1]:
+        raise FigureError(f"zero: the sweep does not reach {low_hz:g} Hz")
+
+    # series resistance and capacitance read well below the zero
+    position = np.log(frequency)
+    reading = complex(np.interp(math.log(low_hz), position, impedance.real),
+                      np.interp(math.log(low_hz), position, impedance.imag))
+    if reading.real <= 0 or reading.imag >= 0:
+        raise FigureError("zero: the branch is not a resistance in series with a capacitance")
+    resistance, capacitance = reading.real, -1.0 / (2.0 * math.pi * low_hz * reading.imag)
+    zero = 1.0 / (2.0 * math.pi * resistance * capacitance)
+    if zero < decade * low_hz:
+        raise FigureError(f"zero: {zero / 1e3:.4g} kHz lies less than {decade:g} times above the reading at "
+                          f"{low_hz / 1e3:g} kHz")
+
+    # the branch itself passes -45 degrees at its zero, parasitics included
+    phase = np.degrees(np.unwrap(np.angle(impedance)))
+    above = np.where((frequency > low_hz) & (phase >= -45.0))[0]
+    if above.size == 0:
+        raise FigureError("zero: the branch phase does not reach -45 degrees in the sweep")
+    j = above[0]
+    x = (-45.0 - phase[j - 1]) / (phase[j] - phase[j - 1])
+    branch = math.exp(position[j - 1] + x * (position[j] - position[j - 1]))
+    return {"r_mohm": resistance / 1e6, "c_pf": capacitance * 1e12, "zero_khz": zero / 1e3,
+            "branch_khz": branch / 1e3}
+
+
+def spread(values):
+    values = dict(values)
+    if len(values) < 2:
+        raise FigureError("spread: at least two values are needed")
+    if any(not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0 for v in values.values()):
+        raise FigureError("spread: every value must be positive and finite")
+    largest, least = max(values, key=values.get), min(values, key=values.get)
+    return {"spread": values[largest] / values[least], "largest_at": largest, "least_at": least}
+
+
+def choose_resistor(spreads, areas, area_limit_um2):
+    if not spreads or set(spreads) != set(areas):
+        raise FigureError("choice: every resistor needs a spread and an area")
+    within = {name: value for name, value in spreads.items() if areas[name] <= area_limit_um2}
+    if not within:
+        raise FigureError(f"choice: no resistor within {area_limit_um2:g} um2")
+    return min(within, key=within.get)
+
+
 LIMITS = {
     "pm_deg": ("min", 45.0),
     "ripple_mv": ("max", 1.0),

@@ -259,6 +259,12 @@ TWO_STAGE = dict(form=2, scaled=1, mr=0.85, wp=8e-6, wn=3.2e-6, lo=0.5e-6, cm=0.
 CASES["prototype"] = dict(TWO_STAGE)
 GROUPS_OF_CASES["two_stage_prototype"] = ["prototype"]
 
+# the prototype with kit devices for the miller elements, the nulling resistor as rhigh, rppd or a triode device
+KIT_RESISTORS = {"rhigh": 1, "rppd": 2, "triode": 3}
+for resistor, kit in KIT_RESISTORS.items():
+    CASES[f"prototype_{resistor}"] = dict(TWO_STAGE, kit=kit)
+GROUPS_OF_CASES["two_stage_kit"] = [f"prototype_{resistor}" for resistor in KIT_RESISTORS]
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
@@ -386,6 +392,13 @@ MAKERS = {"loop": loop_runs, "hold": hold_runs, "recovery": recovery_runs, "step
           "deadzone": deadzone_runs, "nodes": node_runs}
 
 
+def zero_runs(params):
+    return [("zero", f"zero_{v}", dict(level=v)) for v in LEVELS]
+
+
+MAKERS["zero"] = zero_runs
+
+
 def run_one(corner, case, params, deck, name, extra, sample=None):
     folder = BUILD / corner / case / name if sample is None else BUILD / corner / case / f"s{sample:02d}" / name
     if folder.exists():
@@ -480,6 +493,13 @@ def measure(folder, deck, name, extra, sample=None):
         values = data[0, 1::2]
         return {name: dict(zip(("gm", "ids", "w", "l"), np.abs(values[4 * n:4 * n + 4])))
                 for n, name in enumerate(SIGMA_DEVICES)}
+    if deck == "zero":
+        op = figures.read_table(folder / "zeroop.dat", 4, "operating point")
+        frequency, (gn, gp) = figures.read_complex(folder / "zero.dat", 2)
+        result = {"gp_v": float(op[0, 1]), "gn_v": float(op[0, 3])}
+        for side, impedance in (("p", gp), ("n", gn)):
+            result.update({f"{side}_{key}": value for key, value in figures.branch_zero(frequency, impedance).items()})
+        return result
     data = figures.read_table(folder / "deadzone.dat", 8, "dead-zone sweep")
     window = figures.device_window(data[:, 1], data[:, 5], data[:, 7])
     # a mismatch sample may close its window, which the device currents still measure

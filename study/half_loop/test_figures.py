@@ -231,6 +231,101 @@ class NodeTest(unittest.TestCase):
             figures.node_pole(frequency, -1e-6 + 2j * np.pi * frequency * 1e-13, "gate", 1.0)
 
 
+def series_branch(resistance, capacitance, frequency=None):
+    frequency = np.logspace(3, 8, 201) if frequency is None else frequency
+    return frequency, resistance + 1.0 / (2j * np.pi * frequency * capacitance)
+
+
+class ZeroTest(unittest.TestCase):
+    def test_series_branch(self):
+        result = figures.branch_zero(*series_branch(0.5e6, 0.5e-12))
+        self.assertAlmostEqual(result["r_mohm"], 0.5, places=6)
+        self.assertAlmostEqual(result["c_pf"], 0.5, places=6)
+        self.assertAlmostEqual(result["zero_khz"], 1e-3 / (2 * np.pi * 0.5e6 * 0.5e-12), places=3)
+        self.assertAlmostEqual(result["branch_khz"], result["zero_khz"], delta=0.5)
+
+    def test_zero_just_within_a_decade_of_the_reading_fails(self):
+        capacitance = 0.5e-12
+        for zero_hz, passes in ((99e3, False), (101e3, True)):
+            frequency, impedance = series_branch(1.0 / (2 * np.pi * zero_hz * capacitance), capacitance)
+            if passes:
+                result = figures.branch_zero(frequency, impedance)
+                self.assertAlmostEqual(result["zero_khz"], zero_hz / 1e3, places=3)
+            else:
+                with self.assertRaises(figures.FigureError):
+                    figures.branch_zero(frequency, impedance)
+
+    def test_capacitance_to_ground_moves_the_branch_zero(self):
+        frequency = np.logspace(3, 8, 201)
+        s = 2j * np.pi * frequency
+        # lumped: 0.5 MOhm to a node with 0.1 pF to ground and 0.5 pF to out, read at the out end
+        impedance = (0.5e6 + 1.0 / (s * 0.6e-12)) * 0.6 / 0.5
+        result = figures.branch_zero(frequency, impedance)
+        self.assertAlmostEqual(result["r_mohm"], 0.6, places=6)
+        self.assertAlmostEqual(result["zero_khz"], 1e-3 / (2 * np.pi * 0.6e6 * 0.5e-12), places=3)
+
+    def test_sweep_below_the_zero_fails(self):
+        frequency = np.logspace(3, 5.5, 101)
+        with self.assertRaises(figures.FigureError):
+            figures.branch_zero(*series_branch(0.5e6, 0.5e-12, frequency))
+
+    def test_sweep_above_the_reading_fails(self):
+        frequency = np.logspace(4.5, 8, 101)
+        with self.assertRaises(figures.FigureError):
+            figures.branch_zero(*series_branch(0.5e6, 0.5e-12, frequency))
+
+    def test_branch_that_is_not_a_series_rc_fails(self):
+        frequency = np.logspace(3, 8, 201)
+        for impedance in (np.full(frequency.size, 0.5e6 + 0j), -0.5e6 + 1.0 / (2j * np.pi * frequency * 0.5e-12)):
+            with self.assertRaises(figures.FigureError):
+                figures.branch_zero(frequency, impedance)
+
+    def test_unequal_lengths_and_values_that_are_not_finite_fail(self):
+        frequency, impedance = series_branch(0.5e6, 0.5e-12)
+        with self.assertRaises(figures.FigureError):
+            figures.branch_zero(frequency[:-1], impedance)
+        impedance[50] = complex("nan")
+        with self.assertRaises(figures.FigureError):
+            figures.branch_zero(frequency, impedance)
+
+
+class SpreadTest(unittest.TestCase):
+    def test_largest_over_least_in_both_orders(self):
+        for values in ({"a": 600.0, "b": 480.0, "c": 800.0}, {"c": 800.0, "b": 480.0, "a": 600.0}):
+            result = figures.spread(values)
+            self.assertAlmostEqual(result["spread"], 800.0 / 480.0)
+            self.assertEqual((result["largest_at"], result["least_at"]), ("c", "b"))
+
+    def test_one_value_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.spread({"a": 600.0})
+
+    def test_value_that_is_not_positive_or_finite_fails(self):
+        for bad in (0.0, -1.0, float("nan"), float("inf"), "600"):
+            with self.assertRaises(figures.FigureError):
+                figures.spread({"a": 600.0, "b": bad})
+
+
+class ChoiceTest(unittest.TestCase):
+    def test_least_spread_in_both_orders(self):
+        areas = {"rhigh": 77.0, "triode": 60.5}
+        for spreads in ({"rhigh": 1.67, "triode": 1.53}, {"triode": 1.53, "rhigh": 1.67}):
+            self.assertEqual(figures.choose_resistor(spreads, areas, 331.0), "triode")
+
+    def test_area_just_past_the_limit_is_left_out(self):
+        spreads = {"rhigh": 1.67, "rppd": 1.51}
+        self.assertEqual(figures.choose_resistor(spreads, {"rhigh": 77.0, "rppd": 331.1}, 331.0), "rhigh")
+        self.assertEqual(figures.choose_resistor(spreads, {"rhigh": 77.0, "rppd": 331.0}, 331.0), "rppd")
+
+    def test_nothing_within_the_limit_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.choose_resistor({"rppd": 1.51}, {"rppd": 491.0}, 331.0)
+
+    def test_resistor_without_an_area_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.choose_resistor({"rppd": 1.51, "rhigh": 1.67}, {"rppd": 491.0}, 331.0)
+
+
 class JudgeTest(unittest.TestCase):
     def test_unknown_figure(self):
         with self.assertRaises(figures.FigureError):

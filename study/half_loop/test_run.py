@@ -1,3 +1,4 @@
+import json
 import tempfile
 import unittest
 from pathlib import Path
@@ -6,6 +7,7 @@ import numpy as np
 
 import figures
 import run
+import zero
 
 
 class CornerTest(unittest.TestCase):
@@ -246,6 +248,103 @@ class ReadTest(unittest.TestCase):
             self.measure("deadzone.dat", "1 2 3 x\n", "deadzone", "deadzone_0.1", {"level": 0.1})
 
 
+def branch_record(resistances, capacitance=0.5e-12):
+    frequency = np.logspace(3, 8, 201)
+    columns = []
+    for resistance in resistances:
+        impedance = resistance + 1.0 / (2j * np.pi * frequency * capacitance)
+        columns += [frequency, impedance.real, impedance.imag]
+    return "".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in np.array(columns).T)
+
+
+class ZeroReadTest(unittest.TestCase):
+    def measure(self, files):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in files.items():
+                (Path(folder) / name).write_text(text)
+            return run.measure(Path(folder), "zero", "zero_1.65", {"level": 1.65})
+
+    def test_both_branches_in_the_order_of_the_deck(self):
+        result = self.measure({"zero.dat": branch_record((0.4e6, 0.6e6)), "zeroop.dat": "3.3 2.89 3.3 0.503\n"})
+        self.assertAlmostEqual(result["n_r_mohm"], 0.4, places=6)
+        self.assertAlmostEqual(result["p_r_mohm"], 0.6, places=6)
+        self.assertAlmostEqual(result["p_zero_khz"], 1e-3 / (2 * np.pi * 0.6e6 * 0.5e-12), places=3)
+        self.assertEqual((result["gp_v"], result["gn_v"]), (2.89, 0.503))
+
+    def test_missing_record_fails(self):
+        with self.assertRaises(figures.FigureError):
+            self.measure({"zeroop.dat": "3.3 2.89 3.3 0.503\n"})
+        with self.assertRaises(figures.FigureError):
+            self.measure({"zero.dat": branch_record((0.5e6, 0.5e6))})
+
+    def test_garbled_or_short_record_fails(self):
+        text = branch_record((0.5e6, 0.5e6))
+        three_columns = "".join(line.rsplit(" ", 3)[0] + "\n" for line in text.splitlines())
+        for broken in (text.replace("e+", "e+x", 5), three_columns, text.splitlines()[0] + "\n"):
+            with self.assertRaises(figures.FigureError):
+                self.measure({"zero.dat": broken, "zeroop.dat": "3.3 2.89 3.3 0.503\n"})
+
+    def test_three_levels_at_balance(self):
+        self.assertEqual([(name, extra["level"]) for _, name, extra in run.zero_runs(run.BASE)],
+                         [("zero_0.1", 0.1), ("zero_1.65", 1.65), ("zero_3.2", 3.2)])
+
+
+class ZeroTableTest(unittest.TestCase):
+    def write(self, folder, record):
+        path = Path(folder) / "kit_zero.json"
+        path.write_text(record if isinstance(record, str) else json.dumps(record))
+        return path
+
+    def record(self, value=600.0):
+        return {f"zero_{level}": {"p_zero_khz": value, "n_zero_khz": value + 10.0} for level in run.LEVELS}
+
+    def test_record_reads_both_branches_at_every_level(self):
+        with tempfile.TemporaryDirectory() as folder:
+            zeros = zero.read_record(self.write(folder, self.record()), run.LEVELS)
+        self.assertEqual(len(zeros), 6)
+        self.assertEqual(zeros["gn", 3.2], 610.0)
+
+    def test_missing_garbled_or_failed_record_fails(self):
+        failed = self.record()
+        failed["zero_3.2"] = {"error": "ngspice returned 1"}
+        short = self.record()
+        del short["zero_0.1"]
+        one_branch = self.record()
+        del one_branch["zero_1.65"]["n_zero_khz"]
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(figures.FigureError):
+                zero.read_record(Path(folder) / "kit_zero.json", run.LEVELS)
+            for record in (failed, short, one_branch, '{"zero_0.1": '):
+                with self.assertRaises(figures.FigureError):
+                    zero.read_record(self.write(folder, record), run.LEVELS)
+
+    def test_largest_over_least_over_conditions_branches_and_levels(self):
+        zeros = {("prototype_a", c): {(b, l): 600.0 for b in zero.BRANCHES for l in run.LEVELS}
+                 for c in ("tt", "ss_hot")}
+        zeros["prototype_a", "ss_hot"]["gn", 3.2] = 400.0
+        zeros["prototype_a", "tt"]["gp", 0.1] = 800.0
+        result = zero.spreads(zeros, ["prototype_a"], ["tt", "ss_hot"], run.LEVELS)["prototype_a"]
+        self.assertAlmostEqual(result["spread"], 2.0)
+        self.assertEqual((result["largest_at"], result["least_at"]), (("tt", "gp", 0.1), ("ss_hot", "gn", 3.2)))
+
+    def test_sizes_are_those_of_the_cell(self):
+        cell = (run.HERE / "cell.sp").read_text()
+        params = {**run.BASE, **run.CASES["prototype_triode"]}
+        sizes = zero.resistor_sizes(params)
+        self.assertIn("rhigh w=0.5u l={308u*rm/1meg}", cell)
+        self.assertIn("rppd w=0.5u l={1964u*rm/1meg}", cell)
+        self.assertIn("xrmp gp triodep mp vdd sg13_hv_pmos w=0.5u l={6.6u*rm/500k}", cell)
+        self.assertIn("xrmn gn trioden mn vss sg13_hv_nmos w=0.5u l={7.7u*rm/500k}", cell)
+        self.assertEqual((sizes["rhigh"]["gp"], sizes["rppd"]["gn"]), ((0.5, 154.0), (0.5, 982.0)))
+        self.assertAlmostEqual(sizes["triode"]["gp"][1], 6.6)
+        self.assertAlmostEqual(sizes["triode"]["gn"][1], 7.7)
+        for line in ("sg13_hv_pmos w={2*wp} l={lo}", "sg13_hv_pmos w=0.5u l=70u", "sg13_hv_nmos w=0.5u l=10u",
+                     "sg13_hv_nmos w={wn} l={lo}", "sg13_hv_nmos w=0.5u l=100u", "sg13_hv_pmos w=0.5u l=10u"):
+            self.assertIn(line, cell)
+        self.assertAlmostEqual(zero.replica_area(params)["gp"], 16 * 0.5 + 35 + 5)
+        self.assertAlmostEqual(zero.capacitor_area(params), 14.0 ** 2 * 0.5 / 0.296)
+
+
 class LimitTest(unittest.TestCase):
     def test_just_past_each_new_limit(self):
         self.assertFalse(figures.judge("iq_ua", [5.01])[1])
@@ -297,6 +396,12 @@ class CaseTest(unittest.TestCase):
         for name in run.GROUPS_OF_CASES["fallback_both"]:
             point = run.CASES[name]
             self.assertEqual((point["form"], point["aid"], point["aidclamp"]), (1, 1, point["wp"]), name)
+
+    def test_kit_cases_differ_from_the_prototype_only_in_the_resistor(self):
+        self.assertEqual(run.GROUPS_OF_CASES["two_stage_kit"],
+                         ["prototype_rhigh", "prototype_rppd", "prototype_triode"])
+        for name, kit in (("prototype_rhigh", 1), ("prototype_rppd", 2), ("prototype_triode", 3)):
+            self.assertEqual(run.CASES[name], dict(run.CASES["prototype"], kit=kit))
 
     def test_aid_names_reproduce_their_values(self):
         for name in run.GROUPS_OF_CASES["fallback_aid"] + run.GROUPS_OF_CASES["fallback_aid_trials"]:
