@@ -382,17 +382,17 @@ xrmp gp mp vss rhigh w=0.5u l={308u*rm/1meg}
 xrmn gn mn vss rppd w=0.5u l={1964u*rm/1meg}
 xrmp gp mp vss rppd w=0.5u l={1964u*rm/1meg}
 .endif
-* with kit 3 each nulling resistor is a triode device gated by a replica diode below a copy of its output
-* device, which holds the replica's source near the rest level of the gate node
+* with kit 3 each nulling resistor is a triode device gated by a replica diode that hangs from the gate node
+* itself, so that its overdrive holds while the gate swings, and a second copy returns the replica's current
 .if (form == 2 && kit == 3)
-xlevelp levelp levelp vdd vdd sg13_hv_pmos w={2*wp} l={lo} ng=1
-xreplicap triodep triodep levelp vdd sg13_hv_pmos w=0.5u l=70u ng=1
-xsinkp triodep nref vss vss sg13_hv_nmos w=0.5u l=10u ng=1
+xreplicap triodep triodep gp vdd sg13_hv_pmos w=0.5u l=70u ng=1
+xsinkp triodep nref vss vss sg13_hv_nmos w=1u l=20u ng=1
+xreturnp gp bias vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 xrmp gp triodep mp vdd sg13_hv_pmos w=0.5u l={6.6u*rm/500k} ng=1
-xleveln leveln leveln vss vss sg13_hv_nmos w={wn} l={lo} ng=1
-xreplican trioden trioden leveln vss sg13_hv_nmos w=0.5u l=100u ng=1
-xsourcen trioden bias vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
-xrmn gn trioden mn vss sg13_hv_nmos w=0.5u l={7.7u*rm/500k} ng=1
+xreplican trioden trioden gn vss sg13_hv_nmos w=0.5u l=100u ng=1
+xsourcen trioden bias vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+xreturnn gn nref vss vss sg13_hv_nmos w=1u l=20u ng=1
+xrmn gn trioden mn vss sg13_hv_nmos w=0.5u l={12.3u*rm/500k} ng=1
 .endif
 .if (form == 2 && kit > 0)
 xcmn mn sn cap_cmim w={14u*sqrt(cm/0.296p)} l={14u*sqrt(cm/0.296p)}

@@ -334,14 +334,18 @@ class ZeroTableTest(unittest.TestCase):
         self.assertIn("rhigh w=0.5u l={308u*rm/1meg}", cell)
         self.assertIn("rppd w=0.5u l={1964u*rm/1meg}", cell)
         self.assertIn("xrmp gp triodep mp vdd sg13_hv_pmos w=0.5u l={6.6u*rm/500k}", cell)
-        self.assertIn("xrmn gn trioden mn vss sg13_hv_nmos w=0.5u l={7.7u*rm/500k}", cell)
+        self.assertIn("xrmn gn trioden mn vss sg13_hv_nmos w=0.5u l={12.3u*rm/500k}", cell)
         self.assertEqual((sizes["rhigh"]["gp"], sizes["rppd"]["gn"]), ((0.5, 154.0), (0.5, 982.0)))
         self.assertAlmostEqual(sizes["triode"]["gp"][1], 6.6)
-        self.assertAlmostEqual(sizes["triode"]["gn"][1], 7.7)
-        for line in ("sg13_hv_pmos w={2*wp} l={lo}", "sg13_hv_pmos w=0.5u l=70u", "sg13_hv_nmos w=0.5u l=10u",
-                     "sg13_hv_nmos w={wn} l={lo}", "sg13_hv_nmos w=0.5u l=100u", "sg13_hv_pmos w=0.5u l=10u"):
+        self.assertAlmostEqual(sizes["triode"]["gn"][1], 12.3)
+        for line in ("xreplicap triodep triodep gp vdd sg13_hv_pmos w=0.5u l=70u",
+                     "xsinkp triodep nref vss vss sg13_hv_nmos w=1u l=20u",
+                     "xreturnp gp bias vdd vdd sg13_hv_pmos w=1u l=10u",
+                     "xreplican trioden trioden gn vss sg13_hv_nmos w=0.5u l=100u",
+                     "xsourcen trioden bias vdd vdd sg13_hv_pmos w=1u l=10u",
+                     "xreturnn gn nref vss vss sg13_hv_nmos w=1u l=20u"):
             self.assertIn(line, cell)
-        self.assertAlmostEqual(zero.replica_area(params)["gp"], 16 * 0.5 + 35 + 5)
+        self.assertEqual(zero.replica_area(params), {"gp": 65.0, "gn": 80.0})
         self.assertAlmostEqual(zero.capacitor_area(params), 14.0 ** 2 * 0.5 / 0.296)
 
 

@@ -14,14 +14,12 @@ def resistor_sizes(params):
     megohm = params["rm"] / 1e6
     return {"rhigh": {"gp": (0.5, 308.0 * megohm), "gn": (0.5, 308.0 * megohm)},
             "rppd": {"gp": (0.5, 1964.0 * megohm), "gn": (0.5, 1964.0 * megohm)},
-            "triode": {"gp": (0.5, 6.6 * megohm / 0.5), "gn": (0.5, 7.7 * megohm / 0.5)}}
+            "triode": {"gp": (0.5, 6.6 * megohm / 0.5), "gn": (0.5, 12.3 * megohm / 0.5)}}
 
 
 def replica_area(params):
-    # gate area in um2 of the level device, the replica and its current source for each triode device
-    length = params["lo"] * 1e6
-    return {"gp": 2 * params["wp"] * 1e6 * length + 0.5 * 70 + 0.5 * 10,
-            "gn": params["wn"] * 1e6 * length + 0.5 * 100 + 0.5 * 10}
+    # gate area in um2 of the replica, its current source and the return copy of each triode device
+    return {"gp": 0.5 * 70 + 1 * 20 + 1 * 10, "gn": 0.5 * 100 + 1 * 10 + 1 * 20}
 
 
 def capacitor_area(params):
@@ -95,8 +93,8 @@ def report(zeros, cases, conditions, levels, reference=1.65):
                      f"{values[entry['largest_at']]:.0f} | {where(entry['largest_at'])} | {entry['spread']:.2f} | "
                      f"{drawn['gp']:.1f}, {drawn['gn']:.1f} | {total['gp']:.1f}, {total['gn']:.1f} |")
     limit = capacitor_area({**run.BASE, **run.CASES[cases[0]]})
-    chosen = figures.choose_resistor({names[c]: moved[c]["spread"] for c in cases}, areas, limit)
-    lines += ["", f"Chosen within {limit:.0f} um2 (the area of one miller capacitor): {chosen}", ""]
+    least = figures.choose_resistor({names[c]: moved[c]["spread"] for c in cases}, areas, limit)
+    lines += ["", f"Least spread within {limit:.0f} um2 (the area of one miller capacitor): {least}", ""]
     return "\n".join(lines)
 
 
