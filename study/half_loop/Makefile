@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
-.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp
+.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp zero kit
 
 all: test run study
 
@@ -73,3 +73,12 @@ clamp: clamp_1 clamp_2 clamp_3
 clamp_%:
 	$(RUN) clamp_$* $(CLAMP_BENCHES) --table clamp_$*
 	python3 rest.py clamp_$* --corners all --table clamp_$*
+
+# the zero of each miller branch with the nulling resistor as rhigh, rppd and a triode device
+zero:
+	$(RUN) two_stage_kit --corners all --benches zero --table kit_zero
+	python3 zero.py --table kit_zero
+
+# the prototype with each of these resistors and cap_cmim, against its ideal elements
+kit: zero
+	$(RUN) prototype two_stage_kit --corners all --benches loop,hold,step,cut,deadzone --table two_stage_kit

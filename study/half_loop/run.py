@@ -299,6 +299,12 @@ for cm in (0.5, 0.7):
 GROUPS_OF_CASES["combined_miller"] = [f"combined_cm{tag(cm)}p_rm{tag(rm * 1e3)}k" for cm in (0.5, 0.7)
                                       for rm in (0.35, 0.5, 0.7)]
 
+# the prototype with kit devices for the miller elements, the nulling resistor as rhigh, rppd or a triode device
+KIT_RESISTORS = {"rhigh": 1, "rppd": 2, "triode": 3}
+for resistor, kit in KIT_RESISTORS.items():
+    CASES[f"prototype_{resistor}"] = dict(TWO_STAGE, kit=kit)
+GROUPS_OF_CASES["two_stage_kit"] = [f"prototype_{resistor}" for resistor in KIT_RESISTORS]
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
@@ -437,7 +443,8 @@ BRANCHES = {"xbias": "bias input", "xref": "references", "xrefd": "references",
                 ("xp", ("xupp", "xupn", "xlink", "ximage", "xr1p", "xr2p")),
                 ("xn", ("xdp", "xupp", "xupn", "xdpa", "xr1p", "xr2p", "xu1", "xu2"))) for name in names},
             **{f"xclamps.{name}": "clamps and replicas" for name in (
-                "xref", "xsource", "xrepp", "xclampn", "xloadp", "xpushp", "xdiodn", "xturnn", "xsourcen")}}
+                "xref", "xsource", "xrepp", "xclampn", "xloadp", "xpushp", "xdiodn", "xturnn", "xsourcen")},
+            "xreturnp": "references", "xsourcen": "references"}
 BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copies, links and rectifiers",
                 "clamps and replicas", "output devices")
 
@@ -447,6 +454,13 @@ SIGMA_DEVICES = tuple(f"{half}.{name}" for half in ("xp", "xn") for name in SIGM
 
 MAKERS = {"loop": loop_runs, "hold": hold_runs, "recovery": recovery_runs, "step": step_runs, "cut": cut_runs,
           "deadzone": deadzone_runs, "nodes": node_runs, "budget": budget_runs}
+
+
+def zero_runs(params):
+    return [("zero", f"zero_{v}", dict(level=v)) for v in LEVELS]
+
+
+MAKERS["zero"] = zero_runs
 
 
 def run_one(corner, case, params, deck, name, extra, sample=None):
@@ -577,6 +591,13 @@ def measure(folder, deck, name, extra, sample=None):
         values = data[0, 1::2]
         return {name: dict(zip(("gm", "ids", "w", "l"), np.abs(values[4 * n:4 * n + 4])))
                 for n, name in enumerate(SIGMA_DEVICES)}
+    if deck == "zero":
+        op = figures.read_table(folder / "zeroop.dat", 4, "operating point")
+        frequency, (gn, gp) = figures.read_complex(folder / "zero.dat", 2)
+        result = {"gp_v": float(op[0, 1]), "gn_v": float(op[0, 3])}
+        for side, impedance in (("p", gp), ("n", gn)):
+            result.update({f"{side}_{key}": value for key, value in figures.branch_zero(frequency, impedance).items()})
+        return result
     data = figures.read_table(folder / "deadzone.dat", 8, "dead-zone sweep")
     window = figures.device_window(data[:, 1], data[:, 5], data[:, 7])
     # a mismatch sample may close its window, which the device currents still measure
