@@ -121,7 +121,7 @@ xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1 mm_ok=0
 
 * pmos-input half of the two-stage preamp: diode line loads in strong inversion, a second pair in weak
 * inversion with an adaptive tail, and the comparator copies on its diode nodes da and db
-.subckt ptwo in fb gp gn vdd vss bias nref params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0
+.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2
 xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
 xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
 xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
@@ -165,10 +165,25 @@ xr2n u2 dna vss vss sg13_hv_nmos w={rect*wcn} l={lcn} ng=1
 xu2 u2 u2 vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
 xboost1 t2 u1 vss vss sg13_hv_nmos w={boost*wcn} l={lcn} ng=1
 xboost2 t2 u2 vss vss sg13_hv_nmos w={boost*wcn} l={lcn} ng=1
+
+* gate return: u1 (out above in) copied into rup, which pulls gp up, and u2 into rdn, which pulls gn down
+.if (ret > 0)
+xrup rup u1 vss vss sg13_hv_nmos w={wcn/4} l={lcn/4} ng=1
+xcopyu2 ru2 u2 vss vss sg13_hv_nmos w={wcn/4} l={lcn/4} ng=1
+xdiodeu2 ru2 ru2 vdd vdd sg13_hv_pmos w={wcp/2} l={lcp/2} ng=1
+xrdn rdn ru2 vdd vdd sg13_hv_pmos w={wcp/2} l={lcp/2} ng=1
+.endif
+
+* held boost: up to rethold times the bias added to the tail while either output device conducts
+.if (ret == 2)
+xholdp t2 psense hold vss sg13_hv_nmos w=4u l=1u ng=1
+xholdn t2 nsensen hold vss sg13_hv_nmos w=4u l=1u ng=1
+xhold hold nref vss vss sg13_hv_nmos w={rethold*0.25u} l=1u ng=1
+.endif
 .ends
 
 * nmos-input half of the two-stage preamp, the mirror image of ptwo
-.subckt ntwo in fb gp gn vdd vss bias nref params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0
+.subckt ntwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2
 xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
 xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
 xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
@@ -210,6 +225,19 @@ xr2p u2 dpa vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
 xu2 u2 u2 vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
 xboost1 t2 u1 vdd vdd sg13_hv_pmos w={boost*wcp} l={lcp} ng=1
 xboost2 t2 u2 vdd vdd sg13_hv_pmos w={boost*wcp} l={lcp} ng=1
+
+* gate return and held boost
+.if (ret > 0)
+xrdn rdn u1 vdd vdd sg13_hv_pmos w={wcp/2} l={lcp/2} ng=1
+xcopyu2 ru2 u2 vdd vdd sg13_hv_pmos w={wcp/2} l={lcp/2} ng=1
+xdiodeu2 ru2 ru2 vss vss sg13_hv_nmos w={wcn/2} l={lcn/2} ng=1
+xrup rup ru2 vss vss sg13_hv_nmos w={wcn/2} l={lcn/2} ng=1
+.endif
+.if (ret == 2)
+xholdp t2 psensep hold vdd sg13_hv_pmos w=8u l=1u ng=1
+xholdn t2 nsense hold vdd sg13_hv_pmos w=8u l=1u ng=1
+xhold hold bias vdd vdd sg13_hv_pmos w={rethold*0.5u} l=1u ng=1
+.endif
 .ends
 
 * replica clamps that hold each gate short of its output device's threshold at balance
@@ -311,18 +339,50 @@ xpullzn zn offn nclamp vss sg13_hv_nmos w={switch} l={reset} ng=1
 .endif
 .ends
 
+* gate return: the rectifier currents of both halves on rup and rdn, less level times the bias, pull gp up and gn
+* down copy times over, so that a gate is brought back while the boost that turns its device off is on
+.subckt gatereturn gp gn rup rdn vdd vss bias nref params: level=0.35 copy=4
+xdiodeup rup rup vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+xlevelup rup bias vdd vdd sg13_hv_pmos w={level*2u} l=4u ng=1
+xreturnp gp rup vdd vdd sg13_hv_pmos w={copy*1u} l=1u ng=1
+xdiodedn rdn rdn vss vss sg13_hv_nmos w=0.5u l=1u ng=1
+xleveldn rdn nref vss vss sg13_hv_nmos w={level*1u} l=4u ng=1
+xreturnn gn rdn vss vss sg13_hv_nmos w={copy*0.5u} l=1u ng=1
+.ends
+
+* held-boost sense: a replica of each output device at a twentieth of its width, less sense/20, feeds psense (and
+* its copy psensep) while the pmos conducts and nsense (and nsensen) while the nmos conducts
+.subckt holdsense gp gn psense psensep nsense nsensen vdd vss bias nref params: wp=8u wn=3.2u lo=0.5u sense=5u
+xsensep psense gp vdd vdd sg13_hv_pmos w={wp/20} l={lo} ng=1
+xlevelp psense nref vss vss sg13_hv_nmos w={sense/20/0.2u*1u} l=4u ng=1
+xdiodep psense psense vss vss sg13_hv_nmos w=1u l=1u ng=1
+xcopyp psensep psense vss vss sg13_hv_nmos w=1u l=1u ng=1
+xdiodepp psensep psensep vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+xsensen nsense gn vss vss sg13_hv_nmos w={wn/20} l={lo} ng=1
+xleveln nsense bias vdd vdd sg13_hv_pmos w={sense/20/0.2u*2u} l=4u ng=1
+xdioden nsense nsense vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+xcopyn nsensen nsense vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+xdiodenn nsensen nsensen vss vss sg13_hv_nmos w=1u l=1u ng=1
+.ends
+
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 .if (share == 1)
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 .endif
-xp in fb gp gn vdd vss bias nref ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share}
-xn in fb gp gn vdd vss bias nref ntwo wl={wln} ll={ll} w2={w2n} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share}
+xp in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold}
+xn in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen ntwo wl={wln} ll={ll} w2={w2n} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold}
 .if (clamp == 1)
 xclamps gp gn vdd vss bias nref clamps wp={wp} wn={wn} lo={lo} share={share}
+.endif
+.if (ret > 0)
+xret gp gn rup rdn vdd vss bias nref gatereturn level={retlevel} copy={retcopy}
+.endif
+.if (ret == 2)
+xsense gp gn psense psensep nsense nsensen vdd vss bias nref holdsense wp={wp} wn={wn} lo={lo} sense={retsense}
 .endif
 .elseif (form == 1)
 xp in fb gp gn vdd vss bias phalf2 kx={kx} kc={kc} mr={mr} cl={cl} fl={fl} wd={wd} ld={ld} kl={kl} cw={cw} mw={mw} ml={ml}

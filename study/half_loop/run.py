@@ -40,7 +40,8 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "aid": 0, "aidratio": 4, "aidsense": 1e-6, "aidswitch": 1e-6, "aidreset": 0.5e-6, "aidclamp": 0,
         "aidkick": 30e-15, "wlp": 0.5e-6, "wln": 2.5e-6, "ll": 10e-6, "w2p": 4e-6, "w2n": 8e-6, "l2": 1e-6,
         "wcp": 0.8e-6, "lcp": 5e-6, "wcn": 0.4e-6, "lcn": 10e-6, "rect": 0.5, "boost": 1.2, "tail2": 0, "share": 0,
-        "clamp": 0, "lo": 0.5e-6, "rm": 0, "scaled": 0}
+        "clamp": 0, "lo": 0.5e-6, "rm": 0, "ret": 0, "retcopy": 4, "rethold": 2, "retsense": 10e-6,
+        "retlevel": 0.35, "scaled": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -396,9 +397,13 @@ BRANCHES = {"xbias": "bias input", "xref": "references", "xrefd": "references",
             **{f"{half}.{name}": "copies, links and rectifiers" for half, names in (
                 ("xp", ("xupp", "xupn", "xlink", "ximage", "xr1p", "xr2p")),
                 ("xn", ("xdp", "xupp", "xupn", "xdpa", "xr1p", "xr2p", "xu1", "xu2"))) for name in names},
-            **{f"xclamps.{name}": "clamps and replicas" for name in ("xref", "xsource", "xrepp", "xclampn")}}
+            **{f"xclamps.{name}": "clamps and replicas" for name in ("xref", "xsource", "xrepp", "xclampn")},
+            **{f"{half}.{name}": "gate return" for half, names in (
+                ("xp", ("xdiodeu2", "xrdn")), ("xn", ("xrdn", "xcopyu2", "xhold")),
+                ("xret", ("xdiodeup", "xlevelup", "xreturnp")),
+                ("xsense", ("xsensep", "xdiodepp", "xleveln", "xdioden", "xcopyn"))) for name in names}}
 BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copies, links and rectifiers",
-                "clamps and replicas", "output devices")
+                "clamps and replicas", "gate return", "output devices")
 
 
 SIGMA_NAMES = ("xlink", "xlinkd", "xupp", "xupn", "xdownp", "xdownn", "xin", "xfb")
