@@ -265,6 +265,41 @@ def through_charge(time, ioutp, ioutn, edges):
     return {"through_rise_pc": charges[0], "through_fall_pc": charges[1], "through_pc": max(charges)}
 
 
+def ring_down(time, out, ioutp, ioutn, edges, window=1.5e-6, level=5e-6):
+    # over window after out first reaches the target: the times the driving device comes back above level, the
+    # swing of out, and the largest current of the other device
+    time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
+    pmos, nmos = np.abs(np.asarray(ioutp, dtype=float)), np.abs(np.asarray(ioutn, dtype=float))
+    if not time.size == out.size == pmos.size == nmos.size or time.size < 2:
+        raise FigureError("ring-down: time, output and both device currents must have the same length")
+    if not all(np.all(np.isfinite(v)) for v in (out, pmos, nmos)):
+        raise FigureError("ring-down: a value is not finite")
+    if len(edges) != 2:
+        raise FigureError("ring-down: two edges are needed, a rising and a falling one")
+    result = {}
+    for n, ((start, before, target), name) in enumerate(zip(edges, ("rise", "fall"))):
+        stop = edges[n + 1][0] if n + 1 < len(edges) else time[-1]
+        if not time[0] <= start < stop <= time[-1]:
+            raise FigureError(f"ring-down: edge at {start * 1e6:.3g} us lies outside the record")
+        keep = (time > start) & (time <= stop)
+        rising = target > before
+        driving, other = (pmos, nmos) if rising else (nmos, pmos)
+        reached = np.where(keep & ((out >= target) if rising else (out <= target)))[0]
+        if reached.size == 0:
+            raise FigureError(f"ring-down: the output never reaches {target:g} V")
+        crossing = time[reached[0]]
+        inside = keep & (time >= crossing) & (time <= crossing + window)
+        on = driving[inside] > level
+        result[f"reengage_{name}"] = int(np.count_nonzero(on[1:] & ~on[:-1]))
+        result[f"swing_{name}_mv"] = float(np.ptp(out[inside])) * 1e3
+        result[f"other_{name}_ua"] = float(np.max(other[inside])) * 1e6
+    for figure, rise, fall in (("reengage", "reengage_rise", "reengage_fall"),
+                               ("swing_mv", "swing_rise_mv", "swing_fall_mv"),
+                               ("other_ua", "other_rise_ua", "other_fall_ua")):
+        result[figure] = max(result[rise], result[fall])
+    return result
+
+
 def supply_charge(time, supply, far, edges, capacitance, before=0.5e-6):
     # the supply charge of an edge less the charge the ladder keeps and the standing current before the step;
     # the standing current is read before the first edge, because a fight may still go on at the second

@@ -501,6 +501,7 @@ def measure(folder, deck, name, extra, sample=None):
             result.update(figures.step_turn_off(time, out, pmos, nmos, edges))
             if extra.get("form") == 2:
                 result.update(figures.through_charge(time, pmos, nmos, edges))
+                result.update(figures.ring_down(time, out, pmos, nmos, edges))
                 result.update(figures.supply_charge(time, supply, far, edges, 5 * extra["csec"]))
             return result
         if name.startswith("recover"):

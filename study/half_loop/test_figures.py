@@ -231,6 +231,73 @@ class NodeTest(unittest.TestCase):
             figures.node_pole(frequency, -1e-6 + 2j * np.pi * frequency * 1e-13, "gate", 1.0)
 
 
+def ringing(rise_pulses=(), fall_pulses=(), other=0.0):
+    # pulses are (start_us, stop_us, amperes) of the driving device after its edge; other is the opposite device
+    time = np.linspace(0.0, 11e-6, 11001)
+    out = np.where((time > 1.3e-6) & (time < 6.3e-6), 3.2, 0.1)
+    out = np.where((time > 1.3e-6) & (time < 1.5e-6), 3.25, out)
+    pmos = np.where((time > 1e-6) & (time < 1.4e-6), 1e-4, 0.0)
+    nmos = np.where((time > 6e-6) & (time < 6.4e-6), -1e-4, 0.0)
+    for start, stop, amperes in rise_pulses:
+        pmos = np.where((time > start * 1e-6) & (time < stop * 1e-6), amperes, pmos)
+    for start, stop, amperes in fall_pulses:
+        nmos = np.where((time > start * 1e-6) & (time < stop * 1e-6), -amperes, nmos)
+    nmos = np.where((time > 1.6e-6) & (time < 1.7e-6), -other, nmos)
+    return time, out, pmos, nmos, [(1e-6, 0.1, 3.2), (6e-6, 3.2, 0.1)]
+
+
+class RingDownTest(unittest.TestCase):
+    def test_clean_edges(self):
+        result = figures.ring_down(*ringing())
+        self.assertEqual((result["reengage"], result["reengage_rise"], result["reengage_fall"]), (0, 0, 0))
+        self.assertAlmostEqual(result["swing_rise_mv"], 50.0, places=6)
+        self.assertAlmostEqual(result["swing_fall_mv"], 0.0, places=6)
+
+    def test_pulses_just_past_the_level_count(self):
+        pulses = ((1.6, 1.7, 5.01e-6), (1.9, 2.0, 5.01e-6))
+        self.assertEqual(figures.ring_down(*ringing(rise_pulses=pulses))["reengage_rise"], 2)
+        pulses = ((1.6, 1.7, 4.99e-6), (1.9, 2.0, 4.99e-6))
+        self.assertEqual(figures.ring_down(*ringing(rise_pulses=pulses))["reengage_rise"], 0)
+
+    def test_pulses_after_the_window_do_not_count(self):
+        result = figures.ring_down(*ringing(rise_pulses=((2.9, 3.0, 1e-5),)))
+        self.assertEqual(result["reengage_rise"], 0)
+
+    def test_worse_edge_in_both_orders(self):
+        one_rise, two_rise = ((1.6, 1.7, 1e-5),), ((1.6, 1.7, 1e-5), (1.9, 2.0, 1e-5))
+        one_fall, two_fall = ((6.6, 6.7, 1e-5),), ((6.6, 6.7, 1e-5), (6.9, 7.0, 1e-5))
+        for rise, fall, counts in ((one_rise, two_fall, (1, 2)), (two_rise, one_fall, (2, 1))):
+            result = figures.ring_down(*ringing(rise_pulses=rise, fall_pulses=fall))
+            self.assertEqual(result["reengage"], 2)
+            self.assertEqual((result["reengage_rise"], result["reengage_fall"]), counts)
+
+    def test_other_device_current(self):
+        result = figures.ring_down(*ringing(other=2.5e-5))
+        self.assertAlmostEqual(result["other_rise_ua"], 25.0, places=6)
+        self.assertAlmostEqual(result["other_ua"], 25.0, places=6)
+
+    def test_unequal_lengths_fail(self):
+        time, out, pmos, nmos, edges = ringing()
+        with self.assertRaises(figures.FigureError):
+            figures.ring_down(time, out, pmos[:-1], nmos, edges)
+
+    def test_not_finite_fails(self):
+        time, out, pmos, nmos, edges = ringing()
+        pmos[5000] = np.nan
+        with self.assertRaises(figures.FigureError):
+            figures.ring_down(time, out, pmos, nmos, edges)
+
+    def test_target_never_reached_fails(self):
+        time, out, pmos, nmos, edges = ringing()
+        with self.assertRaises(figures.FigureError):
+            figures.ring_down(time, np.minimum(out, 3.1), pmos, nmos, edges)
+
+    def test_one_edge_fails(self):
+        time, out, pmos, nmos, edges = ringing()
+        with self.assertRaises(figures.FigureError):
+            figures.ring_down(time, out, pmos, nmos, edges[:1])
+
+
 class JudgeTest(unittest.TestCase):
     def test_unknown_figure(self):
         with self.assertRaises(figures.FigureError):

@@ -241,6 +241,20 @@ class ReadTest(unittest.TestCase):
             self.measure("tran.dat", rows + "\n", "tran", "hold_0.1_full_down_+0u",
                          {"tstop": 11e-6, "iload": 0.0, "t1": 1e-6})
 
+    def test_two_stage_step_reads_the_ring_down(self):
+        time = np.linspace(0.0, 11e-6, 11001)
+        out = np.where((time > 1.3e-6) & (time < 6.3e-6), 3.2, 0.1)
+        pmos = np.where((time > 1e-6) & (time < 1.4e-6), 1e-4, 0.0)
+        pmos = np.where((time > 1.6e-6) & (time < 1.7e-6), 1e-5, pmos)
+        nmos = np.where((time > 6e-6) & (time < 6.4e-6), -1e-4, 0.0)
+        vectors = [out, out, out, np.full_like(time, 3e-6), *[np.zeros_like(time)] * 2, pmos, nmos,
+                   *[np.zeros_like(time)] * 4]
+        rows = "\n".join(" ".join(f"{t:g} {v[k]:g}" for v in vectors) for k, t in enumerate(time))
+        extra = {"tstop": 11e-6, "t1": 1e-6, "t2": 6e-6, "v0": 0.1, "v1": 3.2, "v2": 0.1, "form": 2,
+                 "csec": 10e-12}
+        result = self.measure("tran.dat", rows + "\n", "tran", "step", extra)
+        self.assertEqual((result["reengage_rise"], result["reengage_fall"]), (1, 0))
+
     def test_garbled_dead_zone_fails(self):
         with self.assertRaises(figures.FigureError):
             self.measure("deadzone.dat", "1 2 3 x\n", "deadzone", "deadzone_0.1", {"level": 0.1})
