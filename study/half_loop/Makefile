@@ -4,7 +4,8 @@ export PYTHONDONTWRITEBYTECODE := 1
 JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
-.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study
+.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study \
+	return return1 return2
 
 all: test run study
 
@@ -54,6 +55,17 @@ aidtrials:
 # both fallbacks together
 both:
 	$(RUN) fallback_both --corners all --benches loop,nodes,hold,step,cut,deadzone --table fallback_both
+
+# the gate return of finding S1 on the two-stage prototype, one target an attempt
+RETURN := --corners all --benches loop,hold,step,cut,deadzone,budget
+
+return: return1 return2
+
+return1:
+	$(RUN) return_1 $(RETURN) --table return_1
+
+return2:
+	$(RUN) return_2 $(RETURN) --table return_2
 
 # hand estimates against the mismatch runs, and the factor of each side and level
 hand:

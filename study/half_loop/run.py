@@ -260,6 +260,21 @@ TWO_STAGE = dict(form=2, scaled=1, mr=0.85, wp=8e-6, wn=3.2e-6, lo=0.5e-6, cm=0.
 CASES["prototype"] = dict(TWO_STAGE)
 GROUPS_OF_CASES["two_stage_prototype"] = ["prototype"]
 
+# the gate return of finding S1 on the prototype, named by its values: the rectifier return alone (ret 1), then with
+# the held boost (ret 2)
+def returned(group, **change):
+    point = {"retcopy": BASE["retcopy"], "retlevel": BASE["retlevel"], **change}
+    name = f"return{point['ret']}_copy{tag(point['retcopy'])}_level{tag(point['retlevel'])}"
+    if point["ret"] == 2:
+        point.setdefault("rethold", BASE["rethold"])
+        name += f"_hold{tag(point['rethold'])}"
+    CASES[name] = dict(TWO_STAGE, **point)
+    GROUPS_OF_CASES.setdefault(group, []).append(name)
+
+
+returned("return_1", ret=1)
+returned("return_2", ret=2, rethold=2)
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",

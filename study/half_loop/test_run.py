@@ -320,6 +320,25 @@ class CaseTest(unittest.TestCase):
                 if key in point:
                     self.assertIn(f"_{key[3:]}{run.tag(point[key] * unit)}", name)
 
+    def test_return_only_in_its_groups(self):
+        returned = {name for group, names in run.GROUPS_OF_CASES.items() if group.startswith("return_")
+                    for name in names}
+        self.assertTrue(returned)
+        for name, change in run.CASES.items():
+            self.assertEqual(change.get("ret", 0) > 0, name in returned, name)
+        self.assertEqual(run.BASE["ret"], 0)
+
+    def test_return_names_reproduce_their_values(self):
+        for group in ("return_1", "return_2"):
+            for name in run.GROUPS_OF_CASES[group]:
+                point = run.CASES[name]
+                self.assertTrue(name.startswith(f"return{point['ret']}_copy{run.tag(point['retcopy'])}_"), name)
+                self.assertIn(f"_level{run.tag(point['retlevel'])}", name)
+                self.assertEqual("_hold" in name, point["ret"] == 2, name)
+                if point["ret"] == 2:
+                    self.assertTrue(name.endswith(f"_hold{run.tag(point['rethold'])}"), name)
+                self.assertEqual({k: point[k] for k in run.TWO_STAGE}, run.TWO_STAGE, name)
+
 
 if __name__ == "__main__":
     unittest.main()
