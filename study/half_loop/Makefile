@@ -5,7 +5,7 @@ JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
 .PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study \
-	return return1 return2
+	return return1 return2 return3
 
 all: test run study
 
@@ -59,13 +59,16 @@ both:
 # the gate return of finding S1 on the two-stage prototype, one target an attempt
 RETURN := --corners all --benches loop,hold,step,cut,deadzone,budget
 
-return: return1 return2
+return: return1 return2 return3
 
 return1:
 	$(RUN) return_1 $(RETURN) --table return_1
 
 return2:
 	$(RUN) return_2 $(RETURN) --table return_2
+
+return3:
+	$(RUN) return_3 $(RETURN) --table return_3
 
 # hand estimates against the mismatch runs, and the factor of each side and level
 hand:

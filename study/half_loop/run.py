@@ -274,6 +274,7 @@ def returned(group, **change):
 
 returned("return_1", ret=1)
 returned("return_2", ret=2, rethold=2)
+returned("return_3", ret=2, rethold=2, retcopy=8)
 
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [

@@ -329,7 +329,7 @@ class CaseTest(unittest.TestCase):
         self.assertEqual(run.BASE["ret"], 0)
 
     def test_return_names_reproduce_their_values(self):
-        for group in ("return_1", "return_2"):
+        for group in ("return_1", "return_2", "return_3"):
             for name in run.GROUPS_OF_CASES[group]:
                 point = run.CASES[name]
                 self.assertTrue(name.startswith(f"return{point['ret']}_copy{run.tag(point['retcopy'])}_"), name)
