@@ -352,7 +352,7 @@ xreturnn gn rdn vss vss sg13_hv_nmos w={copy*0.5u} l=1u ng=1
 
 * held-boost sense: a replica of each output device at a twentieth of its width, less sense/20, feeds psense (and
 * its copy psensep) while the pmos conducts and nsense (and nsensen) while the nmos conducts
-.subckt holdsense gp gn psense psensep nsense nsensen vdd vss bias nref params: wp=8u wn=3.2u lo=0.5u sense=5u
+.subckt holdsense gp gn psense psensep nsense nsensen vdd vss bias nref params: wp=8u wn=3.2u lo=0.5u sense=10u
 xsensep psense gp vdd vdd sg13_hv_pmos w={wp/20} l={lo} ng=1
 xlevelp psense nref vss vss sg13_hv_nmos w={sense/20/0.2u*1u} l=4u ng=1
 xdiodep psense psense vss vss sg13_hv_nmos w=1u l=1u ng=1
