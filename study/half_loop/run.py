@@ -40,7 +40,8 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "aid": 0, "aidratio": 4, "aidsense": 1e-6, "aidswitch": 1e-6, "aidreset": 0.5e-6, "aidclamp": 0,
         "aidkick": 30e-15, "wlp": 0.5e-6, "wln": 2.5e-6, "ll": 10e-6, "w2p": 4e-6, "w2n": 8e-6, "l2": 1e-6,
         "wcp": 0.8e-6, "lcp": 5e-6, "wcn": 0.4e-6, "lcn": 10e-6, "rect": 0.5, "boost": 1.2, "tail2": 0, "share": 0,
-        "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "scaled": 0}
+        "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "ret": 0, "retcopy": 4, "rethold": 2,
+        "retsense": 10e-6, "retlevel": 0.35, "scaled": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -305,6 +306,22 @@ for resistor, kit in KIT_RESISTORS.items():
     CASES[f"prototype_{resistor}"] = dict(TWO_STAGE, kit=kit)
 GROUPS_OF_CASES["two_stage_kit"] = [f"prototype_{resistor}" for resistor in KIT_RESISTORS]
 
+# the gate return of finding S1 on the prototype, named by its values: the rectifier return alone (ret 1), then with
+# the held boost (ret 2)
+def returned(group, **change):
+    point = {"retcopy": BASE["retcopy"], "retlevel": BASE["retlevel"], **change}
+    name = f"return{point['ret']}_copy{tag(point['retcopy'])}_level{tag(point['retlevel'])}"
+    if point["ret"] == 2:
+        point.setdefault("rethold", BASE["rethold"])
+        name += f"_hold{tag(point['rethold'])}"
+    CASES[name] = dict(TWO_STAGE, **point)
+    GROUPS_OF_CASES.setdefault(group, []).append(name)
+
+
+returned("return_1", ret=1)
+returned("return_2", ret=2, rethold=2)
+returned("return_3", ret=2, rethold=2, retcopy=8)
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
@@ -444,9 +461,13 @@ BRANCHES = {"xbias": "bias input", "xref": "references", "xrefd": "references",
                 ("xn", ("xdp", "xupp", "xupn", "xdpa", "xr1p", "xr2p", "xu1", "xu2"))) for name in names},
             **{f"xclamps.{name}": "clamps and replicas" for name in (
                 "xref", "xsource", "xrepp", "xclampn", "xloadp", "xpushp", "xdiodn", "xturnn", "xsourcen")},
-            "xreturnp": "references", "xsourcen": "references"}
+            "xreturnp": "references", "xsourcen": "references",
+            **{f"{half}.{name}": "gate return" for half, names in (
+                ("xp", ("xdiodeu2", "xrdn")), ("xn", ("xrdn", "xcopyu2", "xhold")),
+                ("xret", ("xdiodeup", "xlevelup", "xreturnp")),
+                ("xsense", ("xsensep", "xdiodepp", "xleveln", "xdioden", "xcopyn"))) for name in names}}
 BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copies, links and rectifiers",
-                "clamps and replicas", "output devices")
+                "clamps and replicas", "gate return", "output devices")
 
 
 SIGMA_NAMES = ("xlink", "xlinkd", "xupp", "xupn", "xdownp", "xdownn", "xin", "xfb")
@@ -551,6 +572,7 @@ def measure(folder, deck, name, extra, sample=None):
             result.update(figures.step_turn_off(time, out, pmos, nmos, edges))
             if extra.get("form") == 2:
                 result.update(figures.through_charge(time, pmos, nmos, edges))
+                result.update(figures.ring_down(time, out, pmos, nmos, edges))
                 result.update(figures.supply_charge(time, supply, far, edges, 5 * extra["csec"]))
             return result
         if name.startswith("recover"):

@@ -244,6 +244,20 @@ class ReadTest(unittest.TestCase):
             self.measure("tran.dat", rows + "\n", "tran", "hold_0.1_full_down_+0u",
                          {"tstop": 11e-6, "iload": 0.0, "t1": 1e-6})
 
+    def test_two_stage_step_reads_the_ring_down(self):
+        time = np.linspace(0.0, 11e-6, 11001)
+        out = np.where((time > 1.3e-6) & (time < 6.3e-6), 3.2, 0.1)
+        pmos = np.where((time > 1e-6) & (time < 1.4e-6), 1e-4, 0.0)
+        pmos = np.where((time > 1.6e-6) & (time < 1.7e-6), 1e-5, pmos)
+        nmos = np.where((time > 6e-6) & (time < 6.4e-6), -1e-4, 0.0)
+        vectors = [out, out, out, np.full_like(time, 3e-6), *[np.zeros_like(time)] * 2, pmos, nmos,
+                   *[np.zeros_like(time)] * 4]
+        rows = "\n".join(" ".join(f"{t:g} {v[k]:g}" for v in vectors) for k, t in enumerate(time))
+        extra = {"tstop": 11e-6, "t1": 1e-6, "t2": 6e-6, "v0": 0.1, "v1": 3.2, "v2": 0.1, "form": 2,
+                 "csec": 10e-12}
+        result = self.measure("tran.dat", rows + "\n", "tran", "step", extra)
+        self.assertEqual((result["reengage_rise"], result["reengage_fall"]), (1, 0))
+
     def test_garbled_dead_zone_fails(self):
         with self.assertRaises(figures.FigureError):
             self.measure("deadzone.dat", "1 2 3 x\n", "deadzone", "deadzone_0.1", {"level": 0.1})
@@ -505,6 +519,25 @@ class CaseTest(unittest.TestCase):
             for key, unit in run.AID_UNITS.items():
                 if key in point:
                     self.assertIn(f"_{key[3:]}{run.tag(point[key] * unit)}", name)
+
+    def test_return_only_in_its_groups(self):
+        returned = {name for group, names in run.GROUPS_OF_CASES.items() if group.startswith("return_")
+                    for name in names}
+        self.assertTrue(returned)
+        for name, change in run.CASES.items():
+            self.assertEqual(change.get("ret", 0) > 0, name in returned, name)
+        self.assertEqual(run.BASE["ret"], 0)
+
+    def test_return_names_reproduce_their_values(self):
+        for group in ("return_1", "return_2", "return_3"):
+            for name in run.GROUPS_OF_CASES[group]:
+                point = run.CASES[name]
+                self.assertTrue(name.startswith(f"return{point['ret']}_copy{run.tag(point['retcopy'])}_"), name)
+                self.assertIn(f"_level{run.tag(point['retlevel'])}", name)
+                self.assertEqual("_hold" in name, point["ret"] == 2, name)
+                if point["ret"] == 2:
+                    self.assertTrue(name.endswith(f"_hold{run.tag(point['rethold'])}"), name)
+                self.assertEqual({k: point[k] for k in run.TWO_STAGE}, run.TWO_STAGE, name)
 
 
 if __name__ == "__main__":
