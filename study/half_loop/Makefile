@@ -4,7 +4,8 @@ export PYTHONDONTWRITEBYTECODE := 1
 JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
-.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp zero kit return return1 return2 return3
+.PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp zero kit \
+	return return1 return2 return3 two_stage prototype headroom compact combined joined
 
 all: test run study
 
@@ -55,8 +56,35 @@ aidtrials:
 both:
 	$(RUN) fallback_both --corners all --benches loop,nodes,hold,step,cut,deadzone --table fallback_both
 
-# the gate return of finding S1 on the two-stage prototype, one target an attempt
-RETURN := --corners all --benches loop,hold,step,cut,deadzone,budget
+# the two-stage preamp at the five corners and both design cases
+TWO_STAGE := --corners all --benches loop,hold,step,cut,deadzone,budget
+RETURN := $(TWO_STAGE)
+
+two_stage: prototype kit headroom compact clamp return combined joined
+
+# the prototype of the architecture, with ideal miller elements
+prototype:
+	$(RUN) two_stage_prototype $(TWO_STAGE) --table prototype
+
+# wider line loads in the nmos-input half, and the second-pair tail as a copy of the first pair's current
+headroom:
+	$(RUN) two_stage_headroom two_stage_tail $(TWO_STAGE) --table headroom
+
+# the miller elements of the prototype on the compact ladder
+compact:
+	$(RUN) compact_miller --corners compact_tt --benches loop,hold,step,cut,deadzone,budget --table compact
+
+# the miller elements over the held clamps with the headroom and tail changes
+combined:
+	$(RUN) combined_miller $(TWO_STAGE) --table combined
+
+# the held clamps and the gate return together, one target an attempt
+joined: joined_1 joined_2 joined_3
+
+joined_%:
+	$(RUN) joined_$* $(TWO_STAGE) --table joined_$*
+
+# the gate return on the two-stage prototype, one target an attempt
 
 return: return1 return2 return3
 

@@ -121,7 +121,7 @@ xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1 mm_ok=0
 
 * pmos-input half of the two-stage preamp: diode line loads in strong inversion, a second pair in weak
 * inversion with an adaptive tail, and the comparator copies on its diode nodes da and db
-.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2
+.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0
 xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
 xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
 xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
@@ -158,18 +158,18 @@ xdownn gn dn vss vss sg13_hv_nmos w={wcn/mr} l={lcn} ng=1
 ximage dna da vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
 xdna dna dna vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
 xr1p u1 da vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
-xr1n u1 dn vss vss sg13_hv_nmos w={rect*wcn} l={lcn} ng=1
+xr1n u1 dn vss vss sg13_hv_nmos w={rect*wcn < wleast ? wcn : rect*wcn} l={rect*wcn < wleast ? lcn/rect : lcn} ng=1
 xu1 u1 u1 vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
 xr2p u2 db vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
-xr2n u2 dna vss vss sg13_hv_nmos w={rect*wcn} l={lcn} ng=1
+xr2n u2 dna vss vss sg13_hv_nmos w={rect*wcn < wleast ? wcn : rect*wcn} l={rect*wcn < wleast ? lcn/rect : lcn} ng=1
 xu2 u2 u2 vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
 xboost1 t2 u1 vss vss sg13_hv_nmos w={boost*wcn} l={lcn} ng=1
 xboost2 t2 u2 vss vss sg13_hv_nmos w={boost*wcn} l={lcn} ng=1
 
 * gate return: u1 (out above in) copied into rup, which pulls gp up, and u2 into rdn, which pulls gn down
 .if (ret > 0)
-xrup rup u1 vss vss sg13_hv_nmos w={wcn/4} l={lcn/4} ng=1
-xcopyu2 ru2 u2 vss vss sg13_hv_nmos w={wcn/4} l={lcn/4} ng=1
+xrup rup u1 vss vss sg13_hv_nmos w={wcn/4 < wleast ? wcn : wcn/4} l={wcn/4 < wleast ? lcn : lcn/4} ng=1
+xcopyu2 ru2 u2 vss vss sg13_hv_nmos w={wcn/4 < wleast ? wcn : wcn/4} l={wcn/4 < wleast ? lcn : lcn/4} ng=1
 xdiodeu2 ru2 ru2 vdd vdd sg13_hv_pmos w={wcp/2} l={lcp/2} ng=1
 xrdn rdn ru2 vdd vdd sg13_hv_pmos w={wcp/2} l={lcp/2} ng=1
 .endif
@@ -183,7 +183,7 @@ xhold hold nref vss vss sg13_hv_nmos w={rethold*0.25u} l=1u ng=1
 .ends
 
 * nmos-input half of the two-stage preamp, the mirror image of ptwo
-.subckt ntwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2
+.subckt ntwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0
 xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
 xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
 xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
@@ -217,10 +217,10 @@ xupp gp dp vdd vdd sg13_hv_pmos w={wcp/mr} l={lcp} ng=1
 * rectifiers
 ximage dpa da vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
 xdpa dpa dpa vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
-xr1n u1 da vss vss sg13_hv_nmos w={rect*wcn} l={lcn} ng=1
+xr1n u1 da vss vss sg13_hv_nmos w={rect*wcn < wleast ? wcn : rect*wcn} l={rect*wcn < wleast ? lcn/rect : lcn} ng=1
 xr1p u1 dp vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
 xu1 u1 u1 vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
-xr2n u2 db vss vss sg13_hv_nmos w={rect*wcn} l={lcn} ng=1
+xr2n u2 db vss vss sg13_hv_nmos w={rect*wcn < wleast ? wcn : rect*wcn} l={rect*wcn < wleast ? lcn/rect : lcn} ng=1
 xr2p u2 dpa vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
 xu2 u2 u2 vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
 xboost1 t2 u1 vdd vdd sg13_hv_pmos w={boost*wcp} l={lcp} ng=1
@@ -230,8 +230,8 @@ xboost2 t2 u2 vdd vdd sg13_hv_pmos w={boost*wcp} l={lcp} ng=1
 .if (ret > 0)
 xrdn rdn u1 vdd vdd sg13_hv_pmos w={wcp/2} l={lcp/2} ng=1
 xcopyu2 ru2 u2 vdd vdd sg13_hv_pmos w={wcp/2} l={lcp/2} ng=1
-xdiodeu2 ru2 ru2 vss vss sg13_hv_nmos w={wcn/2} l={lcn/2} ng=1
-xrup rup ru2 vss vss sg13_hv_nmos w={wcn/2} l={lcn/2} ng=1
+xdiodeu2 ru2 ru2 vss vss sg13_hv_nmos w={wcn/2 < wleast ? wcn : wcn/2} l={wcn/2 < wleast ? lcn : lcn/2} ng=1
+xrup rup ru2 vss vss sg13_hv_nmos w={wcn/2 < wleast ? wcn : wcn/2} l={wcn/2 < wleast ? lcn : lcn/2} ng=1
 .endif
 .if (ret == 2)
 xholdp t2 psensep hold vdd sg13_hv_pmos w=8u l=1u ng=1
@@ -390,21 +390,21 @@ xreturnn gn rdn vss vss sg13_hv_nmos w={copy*0.5u} l=1u ng=1
 
 * held-boost sense: a replica of each output device at a twentieth of its width, less sense/20, feeds psense (and
 * its copy psensep) while the pmos conducts and nsense (and nsensen) while the nmos conducts
-.subckt holdsense gp gn psense psensep nsense nsensen vdd vss bias nref params: wp=8u wn=3.2u lo=0.5u sense=10u
-xsensep psense gp vdd vdd sg13_hv_pmos w={wp/20} l={lo} ng=1
-xlevelp psense nref vss vss sg13_hv_nmos w={sense/20/0.2u*1u} l=4u ng=1
+.subckt holdsense gp gn psense psensep nsense nsensen vdd vss bias nref params: wp=8u wn=3.2u lo=0.5u sense=10u wleast=0
+xsensep psense gp vdd vdd sg13_hv_pmos w={max(wp/20,wleast)} l={lo} ng=1
+xlevelp psense nref vss vss sg13_hv_nmos w={sense*max(wp/20,wleast)/wp/0.2u*1u} l=4u ng=1
 xdiodep psense psense vss vss sg13_hv_nmos w=1u l=1u ng=1
 xcopyp psensep psense vss vss sg13_hv_nmos w=1u l=1u ng=1
 xdiodepp psensep psensep vdd vdd sg13_hv_pmos w=2u l=1u ng=1
-xsensen nsense gn vss vss sg13_hv_nmos w={wn/20} l={lo} ng=1
-xleveln nsense bias vdd vdd sg13_hv_pmos w={sense/20/0.2u*2u} l=4u ng=1
+xsensen nsense gn vss vss sg13_hv_nmos w={max(wn/20,wleast)} l={lo} ng=1
+xleveln nsense bias vdd vdd sg13_hv_pmos w={sense*max(wn/20,wleast)/wn/0.2u*2u} l=4u ng=1
 xdioden nsense nsense vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 xcopyn nsensen nsense vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 xdiodenn nsensen nsensen vss vss sg13_hv_nmos w=1u l=1u ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 .if (share == 1)
@@ -417,8 +417,8 @@ xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=8u ng=1
 .endif
-xp in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold}
-xn in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen ntwo wl={wln} ll={ll} w2={w2n} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold}
+xp in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+xn in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen ntwo wl={wln} ll={ll} w2={w2n} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
 .if (clamp == 1)
 xclamps gp gn vdd vss bias nref clamps wp={wp} wn={wn} lo={lo} share={share}
 .endif
@@ -429,7 +429,7 @@ xclamps in gp gn vdd vss bias nref heldclamps wp={wp} wn={wn} lo={lo} share={sha
 xret gp gn rup rdn vdd vss bias nref gatereturn level={retlevel} copy={retcopy}
 .endif
 .if (ret == 2)
-xsense gp gn psense psensep nsense nsensen vdd vss bias nref holdsense wp={wp} wn={wn} lo={lo} sense={retsense}
+xsense gp gn psense psensep nsense nsensen vdd vss bias nref holdsense wp={wp} wn={wn} lo={lo} sense={retsense} wleast={wleast}
 .endif
 .elseif (form == 1)
 xp in fb gp gn vdd vss bias phalf2 kx={kx} kc={kc} mr={mr} cl={cl} fl={fl} wd={wd} ld={ld} kl={kl} cw={cw} mw={mw} ml={ml}
@@ -442,7 +442,7 @@ xp in fb gp gn vdd vss bias phalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl
 xn in fb gp gn vdd vss bias nhalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl} fl={fl} wd={wd} ld={ld}
 .endif
 .endif
-xo gp gn drv vdd vss outstage wp={wp} wn={wn} lo={lo}
+xo gp gn drv vdd vss outstage wp={wp/cut} wn={wn} lo={lo}
 .if (rz > 0 && kit == 0)
 rzn gn zn {rz}
 czn zn vss {cz}

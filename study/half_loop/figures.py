@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 
 import numpy as np
@@ -245,8 +246,9 @@ def turn_off(time, out, current, start, target, fraction=0.01):
         raise FigureError(f"turn-off: no record after {start * 1e6:.3g} us")
     rising = out[0] < target
     reached = np.where(out >= target if rising else out <= target)[0]
+    # an edge that never reaches its target never lets its device turn off
     if reached.size == 0:
-        raise FigureError(f"turn-off: the output never reaches {target:g} V")
+        return float("inf")
     crossing = reached[0]
     peak = float(np.max(current[:crossing + 1]))
     if peak <= 0.0:
@@ -318,7 +320,9 @@ def ring_down(time, out, ioutp, ioutn, edges, window=1.5e-6, level=5e-6):
         driving, other = (pmos, nmos) if rising else (nmos, pmos)
         reached = np.where(keep & ((out >= target) if rising else (out <= target)))[0]
         if reached.size == 0:
-            raise FigureError(f"ring-down: the output never reaches {target:g} V")
+            for figure in (f"reengage_{name}", f"swing_{name}_mv", f"other_{name}_ua"):
+                result[figure] = float("inf")
+            continue
         crossing = time[reached[0]]
         inside = keep & (time >= crossing) & (time <= crossing + window)
         on = driving[inside] > level
@@ -382,6 +386,24 @@ def fade_level(inputs, current, half, fraction=0.5, middle=1.65):
         j = below[-1]
         return float(np.interp(level, [current[j], current[j + 1]], [inputs[j], inputs[j + 1]]))
     raise FigureError(f"fade: unknown half '{half}'")
+
+
+def narrow_devices(listing, least=0.3e-6):
+    # mos instances of the expanded listing drawn narrower than the kit's least width: (name, width)
+    found, devices = 0, []
+    for line in listing.splitlines():
+        words = line.split(":", 1)[-1].split()
+        if not words or not words[0].startswith("n."):
+            continue
+        match = re.search(r"\bw=\s*([-+0-9.eE]+)", line)
+        if not match:
+            raise FigureError(f"width: cannot read the listing line '{line.strip()[:60]}'")
+        found += 1
+        if float(match.group(1)) < least * (1 - 1e-9):
+            devices.append((words[0], float(match.group(1))))
+    if not found:
+        raise FigureError("width: no device in the listing")
+    return devices
 
 
 def supply_devices(listing, supply="vdd"):

@@ -41,7 +41,7 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "aidkick": 30e-15, "wlp": 0.5e-6, "wln": 2.5e-6, "ll": 10e-6, "w2p": 4e-6, "w2n": 8e-6, "l2": 1e-6,
         "wcp": 0.8e-6, "lcp": 5e-6, "wcn": 0.4e-6, "lcn": 10e-6, "rect": 0.5, "boost": 1.2, "tail2": 0, "share": 0,
         "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "ret": 0, "retcopy": 4, "rethold": 2,
-        "retsense": 10e-6, "retlevel": 0.35, "scaled": 0}
+        "retsense": 10e-6, "retlevel": 0.35, "scaled": 0, "cut": 1, "wleast": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -322,6 +322,44 @@ returned("return_1", ret=1)
 returned("return_2", ret=2, rethold=2)
 returned("return_3", ret=2, rethold=2, retcopy=8)
 
+# the held clamps and the gate return together, named by what they change on the clamp point
+JOINED_KEYS = (("ret", "ret", 1), ("retcopy", "copy", 1), ("wln", "wln", 1e6), ("tail2", "tail", 1),
+               ("cm", "cm", 1e12), ("rm", "rm", 1e-3), ("kit", "kit", 1), ("mr", "m", 1), ("wp", "wp", 1e6),
+               ("lo", "lo", 1e6), ("rethold", "hold", 1), ("shiftp", "sp", 1), ("shiftn", "sn", 1),
+               ("retlevel", "level", 1), ("wleast", "wleast", 1e6), ("rect", "rect", 1), ("boost", "boost", 1))
+
+
+def joined(group, **change):
+    point = dict(CASES["held_p6_n4_tilt_share2"], **change)
+    name = "joined" + "".join(f"_{label}{tag(point[key] * unit)}" for key, label, unit in JOINED_KEYS
+                              if key in change)
+    CASES[name] = point
+    GROUPS_OF_CASES.setdefault(group, []).append(name)
+    return name
+
+
+joined("joined_1", ret=2)
+joined("joined_1", ret=1)
+joined("joined_1", ret=2, wln=3.5e-6, tail2=0.2)
+joined("joined_1", ret=2, wln=3.5e-6, tail2=0.2, cm=0.7e-12, rm=0.7e6)
+joined("joined_1", ret=2, wln=3.5e-6, tail2=0.2, cm=0.7e-12, rm=0.7e6, kit=1)
+joined("joined_1", ret=2, wln=3.5e-6, tail2=0.2, cm=0.7e-12, rm=0.7e6, kit=2)
+
+# the gates rest closer to conduction under smaller miller elements, against the slow swing of the holds
+# without load, with every device at least 0.3 um wide (rectifier copies at 0.75 of the diodes)
+CLOSER = dict(ret=2, wln=3.5e-6, cm=0.4e-12, rm=0.6e6, shiftp=2, shiftn=1.5, rect=0.75, wleast=0.3e-6)
+for change in (dict(), dict(kit=1), dict(kit=2), dict(kit=1, cm=0.5e-12, rm=0.4e6)):
+    joined("joined_2", **dict(CLOSER, **change))
+
+# the point of fewest misses with kit elements only
+BEST_TWO_STAGE = "joined_ret2_wln3p5_cm0p4_rm600_kit1_sp2_sn1p5_wleast0p3_rect0p75"
+
+# the same in rhigh between the two miller settings of the second attempt, with the second-pair tail as a copy of
+# the first pair's current, twice the return copy, or the gates resting further from conduction
+RETUNED = dict(CLOSER, kit=1, cm=0.45e-12, rm=0.5e6)
+for change in (dict(), dict(tail2=0.2), dict(retcopy=8), dict(shiftp=2.5, shiftn=2)):
+    joined("joined_3", **dict(RETUNED, **change))
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
@@ -425,7 +463,7 @@ def step_runs(params):
 
 def cut_runs(params):
     (deck, _, extra), = step_runs(params)
-    return [(deck, "cut", dict(extra, wp=params["wp"] / 10))]
+    return [(deck, "cut", dict(extra, cut=10))]
 
 
 def node_runs(params):
@@ -519,8 +557,12 @@ def run_one(corner, case, params, deck, name, extra, sample=None):
 
 
 def write_case(folder, values):
-    (folder / "case.sp").write_text(".param " + " ".join(f"{k}={v:g}" for k, v in values.items()
-                                                         if isinstance(v, (int, float))) + "\n")
+    text = ".param " + " ".join(f"{k}={v:g}" for k, v in values.items() if isinstance(v, (int, float))) + "\n"
+    # trapezoidal integration leaves the output pmos with a false current of tens of nA for microseconds after
+    # a gate edge, which the end-of-hold device currents of the two-stage preamp would read
+    if values.get("form") == 2:
+        text += ".options method=gear\n"
+    (folder / "case.sp").write_text(text)
 
 
 def ngspice(folder, deck):

@@ -442,10 +442,11 @@ class RingDownTest(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             figures.ring_down(time, out, pmos, nmos, edges)
 
-    def test_target_never_reached_fails(self):
+    def test_target_never_reached_reads_never(self):
         time, out, pmos, nmos, edges = ringing()
-        with self.assertRaises(figures.FigureError):
-            figures.ring_down(time, np.minimum(out, 3.1), pmos, nmos, edges)
+        result = figures.ring_down(time, np.minimum(out, 3.1), pmos, nmos, edges)
+        self.assertEqual(result["swing_rise_mv"], float("inf"))
+        self.assertEqual(result["reengage"], float("inf"))
 
     def test_one_edge_fails(self):
         time, out, pmos, nmos, edges = ringing()

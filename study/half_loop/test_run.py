@@ -67,9 +67,17 @@ class HoldPlanTest(unittest.TestCase):
         names = [name for _, name, _ in run.hold_runs(run.BASE) if name.startswith("quiet")]
         self.assertEqual(sorted(names), ["quiet_0.8_full_down", "quiet_0.8_small_up", "quiet_2.5_full_up", "quiet_2.5_small_up"])
 
+    def test_two_stage_cases_integrate_by_gear(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run.write_case(Path(folder), dict(run.BASE, form=2))
+            self.assertIn(".options method=gear\n", (Path(folder) / "case.sp").read_text())
+            run.write_case(Path(folder), dict(run.BASE, form=0))
+            self.assertNotIn("method", (Path(folder) / "case.sp").read_text())
+
     def test_tenfold_cut(self):
         (_, _, extra), = run.cut_runs(dict(run.BASE, wp=12e-6))
-        self.assertAlmostEqual(extra["wp"], 1.2e-6)
+        self.assertEqual(extra["cut"], 10)
+        self.assertNotIn("wp", extra)
 
 
 def entries(trip, far, pm, iq, turnoff):
@@ -161,10 +169,9 @@ class TurnOffTest(unittest.TestCase):
         time, out, current = edge(1e-6, 1.3e-6, 9e-6)
         self.assertEqual(figures.turn_off(time, out, current, 1e-6, 3.2), float("inf"))
 
-    def test_never_reaches_target_fails(self):
+    def test_target_never_reached_reads_never(self):
         time, out, current = edge(1e-6, 1.3e-6, 1.75e-6)
-        with self.assertRaises(figures.FigureError):
-            figures.turn_off(time, out, current, 1e-6, 3.3)
+        self.assertEqual(figures.turn_off(time, out, current, 1e-6, 3.3), float("inf"))
 
     def test_unequal_lengths_fail(self):
         time, out, current = edge(1e-6, 1.3e-6, 1.75e-6)
@@ -521,12 +528,29 @@ class CaseTest(unittest.TestCase):
                     self.assertIn(f"_{key[3:]}{run.tag(point[key] * unit)}", name)
 
     def test_return_only_in_its_groups(self):
-        returned = {name for group, names in run.GROUPS_OF_CASES.items() if group.startswith("return_")
+        returned = {name for group, names in run.GROUPS_OF_CASES.items() if group.startswith(("return_", "joined_"))
                     for name in names}
         self.assertTrue(returned)
         for name, change in run.CASES.items():
             self.assertEqual(change.get("ret", 0) > 0, name in returned, name)
         self.assertEqual(run.BASE["ret"], 0)
+
+    def test_joined_names_reproduce_their_values(self):
+        for group in ("joined_1", "joined_2", "joined_3"):
+            for name in run.GROUPS_OF_CASES[group]:
+                point = {**run.BASE, **run.CASES[name]}
+                clamp = {**run.BASE, **run.CASES["held_p6_n4_tilt_share2"]}
+                self.assertEqual(point["clamp"], 2, name)
+                self.assertIn(f"_ret{point['ret']}", name)
+                for key, label, unit in run.JOINED_KEYS:
+                    if f"_{label}{run.tag(point[key] * unit)}" not in name:
+                        self.assertEqual(point[key], clamp[key], (name, key))
+
+    def test_best_point_has_kit_elements_and_legal_widths(self):
+        point = run.CASES[run.BEST_TWO_STAGE]
+        self.assertIn(run.BEST_TWO_STAGE, run.GROUPS_OF_CASES["joined_2"])
+        self.assertIn(point["kit"], (1, 2))
+        self.assertGreaterEqual(point["wleast"], 0.3e-6)
 
     def test_return_names_reproduce_their_values(self):
         for group in ("return_1", "return_2", "return_3"):

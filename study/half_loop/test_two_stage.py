@@ -280,20 +280,63 @@ wrdata r.dat i(vr)
 """
 
 
-def rppd_resistance(res, temp):
+def simulate(files, deck, read):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise figures.FigureError("PDK_ROOT is not set, so the rppd resistance cannot be simulated")
+        raise figures.FigureError("PDK_ROOT is not set, so the deck cannot be simulated")
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_bytes((Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_bytes())
-        (folder / "r.sp").write_text(RPPD_DECK.format(res=res, temp=temp))
-        done = subprocess.run(["ngspice", "-b", "r.sp"], cwd=folder, capture_output=True, text=True,
+        for name, text in files.items():
+            (folder / name).write_text(text)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                               env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
         if done.returncode != 0:
             raise figures.FigureError(f"ngspice returned {done.returncode}: {done.stdout[-300:]}")
-        current = figures.read_table(folder / "r.dat", 2, "rppd operating point")[0, 1]
+        return read(folder)
+
+
+def rppd_resistance(res, temp):
+    current = simulate({"r.sp": RPPD_DECK.format(res=res, temp=temp)}, "r.sp",
+                       lambda folder: figures.read_table(folder / "r.dat", 2, "rppd operating point")[0, 1])
     return 1.0 / abs(current)
+
+
+WIDTH_LISTING = """
+   283 : n.xb.xp.xr1n.nsg13_hv_nmos xb.xp.u1 xb.xp.dn 0 0 xb.xp.xr1n:sg13g2_hv_nmos_psp w=    2.9999999999999997e-07     l=    1.0e-05
+   284 : n.xb.xo.xoutp.nsg13_hv_pmos xb.drv xb.gp xb.xo.sp vdd xb.xo.xoutp:sg13g2_hv_pmos_psp w=    8.0e-06     l=    5.0e-07
+   285 : n.xb.xsense.xsensen.nsg13_hv_nmos xb.nsense xb.gn 0 0 xb.xsense.xsensen:sg13g2_hv_nmos_psp w=    2.9e-07     l=    5.0e-07
+"""
+
+
+class WidthTest(unittest.TestCase):
+    def test_just_below_the_least_width(self):
+        self.assertEqual(figures.narrow_devices(WIDTH_LISTING), [("n.xb.xsense.xsensen.nsg13_hv_nmos", 2.9e-07)])
+
+    def test_garbled_or_empty_listing_fails(self):
+        for text in ("", "   12 : n.xb.xp.xin.nsg13_hv_pmos a b c d model l=1e-06"):
+            with self.assertRaises(figures.FigureError):
+                figures.narrow_devices(text)
+
+    def listing(self, case):
+        setting = run.condition("tt")
+        params = {**run.BASE, **run.CASES[case]}
+        values = {**params, "rsec": setting["rsec"], "csec": setting["csec"],
+                  "ibias": run.bias_current(setting, params), "level": 1.65}
+        with tempfile.TemporaryDirectory() as folder:
+            run.write_case(Path(folder), values)
+            case_deck = (Path(folder) / "case.sp").read_text()
+        files = {"cell.sp": (run.HERE / "cell.sp").read_text(), "budget.sp": (run.HERE / "budget.sp").read_text(),
+                 "corner.sp": run.corner_deck(setting), "case.sp": case_deck}
+        return simulate(files, "budget.sp", lambda folder: (folder / "listing.txt").read_text())
+
+    def test_best_point_has_no_device_below_the_kit_width(self):
+        self.assertEqual(figures.narrow_devices(self.listing(run.BEST_TWO_STAGE)), [])
+
+    def test_prototype_draws_devices_below_the_kit_width(self):
+        narrow = dict(figures.narrow_devices(self.listing("prototype")))
+        self.assertAlmostEqual(narrow["n.xb.xp.xr1n.nsg13_hv_nmos"], 0.2e-6)
+        self.assertAlmostEqual(narrow["n.xb.xclamps.xsink.nsg13_hv_nmos"], 0.1e-6)
 
 
 class BiasScaleTest(unittest.TestCase):
