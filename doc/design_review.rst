@@ -217,3 +217,74 @@ starts from.
        each candidate with the PMOS cut tenfold. The design is not made weaker for the fault.
      - Output-width map and the cut bench of the structure study; fault entry on spec:settling
        (step 7, build:fault:pmos_width).
+
+Review of the two-stage preamp
+------------------------------
+
+The fourth review read the change of the loop structure to the two-stage preamp against the
+requirements, the prototype's decks and their results. The structure study in ``study/half_loop``
+covers rows S1 to S4, at the five corners and the two design cases, with the targets named below.
+No point meets the structure table in full with kit elements only, so build:loop_structure stays in
+signoff/pending with the best point, its figures and the attempts, and the mismatch rows wait for
+the next part of build step 2a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - After a full-range step both output devices of the prototype conduct together, the driving
+       device never turns off, and each edge passes 29.6 to 50.6 pC through both (``make
+       prototype``).
+     - high
+     - A gate return from the rectifier currents, with a boost held while either device conducts.
+       Each of the three attempts turns off within 0.55 us and passes at most 10.5 pC at every
+       condition of the main ladder (``make return``). On the held clamps the same return leaves a
+       slow swing in the holds without load, and the best point turns off in 0.655 us at fs_cold.
+     - turnoff_us and through_pc of the structure study at seven conditions (``make return``,
+       ``make joined``), with the edge, device and garbled-record cases in test_run.py and
+       test_two_stage.py and the through charge against the supply charge at tt in the study's
+       README; build:loop_structure.
+   * - S2
+     - The prototype's replica clamps leave the device window negative at every condition and
+       0.72 to 3.55 uA in an output device at the end of a hold.
+     - high
+     - Replicas held at the output device's largest drain voltage with one reference for the
+       buffer, in three attempts (``make clamp``). The window is positive at every condition with
+       each side within 1.8 mV from the second attempt on, and each device carries at most 41 nA
+       at balance (under 20 nA with the first and third attempts). With the gate return the best point still carries 50.6 to 89.8 nA at the end of a
+       hold at tt, ss_hot and sf_hot, because its gates rest closer to conduction to damp the swing
+       of S1.
+     - The device window, the gate rest (rest.py) and ioff_na at seven conditions, with the
+       worst-side, worst-device and just-past cases in test_two_stage.py; mismatch rows at the next
+       part of step 2a; build:loop_structure.
+   * - S3
+     - The copies cannot meet the closure margin and the mismatch share of the error budget with
+       the first moves.
+     - high
+     - Not run on the two-stage preamp in this part. The mismatch statistics of the study are in
+       place for it.
+     - Mismatch runs of the structure study (next part of step 2a); build:loop_structure.
+   * - S4
+     - Where a half fades, a second pair with a fixed tail dilutes the window gain of the other.
+     - medium
+     - The second-pair tail as copies of the first pair's line loads, and a dead-zone run at one
+       level in each band where a half fades, found per condition (fade.sp). On the prototype's clamps
+       the tails of the prototype's line loads latch with both output devices on at one or more
+       cold conditions. With wider NMOS-input line loads a tail of 1/3 (5 um loads) and a tail of
+       0.25 (3.5 um loads) stay stable and draw 4.4 to 5.9 and 6.1 to 7.3 uA (``make
+       headroom``). On the third joined attempt the tail costs 4.2 to 7.7 degrees at tt and the
+       hot corners (``make joined``), so the best point keeps the fixed tail. The fade levels are run on every point.
+     - Device-window sides at the fade levels of the structure study, with the fade-level cases in
+       test_two_stage.py; build:loop_structure.
+   * - S5
+     - The raw offset of a half is about 1.5 times that of its pair, because the line loads and
+       the second pair add to it.
+     - medium
+     - The engine predicts the offset of each whole half.
+     - The engine's offset prediction (step 2b, build:engine) against the chop bench (step 7).
