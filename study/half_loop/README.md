@@ -883,7 +883,7 @@ From the project root, with PDK_ROOT set:
 `make test` runs the unit tests of the figures, the probe and the zero bench, the corner handling,
 the mismatch statistics, the plot and the two-stage figures with the bias scale and the device
 widths. The probe, zero, bias-scale and width tests run ngspice on small decks and need PDK_ROOT.
-`make` alone runs test, run and study. `make two_stage` takes about an hour on eight cores with
+`make` alone runs test, run and study. `make two_stage` took about 80 minutes on eight cores with
 JOBS=8.
 
 The Makefile sets PDK=ihp-sg13g2 and one ngspice thread, and run.py runs JOBS decks at once (4
