@@ -57,8 +57,8 @@ both:
 	$(RUN) fallback_both --corners all --benches loop,nodes,hold,step,cut,deadzone --table fallback_both
 
 # the two-stage preamp at the five corners and both design cases
-TWO_STAGE := --corners all --benches loop,hold,step,cut,deadzone,budget
-RETURN := $(TWO_STAGE)
+BENCHES := --benches loop,hold,step,cut,deadzone,budget
+TWO_STAGE := --corners all $(BENCHES)
 
 two_stage: prototype kit headroom compact clamp return combined joined
 
@@ -72,7 +72,7 @@ headroom:
 
 # the miller elements of the prototype on the compact ladder
 compact:
-	$(RUN) compact_miller --corners compact_tt --benches loop,hold,step,cut,deadzone,budget --table compact
+	$(RUN) compact_miller --corners compact_tt $(BENCHES) --table compact
 
 # the miller elements over the held clamps with the headroom and tail changes
 combined:
@@ -85,17 +85,16 @@ joined_%:
 	$(RUN) joined_$* $(TWO_STAGE) --table joined_$*
 
 # the gate return on the two-stage prototype, one target an attempt
-
 return: return1 return2 return3
 
 return1:
-	$(RUN) return_1 $(RETURN) --table return_1
+	$(RUN) return_1 $(TWO_STAGE) --table return_1
 
 return2:
-	$(RUN) return_2 $(RETURN) --table return_2
+	$(RUN) return_2 $(TWO_STAGE) --table return_2
 
 return3:
-	$(RUN) return_3 $(RETURN) --table return_3
+	$(RUN) return_3 $(TWO_STAGE) --table return_3
 
 # hand estimates against the mismatch runs, and the factor of each side and level
 hand:
@@ -108,12 +107,10 @@ plot:
 	python3 plot.py --table map
 
 # clamps held at the largest drain voltage and the shared reference, in three attempts, with the gate rest levels
-CLAMP_BENCHES := --corners all --benches loop,hold,step,cut,deadzone,budget
-
 clamp: clamp_1 clamp_2 clamp_3
 
 clamp_%:
-	$(RUN) clamp_$* $(CLAMP_BENCHES) --table clamp_$*
+	$(RUN) clamp_$* $(TWO_STAGE) --table clamp_$*
 	python3 rest.py clamp_$* --corners all --table clamp_$*
 
 # the zero of each miller branch with the nulling resistor as rhigh, rppd and a triode device
