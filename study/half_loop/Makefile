@@ -5,7 +5,8 @@ JOBS ?= 4
 RUN := python3 run.py --jobs $(JOBS)
 
 .PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp zero kit \
-	return return1 return2 return3 two_stage prototype headroom compact combined joined
+	return return1 return2 return3 two_stage prototype headroom compact combined joined \
+	two_stage_mismatch
 
 all: test run study
 
@@ -61,6 +62,12 @@ BENCHES := --benches loop,hold,step,cut,deadzone,budget
 TWO_STAGE := --corners all $(BENCHES)
 
 two_stage: prototype kit headroom compact clamp return combined joined
+
+# 40 fixed-seed samples of the kit's mismatch models on the two-stage preamp, holds without load and dead zones
+SAMPLES := --corners tt,ss_hot,ff_cold --samples 40
+
+two_stage_mismatch:
+	$(RUN) two_stage_mismatch $(SAMPLES) --table two_stage_mismatch
 
 # the prototype of the architecture, with ideal miller elements
 prototype:

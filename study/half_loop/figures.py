@@ -199,6 +199,14 @@ def gate_rest(offset, gate, current, device, threshold=100e-9):
             f"short_{device}_mv": sign * (rest - conducting) * 1e3,
             f"rest_{device}_na": float(np.interp(0.0, offset, current)) * 1e9}
 
+def level_order(level):
+    return (1, level, 0.0) if isinstance(level, str) else (0, "", float(level))
+
+
+def level_name(level):
+    return level if isinstance(level, str) else f"{level:g} V"
+
+
 def mismatch_statistics(windows, expected):
     missing = sorted(set(expected) - set(windows))
     if missing:
@@ -208,8 +216,9 @@ def mismatch_statistics(windows, expected):
         raise FigureError(f"mismatch: unexpected sample {', '.join(str(s) for s in extra)}")
     if len(expected) < 2:
         raise FigureError("mismatch: at least two samples are needed")
-    levels = sorted(next(iter(windows.values())))
-    if not levels or any(sorted(w) != levels for w in windows.values()):
+    # levels are volts, or the name of a band where a half fades ('fade_p'), which follow the volts
+    levels = sorted(next(iter(windows.values())), key=level_order)
+    if not levels or any(sorted(w, key=level_order) != levels for w in windows.values()):
         raise FigureError("mismatch: every sample must have the same levels")
     result = {"levels": {}}
     sides, closures = [], []
@@ -218,18 +227,18 @@ def mismatch_statistics(windows, expected):
         upper = np.array([windows[s][level][1] for s in expected], dtype=float)
         width = upper - lower
         if not np.all(np.isfinite(lower)) or not np.all(np.isfinite(upper)):
-            raise FigureError(f"mismatch: a trip point at {level:g} V is not finite")
+            raise FigureError(f"mismatch: a trip point at {level_name(level)} is not finite")
         figures = {}
         for name, values in (("lower", lower), ("upper", upper), ("window", width)):
             sigma = float(np.std(values, ddof=1))
             if sigma <= 0.0:
-                raise FigureError(f"mismatch: no spread in the {name} side at {level:g} V")
+                raise FigureError(f"mismatch: no spread in the {name} side at {level_name(level)}")
             figures[f"{name}_mean_mv"], figures[f"{name}_sigma_mv"] = float(np.mean(values)), sigma
         for name in ("lower", "upper"):
             figures[f"{name}_3sigma_mv"] = abs(figures[f"{name}_mean_mv"]) + 3.0 * figures[f"{name}_sigma_mv"]
-            sides.append((figures[f"{name}_3sigma_mv"], f"{name} at {level:g} V"))
+            sides.append((figures[f"{name}_3sigma_mv"], f"{name} at {level_name(level)}"))
         figures["closure_sigma"] = figures["window_mean_mv"] / figures["window_sigma_mv"]
-        closures.append((figures["closure_sigma"], f"{level:g} V"))
+        closures.append((figures["closure_sigma"], level_name(level)))
         result["levels"][level] = figures
     result["side_3sigma_mv"], result["side_at"] = max(sides)
     result["closure_sigma"], result["closure_at"] = min(closures)
@@ -503,7 +512,8 @@ TWO_STAGE_LIMITS = {**LIMITS, "turnoff_us": ("max", 0.6), "through_pc": ("max", 
                     "window_mv": ("above", 0.0), "side_mv": ("magnitude", 1.8), "vds_mv": ("min", 150.0)}
 COMPACT_LIMITS = {**LIMITS, "settle_us": ("max", 2.0), "iq_ua": ("max", 3.0)}
 TT_LIMITS = {**TWO_STAGE_LIMITS, "iq_ua": ("max", 3.5)}
-MISMATCH_LIMITS = {"side_3sigma_mv": ("max", 2.3), "closure_sigma": ("min", 5.0), "iq_ua": ("max", 5.0)}
+MISMATCH_LIMITS = {"side_3sigma_mv": ("max", 2.3), "closure_sigma": ("min", 5.0), "iq_ua": ("max", 5.0),
+                   "ioff_na": ("max", 50.0)}
 
 
 def judge(name, values, limits=LIMITS):

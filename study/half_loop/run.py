@@ -360,6 +360,9 @@ RETUNED = dict(CLOSER, kit=1, cm=0.45e-12, rm=0.5e6)
 for change in (dict(), dict(tail2=0.2), dict(retcopy=8), dict(shiftp=2.5, shiftn=2)):
     joined("joined_3", **dict(RETUNED, **change))
 
+# the point of fewest misses of the two-stage preamp under mismatch
+GROUPS_OF_CASES["two_stage_mismatch"] = [BEST_TWO_STAGE]
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
@@ -449,6 +452,12 @@ def hold_runs(params):
     return runs
 
 
+def idle_runs(params):
+    # the holds without load, whose end records give the supply current and the output-device currents at
+    # balance, which is all that the mismatch rows of the two-stage preamp read from the holds
+    return [run for run in hold_runs(params) if run[2]["iload"] == 0.0]
+
+
 def recovery_runs(params):
     runs = []
     for level, start in ((3.2, 0.1), (0.1, 3.2)):
@@ -511,7 +520,7 @@ BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copi
 SIGMA_NAMES = ("xlink", "xlinkd", "xupp", "xupn", "xdownp", "xdownn", "xin", "xfb")
 SIGMA_DEVICES = tuple(f"{half}.{name}" for half in ("xp", "xn") for name in SIGMA_NAMES)
 
-MAKERS = {"loop": loop_runs, "hold": hold_runs, "recovery": recovery_runs, "step": step_runs, "cut": cut_runs,
+MAKERS = {"loop": loop_runs, "hold": hold_runs, "idle": idle_runs, "recovery": recovery_runs, "step": step_runs, "cut": cut_runs,
           "deadzone": deadzone_runs, "nodes": node_runs, "budget": budget_runs}
 
 
@@ -780,26 +789,43 @@ def summarize(case, corner, entries):
 
 
 MISMATCH_BENCHES = ("hold", "deadzone")
+TWO_STAGE_MISMATCH_BENCHES = ("idle", "deadzone")
+
+
+def mismatch_benches(case):
+    return TWO_STAGE_MISMATCH_BENCHES if two_stage(case) else MISMATCH_BENCHES
+
+
 MISMATCH_COLUMNS = ("case", "corner", "samples", "side_3sigma_mv", "side_at", "closure_sigma", "closure_at",
-                    "iq_ua", "iq_sample", "ripple_mv", "far_error_mv", "misses")
+                    "iq_ua", "iq_sample", "ioff_na", "ioff_sample", "ripple_mv", "far_error_mv", "misses")
 LEVEL_COLUMNS = ("case", "corner", "level", "lower_mean_mv", "lower_sigma_mv", "lower_3sigma_mv", "upper_mean_mv",
                  "upper_sigma_mv", "upper_3sigma_mv", "window_mean_mv", "window_sigma_mv", "closure_sigma")
 
 
+def window_level(name):
+    # deadzone_1.65 is read at 1.65 V and deadzone_fade_p in the band where the pmos-input half fades
+    word = name[len("deadzone_"):]
+    return word if word.startswith("fade_") else float(word)
+
+
 def summarize_mismatch(case, corner, samples, names, count):
     row, failed, broken = {"case": case, "corner": corner}, [], []
-    windows, currents = {}, {}
+    windows, currents, offs = {}, {}, {}
     expected = list(range(1, count + 1))
+    # the output-device currents at the end of every hold without load are judged on the two-stage preamp
+    judged = ("side_3sigma_mv", "closure_sigma", "iq_ua", "ioff_na") if two_stage(case) else (
+        "side_3sigma_mv", "closure_sigma", "iq_ua")
     for sample in expected:
         entries = samples.get(sample, {})
         if any(name not in entries or "error" in entries[name] for name in names):
             broken.append(sample)
             continue
-        levels = [float(name.split("_")[1]) for name in names if name.startswith("deadzone_") and "fade" not in name]
-        windows[sample] = {level: (entries[f"deadzone_{level:g}"]["lower_device_mv"],
-                                   entries[f"deadzone_{level:g}"]["upper_device_mv"]) for level in levels}
+        zones = [name for name in names if name.startswith("deadzone_")]
+        windows[sample] = {window_level(name): (entries[name]["lower_device_mv"], entries[name]["upper_device_mv"])
+                           for name in zones}
         currents[sample] = [e["iq_ua"] for e in entries.values() if "iq_ua" in e]
-        if not currents[sample]:
+        offs[sample] = values_of("ioff_na", entries)
+        if not currents[sample] or ("ioff_na" in judged and not offs[sample]):
             broken.append(sample)
     row["samples"] = count - len(broken)
     if broken:
@@ -809,7 +835,10 @@ def summarize_mismatch(case, corner, samples, names, count):
     row.update(side_3sigma_mv=statistics["side_3sigma_mv"], side_at=statistics["side_at"],
                closure_sigma=statistics["closure_sigma"], closure_at=statistics["closure_at"],
                iq_ua=max(currents[greatest]), iq_sample=f"s{greatest:02d}")
-    for figure in ("side_3sigma_mv", "closure_sigma", "iq_ua"):
+    if "ioff_na" in judged:
+        leakiest = max(expected, key=lambda s: max(offs[s]))
+        row.update(ioff_na=max(offs[leakiest]), ioff_sample=f"s{leakiest:02d}")
+    for figure in judged:
         if not figures.judge(figure, [row[figure]], figures.MISMATCH_LIMITS)[1]:
             failed.append(figure)
     for figure in ("ripple_mv", "far_error_mv"):
@@ -856,10 +885,9 @@ def main():
     if arguments.samples < 0:
         sys.exit("error: the number of samples must not be negative")
     if arguments.samples and arguments.benches:
-        sys.exit(f"error: mismatch samples run the benches {','.join(MISMATCH_BENCHES)} only")
+        sys.exit(f"error: mismatch samples run the benches {','.join(MISMATCH_BENCHES)} only, or "
+                 f"{','.join(TWO_STAGE_MISMATCH_BENCHES)} on the two-stage preamp")
     benches = (arguments.benches or "loop,nodes,hold,step,deadzone").split(",")
-    if arguments.samples:
-        benches = list(MISMATCH_BENCHES)
     samples = list(range(1, arguments.samples + 1)) or [None]
     for bench in benches:
         if bench not in MAKERS:
@@ -867,8 +895,8 @@ def main():
     jobs = []
     for corner, case in itertools.product(corners, arguments.cases):
         params = {**BASE, **CASES[case]}
-        for bench in benches:
-            if bench in ("hold", "recovery", "step", "cut") and params["halves"] != 2:
+        for bench in mismatch_benches(case) if arguments.samples else benches:
+            if bench in ("hold", "idle", "recovery", "step", "cut") and params["halves"] != 2:
                 continue
             for deck, name, extra in MAKERS[bench](params):
                 for sample in samples:
