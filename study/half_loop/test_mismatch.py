@@ -138,6 +138,8 @@ class LimitTest(unittest.TestCase):
         self.assertTrue(figures.judge("closure_sigma", [5.01], limits)[1])
         self.assertFalse(figures.judge("iq_ua", [5.01], limits)[1])
         self.assertTrue(figures.judge("iq_ua", [4.99], limits)[1])
+        self.assertFalse(figures.judge("ioff_na", [50.01], limits)[1])
+        self.assertTrue(figures.judge("ioff_na", [49.99], limits)[1])
 
 
 def sample_entries(window, iq):
@@ -183,6 +185,78 @@ class SummaryTest(unittest.TestCase):
         samples = self.samples([3.5] * 3)
         del samples[1]["quiet_0.8_small_up"]
         self.assertEqual(run.summarize_mismatch("a", "tt", samples, NAMES, 3)[2], ["s01"])
+
+
+def two_stage_entries(window, iq, ioff_ua):
+    result = sample_entries(window, iq)
+    result["deadzone_fade_p"] = {"lower_device_mv": window[0] - 0.2, "upper_device_mv": window[1] + 0.3,
+                                 "level_v": 2.6}
+    result["hold_0.1_small_up_+0u"].update(ioutp_ua=0.004, ioutn_ua=0.003)
+    result["quiet_0.8_small_up"].update(ioutp_ua=ioff_ua, ioutn_ua=0.002)
+    return result
+
+
+TWO_STAGE_NAMES = NAMES + ["deadzone_fade_p"]
+
+
+class TwoStageSummaryTest(unittest.TestCase):
+    def samples(self, offs):
+        rng = np.random.default_rng(5)
+        return {s: two_stage_entries((-1.0 + 0.1 * rng.standard_normal(), 1.0 + 0.1 * rng.standard_normal()), 3.0,
+                                     ioff) for s, ioff in enumerate(offs, start=1)}
+
+    def summary(self, samples, count=3):
+        return run.summarize_mismatch(run.BEST_TWO_STAGE, "tt", samples, TWO_STAGE_NAMES, count)
+
+    def test_greatest_device_current_in_both_orders(self):
+        for offs in ([0.02, 0.0501, 0.01], [0.0501, 0.02, 0.01]):
+            row, failed, missing, _ = self.summary(self.samples(offs))
+            self.assertAlmostEqual(row["ioff_na"], 50.1)
+            self.assertEqual(row["ioff_sample"], f"s{offs.index(0.0501) + 1:02d}")
+            self.assertEqual((failed, missing), (["ioff_na"], []))
+
+    def test_just_inside_the_device_current_limit(self):
+        row, failed, missing, _ = self.summary(self.samples([0.0499, 0.02, 0.01]))
+        self.assertEqual((failed, missing), ([], []))
+
+    def test_fade_band_is_a_level_of_its_own(self):
+        _, _, _, levels = self.summary(self.samples([0.01] * 3))
+        self.assertEqual([entry["level"] for entry in levels], [*LEVELS, "fade_p"])
+        self.assertAlmostEqual(levels[-1]["lower_mean_mv"] - levels[0]["lower_mean_mv"], -0.2)
+
+    def test_worst_side_in_a_fade_band_is_named(self):
+        samples = self.samples([0.01] * 3)
+        for entries in samples.values():
+            entries["deadzone_fade_p"]["upper_device_mv"] += 1.0
+        row = self.summary(samples)[0]
+        self.assertEqual(row["side_at"], "upper at fade_p")
+
+    def test_sample_without_device_currents_fails(self):
+        samples = self.samples([0.01] * 3)
+        for entry in samples[2].values():
+            entry.pop("ioutp_ua", None)
+            entry.pop("ioutn_ua", None)
+        row, failed, missing, _ = self.summary(samples)
+        self.assertEqual((missing, row["samples"]), (["s02"], 2))
+        self.assertNotIn("ioff_na", row)
+
+    def test_short_run_fails(self):
+        row, _, missing, _ = self.summary(self.samples([0.01] * 3), count=4)
+        self.assertEqual(missing, ["s04"])
+
+    def test_sample_without_a_fade_band_fails(self):
+        samples = self.samples([0.01] * 3)
+        del samples[1]["deadzone_fade_p"]
+        self.assertEqual(self.summary(samples)[2], ["s01"])
+
+    def test_mismatch_benches_hold_no_load_and_every_dead_zone(self):
+        params = {**run.BASE, **run.CASES[run.BEST_TWO_STAGE]}
+        names = [name for bench in run.mismatch_benches(run.BEST_TWO_STAGE) for _, name, _ in run.MAKERS[bench](params)]
+        self.assertTrue(all(name.endswith("+0u") for name in names if name.startswith("hold")))
+        self.assertEqual(len([n for n in names if n.startswith(("hold", "quiet"))]), 14)
+        self.assertEqual(sorted(n for n in names if n.startswith("deadzone")),
+                         ["deadzone_0.1", "deadzone_1.65", "deadzone_3.2", "deadzone_fade_n", "deadzone_fade_p"])
+        self.assertEqual(run.mismatch_benches("k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05"), ("hold", "deadzone"))
 
 
 class DeckTest(unittest.TestCase):
