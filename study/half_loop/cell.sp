@@ -121,14 +121,24 @@ xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1 mm_ok=0
 
 * pmos-input half of the two-stage preamp: diode line loads in strong inversion, a second pair in weak
 * inversion with an adaptive tail, and the comparator copies on its diode nodes da and db
-.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0
+.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0
 xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
 xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
 xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
 xloada la la vss vss sg13_hv_nmos w={wl} l={ll} ng=1 mm_ok=0
 xloadb lb lb vss vss sg13_hv_nmos w={wl} l={ll} ng=1 mm_ok=0
+.if (stages == 2)
 xsa da la t2 vss sg13_hv_nmos w={w2} l={l2} ng=1 mm_ok=0
 xsb db lb t2 vss sg13_hv_nmos w={w2} l={l2} ng=1 mm_ok=0
+.else
+xsa ma la tm vss sg13_hv_nmos w={w2} l={l2} ng=1 mm_ok=0
+xsb mb lb tm vss sg13_hv_nmos w={w2} l={l2} ng=1 mm_ok=0
+xtailm tm nref vss vss sg13_hv_nmos w={tailm*1u} l=4u ng=1
+xmloada ma ma vdd vdd sg13_hv_pmos w={wm} l={lm} ng=1 mm_ok=0
+xmloadb mb mb vdd vdd sg13_hv_pmos w={wm} l={lm} ng=1 mm_ok=0
+xta db ma t2 vss sg13_hv_nmos w={w3} l={l2} ng=1 mm_ok=0
+xtb da mb t2 vss sg13_hv_nmos w={w3} l={l2} ng=1 mm_ok=0
+.endif
 
 * second-pair tail from the reference, or copies of both lines, which carry the first pair's current
 .if (tail2 == 0)
@@ -143,24 +153,40 @@ xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 .endif
 
 * diode nodes and the up copies
-xda da da vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
-xdb db db vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
-xupp gp da vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
-xupn gn da vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xda da da vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1 mm_ok={1-gatechop}
+xdb db db vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1 mm_ok={1-gatechop}
+xupp gp ca vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xupn gn ca vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+
+* output chopper at the gates of the copies and of the link, so that the diode devices lie between the
+* choppers; without it both gate lines are the diode nodes themselves
+.if (gatechop == 0)
+vca ca da 0
+vcb cb db 0
+.else
+xs1n ca chopb da vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xs1p ca chop da vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xs2n cb chopb db vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xs2p cb chop db vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xs3n ca chop db vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xs3p ca chopb db vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xs4n cb chop da vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xs4p cb chopb da vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+.endif
 
 * link from db and the down copies, m to gp and 1/m to gn
-xlink dn db vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+xlink dn cb vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
 xdn dn dn vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
 xdownp gp dn vss vss sg13_hv_nmos w={mr*wcn} l={lcn} ng=1
 xdownn gn dn vss vss sg13_hv_nmos w={wcn/mr} l={lcn} ng=1
 
 * rectifiers: u1 carries the excess of da over db, u2 that of db over da, both copied into the tail
-ximage dna da vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
+ximage dna ca vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
 xdna dna dna vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
-xr1p u1 da vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
+xr1p u1 ca vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
 xr1n u1 dn vss vss sg13_hv_nmos w={rect*wcn < wleast ? wcn : rect*wcn} l={rect*wcn < wleast ? lcn/rect : lcn} ng=1
 xu1 u1 u1 vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
-xr2p u2 db vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
+xr2p u2 cb vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
 xr2n u2 dna vss vss sg13_hv_nmos w={rect*wcn < wleast ? wcn : rect*wcn} l={rect*wcn < wleast ? lcn/rect : lcn} ng=1
 xu2 u2 u2 vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
 xboost1 t2 u1 vss vss sg13_hv_nmos w={boost*wcn} l={lcn} ng=1
@@ -183,14 +209,24 @@ xhold hold nref vss vss sg13_hv_nmos w={rethold*0.25u} l=1u ng=1
 .ends
 
 * nmos-input half of the two-stage preamp, the mirror image of ptwo
-.subckt ntwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0
+.subckt ntwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0
 xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
 xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
 xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
 xloada la la vdd vdd sg13_hv_pmos w={wl} l={ll} ng=1 mm_ok=0
 xloadb lb lb vdd vdd sg13_hv_pmos w={wl} l={ll} ng=1 mm_ok=0
+.if (stages == 2)
 xsa da la t2 vdd sg13_hv_pmos w={w2} l={l2} ng=1 mm_ok=0
 xsb db lb t2 vdd sg13_hv_pmos w={w2} l={l2} ng=1 mm_ok=0
+.else
+xsa ma la tm vdd sg13_hv_pmos w={w2} l={l2} ng=1 mm_ok=0
+xsb mb lb tm vdd sg13_hv_pmos w={w2} l={l2} ng=1 mm_ok=0
+xtailm tm bias vdd vdd sg13_hv_pmos w={tailm*2u} l=4u ng=1
+xmloada ma ma vss vss sg13_hv_nmos w={wm} l={lm} ng=1 mm_ok=0
+xmloadb mb mb vss vss sg13_hv_nmos w={wm} l={lm} ng=1 mm_ok=0
+xta db ma t2 vdd sg13_hv_pmos w={w3} l={l2} ng=1 mm_ok=0
+xtb da mb t2 vdd sg13_hv_pmos w={w3} l={l2} ng=1 mm_ok=0
+.endif
 .if (tail2 == 0)
 xtail2 t2 bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 .else
@@ -203,24 +239,40 @@ xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 .endif
 
 * diode nodes and the down copies
-xda da da vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
-xdb db db vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
-xdownn gn da vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
-xdownp gp da vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xda da da vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1 mm_ok={1-gatechop}
+xdb db db vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1 mm_ok={1-gatechop}
+xdownn gn ca vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xdownp gp ca vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+
+* output chopper at the gates of the copies and of the link, so that the diode devices lie between the
+* choppers; without it both gate lines are the diode nodes themselves
+.if (gatechop == 0)
+vca ca da 0
+vcb cb db 0
+.else
+xs1n ca chopb da vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xs1p ca chop da vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xs2n cb chopb db vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xs2p cb chop db vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xs3n ca chop db vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xs3p ca chopb db vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xs4n cb chop da vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xs4p cb chopb da vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+.endif
 
 * link from db and the up copies, m to gn and 1/m to gp
-xlink dp db vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+xlink dp cb vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
 xdp dp dp vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
 xupn gn dp vdd vdd sg13_hv_pmos w={mr*wcp} l={lcp} ng=1
 xupp gp dp vdd vdd sg13_hv_pmos w={wcp/mr} l={lcp} ng=1
 
 * rectifiers
-ximage dpa da vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
+ximage dpa ca vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
 xdpa dpa dpa vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
-xr1n u1 da vss vss sg13_hv_nmos w={rect*wcn < wleast ? wcn : rect*wcn} l={rect*wcn < wleast ? lcn/rect : lcn} ng=1
+xr1n u1 ca vss vss sg13_hv_nmos w={rect*wcn < wleast ? wcn : rect*wcn} l={rect*wcn < wleast ? lcn/rect : lcn} ng=1
 xr1p u1 dp vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
 xu1 u1 u1 vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
-xr2n u2 db vss vss sg13_hv_nmos w={rect*wcn < wleast ? wcn : rect*wcn} l={rect*wcn < wleast ? lcn/rect : lcn} ng=1
+xr2n u2 cb vss vss sg13_hv_nmos w={rect*wcn < wleast ? wcn : rect*wcn} l={rect*wcn < wleast ? lcn/rect : lcn} ng=1
 xr2p u2 dpa vdd vdd sg13_hv_pmos w={rect*wcp} l={lcp} ng=1
 xu2 u2 u2 vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
 xboost1 t2 u1 vdd vdd sg13_hv_pmos w={boost*wcp} l={lcp} ng=1
@@ -404,9 +456,12 @@ xdiodenn nsensen nsensen vss vss sg13_hv_nmos w=1u l=1u ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+* the chop phase of the study is fixed, so its two logic inputs are held at the rails
+vchop chop vss {3.3*phase}
+vchopb chopb vss {3.3*(1-phase)}
 .if (share == 1)
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
@@ -417,8 +472,8 @@ xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=8u ng=1
 .endif
-xp in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
-xn in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen ntwo wl={wln} ll={ll} w2={w2n} l2={l2} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+xp in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} stages={stages} tailm={tailm} wm={wmp} lm={lm} w3={w3p} gatechop={gatechop} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+xn in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ntwo wl={wln} ll={ll} w2={w2n} l2={l2} stages={stages} tailm={tailm} wm={wmn} lm={lm} w3={w3n} gatechop={gatechop} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
 .if (clamp == 1)
 xclamps gp gn vdd vss bias nref clamps wp={wp} wn={wn} lo={lo} share={share}
 .endif

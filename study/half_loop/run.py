@@ -41,7 +41,9 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "aidkick": 30e-15, "wlp": 0.5e-6, "wln": 2.5e-6, "ll": 10e-6, "w2p": 4e-6, "w2n": 8e-6, "l2": 1e-6,
         "wcp": 0.8e-6, "lcp": 5e-6, "wcn": 0.4e-6, "lcn": 10e-6, "rect": 0.5, "boost": 1.2, "tail2": 0, "share": 0,
         "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "ret": 0, "retcopy": 4, "rethold": 2,
-        "retsense": 10e-6, "retlevel": 0.35, "scaled": 0, "cut": 1, "wleast": 0}
+        "retsense": 10e-6, "retlevel": 0.35, "scaled": 0, "cut": 1, "wleast": 0,
+        "stages": 2, "tailm": 1, "wmp": 0.5e-6, "wmn": 0.5e-6, "lm": 10e-6, "w3p": 4e-6, "w3n": 8e-6, "gatechop": 0,
+        "phase": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -326,7 +328,11 @@ returned("return_3", ret=2, rethold=2, retcopy=8)
 JOINED_KEYS = (("ret", "ret", 1), ("retcopy", "copy", 1), ("wln", "wln", 1e6), ("tail2", "tail", 1),
                ("cm", "cm", 1e12), ("rm", "rm", 1e-3), ("kit", "kit", 1), ("mr", "m", 1), ("wp", "wp", 1e6),
                ("lo", "lo", 1e6), ("rethold", "hold", 1), ("shiftp", "sp", 1), ("shiftn", "sn", 1),
-               ("retlevel", "level", 1), ("wleast", "wleast", 1e6), ("rect", "rect", 1), ("boost", "boost", 1))
+               ("retlevel", "level", 1), ("wleast", "wleast", 1e6), ("rect", "rect", 1), ("boost", "boost", 1),
+               ("stages", "stages", 1), ("tailm", "tailm", 1), ("wmp", "wmp", 1e6), ("wmn", "wmn", 1e6),
+               ("lm", "lm", 1e6), ("w3p", "w3p", 1e6), ("w3n", "w3n", 1e6), ("wlp", "wlp", 1e6), ("ll", "ll", 1e6),
+               ("gatechop", "chop", 1), ("wcp", "wcp", 1e6), ("lcp", "lcp", 1e6), ("wcn", "wcn", 1e6),
+               ("lcn", "lcn", 1e6))
 
 
 def joined(group, **change):
@@ -359,6 +365,12 @@ BEST_TWO_STAGE = "joined_ret2_wln3p5_cm0p4_rm600_kit1_sp2_sn1p5_wleast0p3_rect0p
 RETUNED = dict(CLOSER, kit=1, cm=0.45e-12, rm=0.5e6)
 for change in (dict(), dict(tail2=0.2), dict(retcopy=8), dict(shiftp=2.5, shiftn=2)):
     joined("joined_3", **dict(RETUNED, **change))
+
+# the moves of the two-stage preamp under mismatch, each attempt on the point of fewest misses before it
+joined("dev", ret=2, wln=3.5e-6, cm=0.4e-12, rm=0.6e6, shiftp=2, shiftn=1.5, rect=0.75, wleast=0.3e-6, kit=1,
+       gatechop=1)
+joined("dev", ret=2, wln=3.5e-6, cm=0.4e-12, rm=0.6e6, shiftp=2, shiftn=1.5, rect=0.75, wleast=0.3e-6, kit=1,
+       stages=3)
 
 # the point of fewest misses of the two-stage preamp under mismatch
 GROUPS_OF_CASES["two_stage_mismatch"] = [BEST_TWO_STAGE]
@@ -503,6 +515,7 @@ BRANCHES = {"xbias": "bias input", "xref": "references", "xrefd": "references",
             "xp.xtail": "first pairs", "xn.xloada": "first pairs", "xn.xloadb": "first pairs",
             "xp.xda": "second pairs", "xp.xdb": "second pairs", "xn.xtail2a": "second pairs",
             "xn.xtail2b": "second pairs", "xn.xboost1": "second pairs", "xn.xboost2": "second pairs",
+            "xp.xmloada": "second pairs", "xp.xmloadb": "second pairs", "xn.xtailm": "second pairs",
             **{f"{half}.{name}": "copies, links and rectifiers" for half, names in (
                 ("xp", ("xupp", "xupn", "xlink", "ximage", "xr1p", "xr2p")),
                 ("xn", ("xdp", "xupp", "xupn", "xdpa", "xr1p", "xr2p", "xu1", "xu2"))) for name in names},
