@@ -69,6 +69,18 @@ SAMPLES := --corners tt,ss_hot,ff_cold --samples 40
 two_stage_mismatch:
 	$(RUN) two_stage_mismatch $(SAMPLES) --table two_stage_mismatch
 
+# the moves under mismatch, one target an attempt at every condition and one for its mismatch samples
+MOVES := gain_1 gain_2 gain_3
+.PHONY: moves $(MOVES) $(MOVES:%=%_mismatch)
+
+moves: $(MOVES)
+
+$(MOVES): %:
+	$(RUN) $* $(TWO_STAGE) --table $*
+
+$(MOVES:%=%_mismatch): %_mismatch:
+	$(RUN) $* $(SAMPLES) --table $*_mismatch
+
 # the prototype of the architecture, with ideal miller elements
 prototype:
 	$(RUN) two_stage_prototype $(TWO_STAGE) --table prototype

@@ -121,7 +121,7 @@ xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1 mm_ok=0
 
 * pmos-input half of the two-stage preamp: diode line loads in strong inversion, a second pair in weak
 * inversion with an adaptive tail, and the comparator copies on its diode nodes da and db
-.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0
+.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0 base=1
 xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
 xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
 xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
@@ -142,7 +142,7 @@ xtb da mb t2 vss sg13_hv_nmos w={w3} l={l2} ng=1 mm_ok=0
 
 * second-pair tail from the reference, or copies of both lines, which carry the first pair's current
 .if (tail2 == 0)
-xtail2 t2 nref vss vss sg13_hv_nmos w=1u l=4u ng=1
+xtail2 t2 nref vss vss sg13_hv_nmos w={base*1u} l=4u ng=1
 .else
 xtail2a t2 la vss vss sg13_hv_nmos w={tail2*wl} l={ll} ng=1
 xtail2b t2 lb vss vss sg13_hv_nmos w={tail2*wl} l={ll} ng=1
@@ -209,7 +209,7 @@ xhold hold nref vss vss sg13_hv_nmos w={rethold*0.25u} l=1u ng=1
 .ends
 
 * nmos-input half of the two-stage preamp, the mirror image of ptwo
-.subckt ntwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0
+.subckt ntwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0 base=1
 xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
 xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
 xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
@@ -228,7 +228,7 @@ xta db ma t2 vdd sg13_hv_pmos w={w3} l={l2} ng=1 mm_ok=0
 xtb da mb t2 vdd sg13_hv_pmos w={w3} l={l2} ng=1 mm_ok=0
 .endif
 .if (tail2 == 0)
-xtail2 t2 bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xtail2 t2 bias vdd vdd sg13_hv_pmos w={base*2u} l=4u ng=1
 .else
 xtail2a t2 la vdd vdd sg13_hv_pmos w={tail2*wl} l={ll} ng=1
 xtail2b t2 lb vdd vdd sg13_hv_pmos w={tail2*wl} l={ll} ng=1
@@ -456,7 +456,7 @@ xdiodenn nsensen nsensen vss vss sg13_hv_nmos w=1u l=1u ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * the chop phase of the study is fixed, so its two logic inputs are held at the rails
@@ -472,8 +472,8 @@ xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=8u ng=1
 .endif
-xp in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} stages={stages} tailm={tailm} wm={wmp} lm={lm} w3={w3p} gatechop={gatechop} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
-xn in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ntwo wl={wln} ll={ll} w2={w2n} l2={l2} stages={stages} tailm={tailm} wm={wmn} lm={lm} w3={w3n} gatechop={gatechop} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+xp in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} stages={stages} tailm={tailm} wm={wmp} lm={lm} w3={w3p} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+xn in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ntwo wl={wln} ll={ll} w2={w2n} l2={l2} stages={stages} tailm={tailm} wm={wmn} lm={lm} w3={w3n} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
 .if (clamp == 1)
 xclamps gp gn vdd vss bias nref clamps wp={wp} wn={wn} lo={lo} share={share}
 .endif

@@ -43,7 +43,7 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "ret": 0, "retcopy": 4, "rethold": 2,
         "retsense": 10e-6, "retlevel": 0.35, "scaled": 0, "cut": 1, "wleast": 0,
         "stages": 2, "tailm": 1, "wmp": 0.5e-6, "wmn": 0.5e-6, "lm": 10e-6, "w3p": 4e-6, "w3n": 8e-6, "gatechop": 0,
-        "phase": 0}
+        "phase": 0, "base": 1}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -332,7 +332,7 @@ JOINED_KEYS = (("ret", "ret", 1), ("retcopy", "copy", 1), ("wln", "wln", 1e6), (
                ("stages", "stages", 1), ("tailm", "tailm", 1), ("wmp", "wmp", 1e6), ("wmn", "wmn", 1e6),
                ("lm", "lm", 1e6), ("w3p", "w3p", 1e6), ("w3n", "w3n", 1e6), ("wlp", "wlp", 1e6), ("ll", "ll", 1e6),
                ("gatechop", "chop", 1), ("wcp", "wcp", 1e6), ("lcp", "lcp", 1e6), ("wcn", "wcn", 1e6),
-               ("lcn", "lcn", 1e6))
+               ("lcn", "lcn", 1e6), ("base", "base", 1))
 
 
 def joined(group, **change):
@@ -366,11 +366,19 @@ RETUNED = dict(CLOSER, kit=1, cm=0.45e-12, rm=0.5e6)
 for change in (dict(), dict(tail2=0.2), dict(retcopy=8), dict(shiftp=2.5, shiftn=2)):
     joined("joined_3", **dict(RETUNED, **change))
 
-# the moves of the two-stage preamp under mismatch, each attempt on the point of fewest misses before it
-joined("dev", ret=2, wln=3.5e-6, cm=0.4e-12, rm=0.6e6, shiftp=2, shiftn=1.5, rect=0.75, wleast=0.3e-6, kit=1,
-       gatechop=1)
-joined("dev", ret=2, wln=3.5e-6, cm=0.4e-12, rm=0.6e6, shiftp=2, shiftn=1.5, rect=0.75, wleast=0.3e-6, kit=1,
-       stages=3)
+# the moves of the two-stage preamp under mismatch, in their order, each attempt a change to the point of fewest
+# misses before it
+def moved(group, point, **change):
+    return joined(group, **{**{key: CASES[point][key] for key, _, _ in JOINED_KEYS if key in CASES[point]
+                               and CASES[point][key] != CASES["held_p6_n4_tilt_share2"].get(key)}, **change})
+
+
+# more window gain: the pmos-input half's line loads deeper in strong inversion (the nmos-input half keeps its
+# 0.15 V at 3.2 V only with its present loads), then a third stage between the choppers, with the comparator base
+# current and copies quartered, or with four times the miller capacitor
+moved("gain_1", BEST_TWO_STAGE, wlp=0.3e-6)
+moved("gain_2", BEST_TWO_STAGE, stages=3, base=0.25, wcp=0.4e-6, lcp=2.5e-6)
+moved("gain_3", BEST_TWO_STAGE, stages=3, cm=1.6e-12, rm=0.15e6)
 
 # the point of fewest misses of the two-stage preamp under mismatch
 GROUPS_OF_CASES["two_stage_mismatch"] = [BEST_TWO_STAGE]
