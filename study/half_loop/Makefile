@@ -70,7 +70,7 @@ two_stage_mismatch:
 	$(RUN) two_stage_mismatch $(SAMPLES) --table two_stage_mismatch
 
 # the moves under mismatch, one target an attempt at every condition and one for its mismatch samples
-MOVES := gain_1 gain_2 gain_3
+MOVES := gain_1 gain_2 gain_3 chop_1
 .PHONY: moves $(MOVES) $(MOVES:%=%_mismatch)
 
 moves: $(MOVES)

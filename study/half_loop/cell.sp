@@ -121,7 +121,7 @@ xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1 mm_ok=0
 
 * pmos-input half of the two-stage preamp: diode line loads in strong inversion, a second pair in weak
 * inversion with an adaptive tail, and the comparator copies on its diode nodes da and db
-.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0 base=1
+.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb da db u1 u2 params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0 base=1
 xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
 xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
 xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
@@ -144,8 +144,8 @@ xtb da mb t2 vss sg13_hv_nmos w={w3} l={l2} ng=1 mm_ok=0
 .if (tail2 == 0)
 xtail2 t2 nref vss vss sg13_hv_nmos w={base*1u} l=4u ng=1
 .else
-xtail2a t2 la vss vss sg13_hv_nmos w={tail2*wl} l={ll} ng=1
-xtail2b t2 lb vss vss sg13_hv_nmos w={tail2*wl} l={ll} ng=1
+xtail2a t2 la vss vss sg13_hv_nmos w={tail2*wl < wleast ? wl : tail2*wl} l={tail2*wl < wleast ? ll/tail2 : ll} ng=1
+xtail2b t2 lb vss vss sg13_hv_nmos w={tail2*wl < wleast ? wl : tail2*wl} l={tail2*wl < wleast ? ll/tail2 : ll} ng=1
 .endif
 .if (share == 0)
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
@@ -289,6 +289,33 @@ xrup rup ru2 vss vss sg13_hv_nmos w={wcn/2 < wleast ? wcn : wcn/2} l={wcn/2 < wl
 xholdp t2 psensep hold vdd sg13_hv_pmos w=8u l=1u ng=1
 xholdn t2 nsense hold vdd sg13_hv_pmos w=8u l=1u ng=1
 xhold hold bias vdd vdd sg13_hv_pmos w={rethold*0.5u} l=1u ng=1
+.endif
+.ends
+
+* nmos-input half without copies of its own: an nmos second pair, whose tail copies the first pair's current,
+* sums its drain currents into the diode nodes of the pmos-input half and takes its boost from that half's rectifiers
+.subckt nshared in fb da db u1 u2 vdd vss bias nref psense nsensen params: wl=2.5u ll=10u w2=8u l2=1u wcn=0.4u lcn=10u boost=1.2 tail2=0.2 ret=0 rethold=2
+xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
+xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
+xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
+xloada la la vdd vdd sg13_hv_pmos w={wl} l={ll} ng=1 mm_ok=0
+xloadb lb lb vdd vdd sg13_hv_pmos w={wl} l={ll} ng=1 mm_ok=0
+xsa da la t2 vss sg13_hv_nmos w={w2} l={l2} ng=1 mm_ok=0
+xsb db lb t2 vss sg13_hv_nmos w={w2} l={l2} ng=1 mm_ok=0
+
+* second-pair tail
+xtail2a tc la vdd vdd sg13_hv_pmos w={tail2*wl} l={ll} ng=1
+xtail2b tc lb vdd vdd sg13_hv_pmos w={tail2*wl} l={ll} ng=1
+xtc tc tc vss vss sg13_hv_nmos w=1u l=4u ng=1
+xtail2 t2 tc vss vss sg13_hv_nmos w=1u l=4u ng=1
+
+* boost and held boost
+xboost1 t2 u1 vss vss sg13_hv_nmos w={boost*wcn} l={lcn} ng=1
+xboost2 t2 u2 vss vss sg13_hv_nmos w={boost*wcn} l={lcn} ng=1
+.if (ret == 2)
+xholdp t2 psense hold vss sg13_hv_nmos w=4u l=1u ng=1
+xholdn t2 nsensen hold vss sg13_hv_nmos w=4u l=1u ng=1
+xhold hold nref vss vss sg13_hv_nmos w={rethold*0.25u} l=1u ng=1
 .endif
 .ends
 
@@ -456,7 +483,7 @@ xdiodenn nsensen nsensen vss vss sg13_hv_nmos w=1u l=1u ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1
+.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1 onecopy=0
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * the chop phase of the study is fixed, so its two logic inputs are held at the rails
@@ -472,8 +499,12 @@ xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=8u ng=1
 .endif
-xp in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} stages={stages} tailm={tailm} wm={wmp} lm={lm} w3={w3p} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+xp in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb sda sdb su1 su2 ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} stages={stages} tailm={tailm} wm={wmp} lm={lm} w3={w3p} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+.if (onecopy == 0)
 xn in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ntwo wl={wln} ll={ll} w2={w2n} l2={l2} stages={stages} tailm={tailm} wm={wmn} lm={lm} w3={w3n} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+.else
+xn in fb sda sdb su1 su2 vdd vss bias nref psense nsensen nshared wl={wln} ll={ll} w2={w2n} l2={l2} wcn={wcn} lcn={lcn} boost={boost} tail2={tail2} ret={ret} rethold={rethold}
+.endif
 .if (clamp == 1)
 xclamps gp gn vdd vss bias nref clamps wp={wp} wn={wn} lo={lo} share={share}
 .endif

@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 import figures
 import run
-
-NAME = re.compile(r"^k(\d+(?:p\d+)?)_m")
-
 
 def read_rows(text, columns=("case", "corner", "pm_deg", "trip_mv")):
     lines = [line.strip() for line in text.splitlines()]
@@ -43,31 +39,33 @@ def number(text, what):
 
 
 def points(rows):
-    result = []
+    # one point per case: its least phase margin and its worst side over the conditions of the main ladder
+    cases = {}
     for row in rows:
-        found = NAME.match(row["case"])
-        if not found:
-            raise figures.FigureError(f"plot: case {row['case']} does not name its k")
-        result.append((float(found.group(1).replace("p", ".")), number(row["pm_deg"], f"pm_deg of {row['case']}"),
-                       abs(number(row["trip_mv"], f"trip_mv of {row['case']}"))))
-    return result
+        if row["corner"].startswith("compact_"):
+            continue
+        entry = cases.setdefault(row["case"], {"pm": [], "side": []})
+        entry["pm"].append(number(row["pm_deg"], f"pm_deg of {row['case']} at {row['corner']}"))
+        entry["side"].append(abs(number(row["side_mv"], f"side_mv of {row['case']} at {row['corner']}")))
+    if not cases:
+        raise figures.FigureError("plot: no case at a condition of the main ladder")
+    return [(case, min(entry["pm"]), max(entry["side"])) for case, entry in cases.items()]
 
 
-def draw(data, path, source):
+def draw(families, path, source):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(4.8, 3.4), dpi=100)
-    for k in sorted({k for k, _, _ in data}):
-        chosen = [(pm, trip) for kk, pm, trip in data if kk == k]
-        axes.scatter([pm for pm, _ in chosen], [trip for _, trip in chosen], s=12, label=f"k = {k:g}")
-    limit = figures.LIMITS
+    for family, data in families.items():
+        axes.scatter([pm for _, pm, _ in data], [side for _, _, side in data], s=12, label=family)
+    limit = figures.TWO_STAGE_LIMITS
     axes.axvline(limit["pm_deg"][1], color="gray", linewidth=0.8, linestyle="--")
-    axes.axhline(limit["trip_mv"][1], color="gray", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("least phase margin (degrees)")
-    axes.set_ylabel("worst side of the window (mV)")
-    axes.legend(fontsize=7, loc="upper left")
+    axes.axhline(limit["side_mv"][1], color="gray", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("least phase margin over the conditions (degrees)")
+    axes.set_ylabel("worst side of the device window (mV)")
+    axes.legend(fontsize=6, loc="upper left")
     axes.tick_params(labelsize=8)
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": "study/half_loop/plot.py",
@@ -75,18 +73,26 @@ def draw(data, path, source):
     plt.close(figure)
 
 
+def family(table):
+    return table.rsplit("_", 1)[0] if table.rsplit("_", 1)[-1].isdigit() else table
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--table", default="map")
+    parser.add_argument("tables", nargs="+", help="tables of two-stage points run at every condition")
     parser.add_argument("--out", default=str(run.ROOT / "doc" / "loop_structure_window.png"))
     arguments = parser.parse_args()
-    source = run.BUILD / f"{arguments.table}.md"
+    families = {}
     try:
-        data = points(read_rows(source.read_text()))
+        for table in arguments.tables:
+            source = run.BUILD / f"{table}.md"
+            rows = read_rows(source.read_text(), ("case", "corner", "pm_deg", "side_mv"))
+            families.setdefault(family(table), []).extend(points(rows))
     except (figures.FigureError, OSError) as error:
         sys.exit(f"error: {error}")
-    draw(data, arguments.out, f"build/study/half_loop/{arguments.table}.md")
-    print(f"{len(data)} points from {source} drawn in {arguments.out}")
+    names = ", ".join(f"{table}.md" for table in arguments.tables)
+    draw(families, arguments.out, f"build/study/half_loop/ ({names})")
+    print(f"{sum(len(d) for d in families.values())} points of {len(arguments.tables)} tables drawn in {arguments.out}")
     return 0
 
 

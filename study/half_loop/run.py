@@ -43,7 +43,7 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "ret": 0, "retcopy": 4, "rethold": 2,
         "retsense": 10e-6, "retlevel": 0.35, "scaled": 0, "cut": 1, "wleast": 0,
         "stages": 2, "tailm": 1, "wmp": 0.5e-6, "wmn": 0.5e-6, "lm": 10e-6, "w3p": 4e-6, "w3n": 8e-6, "gatechop": 0,
-        "phase": 0, "base": 1}
+        "phase": 0, "base": 1, "onecopy": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -332,7 +332,7 @@ JOINED_KEYS = (("ret", "ret", 1), ("retcopy", "copy", 1), ("wln", "wln", 1e6), (
                ("stages", "stages", 1), ("tailm", "tailm", 1), ("wmp", "wmp", 1e6), ("wmn", "wmn", 1e6),
                ("lm", "lm", 1e6), ("w3p", "w3p", 1e6), ("w3n", "w3n", 1e6), ("wlp", "wlp", 1e6), ("ll", "ll", 1e6),
                ("gatechop", "chop", 1), ("wcp", "wcp", 1e6), ("lcp", "lcp", 1e6), ("wcn", "wcn", 1e6),
-               ("lcn", "lcn", 1e6), ("base", "base", 1))
+               ("lcn", "lcn", 1e6), ("base", "base", 1), ("onecopy", "one", 1), ("w2n", "w2n", 1e6))
 
 
 def joined(group, **change):
@@ -379,6 +379,9 @@ def moved(group, point, **change):
 moved("gain_1", BEST_TWO_STAGE, wlp=0.3e-6)
 moved("gain_2", BEST_TWO_STAGE, stages=3, base=0.25, wcp=0.4e-6, lcp=2.5e-6)
 moved("gain_3", BEST_TWO_STAGE, stages=3, cm=1.6e-12, rm=0.15e6)
+
+# the diode nodes between the choppers: switches at the gates of the copies and of the link
+moved("chop_1", BEST_TWO_STAGE, gatechop=1)
 
 # the point of fewest misses of the two-stage preamp under mismatch
 GROUPS_OF_CASES["two_stage_mismatch"] = [BEST_TWO_STAGE]
