@@ -70,8 +70,9 @@ two_stage_mismatch:
 	$(RUN) two_stage_mismatch $(SAMPLES) --table two_stage_mismatch
 
 # the moves under mismatch, one target an attempt at every condition and one for its mismatch samples
-MOVES := gain_1 gain_2 gain_3 chop_1
-.PHONY: moves $(MOVES) $(MOVES:%=%_mismatch)
+MOVES := gain_1 gain_2 gain_3 chop_1 balance_1 shared_1 shared_2 shared_3 copies_1 copies_2 ratio_1
+SCREEN := --corners tt,ss_hot --samples 20
+.PHONY: moves $(MOVES) $(MOVES:%=%_mismatch) $(MOVES:%=%_screen)
 
 moves: $(MOVES)
 
@@ -80,6 +81,10 @@ $(MOVES): %:
 
 $(MOVES:%=%_mismatch): %_mismatch:
 	$(RUN) $* $(SAMPLES) --table $*_mismatch
+
+# a first look at an attempt under mismatch, 20 samples at tt and ss_hot
+$(MOVES:%=%_screen): %_screen:
+	$(RUN) $* $(SCREEN) --table $*_screen
 
 # the prototype of the architecture, with ideal miller elements
 prototype:

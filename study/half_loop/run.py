@@ -369,6 +369,7 @@ for change in (dict(), dict(tail2=0.2), dict(retcopy=8), dict(shiftp=2.5, shiftn
 # the moves of the two-stage preamp under mismatch, in their order, each attempt a change to the point of fewest
 # misses before it
 def moved(group, point, **change):
+    # the point's changes to the held clamps, with this attempt's on top
     return joined(group, **{**{key: CASES[point][key] for key, _, _ in JOINED_KEYS if key in CASES[point]
                                and CASES[point][key] != CASES["held_p6_n4_tilt_share2"].get(key)}, **change})
 
@@ -381,7 +382,25 @@ moved("gain_2", BEST_TWO_STAGE, stages=3, base=0.25, wcp=0.4e-6, lcp=2.5e-6)
 moved("gain_3", BEST_TWO_STAGE, stages=3, cm=1.6e-12, rm=0.15e6)
 
 # the diode nodes between the choppers: switches at the gates of the copies and of the link
-moved("chop_1", BEST_TWO_STAGE, gatechop=1)
+CHOPPED = moved("chop_1", BEST_TWO_STAGE, gatechop=1)
+
+# the output devices at balance: the gates resting further from conduction
+moved("balance_1", CHOPPED, shiftp=1.5, shiftn=1)
+
+# one set of comparator copies: the nmos-input half's second pair made nmos on the diode nodes of the pmos-input
+# half, each second-pair tail a third of its first pair's current, with the miller elements of the chopped point,
+# then two settings that hold the crossing at tt
+moved("shared_1", CHOPPED, onecopy=1, tail2=1 / 3, w2n=4e-6)
+moved("shared_2", CHOPPED, onecopy=1, tail2=1 / 3, w2n=4e-6, cm=0.6e-12, rm=0.5e6)
+moved("shared_3", CHOPPED, onecopy=1, tail2=1 / 3, w2n=4e-6, cm=0.7e-12, rm=0.45e6)
+
+# the copies at a lower gm/ID and twice or four times the area by their length, with the base current raised to
+# hold the pole of the diode nodes
+moved("copies_1", CHOPPED, lcp=10e-6, lcn=20e-6, base=1.5)
+moved("copies_2", CHOPPED, lcp=20e-6, lcn=40e-6, base=2)
+
+# a wider window in current
+moved("ratio_1", CHOPPED, mr=0.8)
 
 # the point of fewest misses of the two-stage preamp under mismatch
 GROUPS_OF_CASES["two_stage_mismatch"] = [BEST_TWO_STAGE]
