@@ -9,6 +9,7 @@ import numpy as np
 import figures
 import hand
 import hand2
+import raw
 import run
 
 KIT_TEXT = """
@@ -53,6 +54,132 @@ def trip_point(half, balanced, pair=25.0, load=5.0, second=28.0):
 def cell_lines(text, subckt):
     body = text.split(f".subckt {subckt} ")[1].split(".ends")[0]
     return {line.split()[0]: line for line in body.splitlines() if line.startswith("x")}
+
+
+class BalanceTest(unittest.TestCase):
+    def test_crossing_in_both_directions(self):
+        difference = np.arange(-10e-3, 10e-3 + 1e-6, 1e-3)
+        rising = 100e-9 + 2e-6 * (difference - 1.25e-3)
+        for a, b in ((rising, np.full_like(difference, 100e-9)), (np.full_like(difference, 100e-9), rising)):
+            self.assertAlmostEqual(raw.balance(difference, -a, -b), 1.25e-3)
+
+    def test_no_crossing_fails(self):
+        difference = np.arange(-10e-3, 10e-3 + 1e-6, 1e-3)
+        with self.assertRaises(figures.FigureError):
+            raw.balance(difference, difference + 1.0, np.zeros_like(difference))
+
+    def test_two_crossings_fail(self):
+        difference = np.arange(-10e-3, 10e-3 + 1e-6, 1e-3)
+        with self.assertRaises(figures.FigureError):
+            raw.balance(difference, difference ** 2, np.full_like(difference, 1e-5))
+
+    def test_falling_or_unequal_sweep_fails(self):
+        difference = np.arange(-10e-3, 10e-3 + 1e-6, 1e-3)
+        with self.assertRaises(figures.FigureError):
+            raw.balance(difference[::-1], difference, np.zeros_like(difference))
+        with self.assertRaises(figures.FigureError):
+            raw.balance(difference, difference[:-1], np.zeros_like(difference))
+
+    def test_current_that_is_not_a_number_fails(self):
+        difference = np.arange(-10e-3, 10e-3 + 1e-6, 1e-3)
+        branch = difference.copy()
+        branch[3] = np.nan
+        with self.assertRaises(figures.FigureError):
+            raw.balance(difference, branch, np.zeros_like(difference))
+
+
+class RawEstimateTest(unittest.TestCase):
+    def test_pair_offset_by_hand(self):
+        result = raw.parts(front(), "xp", hand.kit_coefficients(KIT_TEXT))
+        per_device = ((0.0045 / 24 ** 0.5 * 25) ** 2 + (0.004 / 24 ** 0.5) ** 2 + (3e-9 / 24e-6) ** 2
+                      + (3e-9 / 1e-6) ** 2) ** 0.5
+        self.assertAlmostEqual(result["pair_mv"], 2 ** 0.5 * per_device / 25 * 1e3)
+        self.assertAlmostEqual(result["pair_mv"], 1.311, places=3)
+
+    def test_load_and_second_pair_referred_to_the_input(self):
+        result = raw.parts(front(), "xp", threshold_only())
+        load = 0.004 / 5 ** 0.5 * 5
+        second = 0.004 / 4 ** 0.5 * 28
+        self.assertAlmostEqual(result["load_mv"], 2 ** 0.5 * load / 5 * 5 / 25 * 1e3)
+        self.assertAlmostEqual(result["second_mv"], 2 ** 0.5 * second / 28 / (25 / 5) * 1e3)
+        self.assertAlmostEqual(result["hand_mv"], math.sqrt(result["pair_mv"] ** 2 + result["load_mv"] ** 2
+                                                            + result["second_mv"] ** 2))
+
+    def test_kinds_of_the_nmos_input_half(self):
+        coefficients = threshold_only()
+        coefficients["pmos", "delvto"] = 0.008
+        one, other = raw.parts(front(), "xp", coefficients), raw.parts(front(), "xn", coefficients)
+        self.assertAlmostEqual(other["pair_mv"], one["pair_mv"] / 2)
+        self.assertAlmostEqual(other["load_mv"], one["load_mv"] * 2)
+
+    def test_agreement_just_inside_and_past_in_both_senses(self):
+        offsets = np.array([-1.0, 1.0]) / 2 ** 0.5
+        for value, agrees in ((1.49, True), (1.51, False), (0.67, True), (0.66, False)):
+            row, inside = raw.compare({"hand_mv": value}, offsets)
+            self.assertEqual((inside, row["agrees"]), (agrees, "yes" if agrees else "no"), value)
+            self.assertAlmostEqual(row["ratio"], value)
+
+    def test_no_spread_fails(self):
+        with self.assertRaises(figures.FigureError):
+            raw.compare({"hand_mv": 1.0}, np.zeros(40))
+
+    def test_missing_sample_fails(self):
+        results = {s: 0.1 * s for s in range(1, 41)}
+        del results[17]
+        with self.assertRaisesRegex(figures.FigureError, "17"):
+            raw.sample_offsets(results, 40)
+
+    def test_short_run_fails(self):
+        with self.assertRaisesRegex(figures.FigureError, "5, "):
+            raw.sample_offsets({s: 0.1 * s for s in range(1, 5)}, 40)
+
+    def test_unexpected_sample_or_number_fails(self):
+        with self.assertRaises(figures.FigureError):
+            raw.sample_offsets({s: 0.1 * s for s in range(1, 42)}, 40)
+        with self.assertRaises(figures.FigureError):
+            raw.sample_offsets({1: 0.1, 2: float("nan")}, 2)
+
+    def test_garbled_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "rawop.dat").write_text("1 2 3\n")
+            with self.assertRaises(figures.FigureError):
+                raw.front_point(Path(folder))
+            (Path(folder) / "raw.dat").write_text("not a number\n")
+            with self.assertRaises(figures.FigureError):
+                raw.sweep_offset(Path(folder))
+
+
+class RawDeckTest(unittest.TestCase):
+    def test_front_end_follows_the_cell(self):
+        cell = (Path(run.HERE) / "cell.sp").read_text()
+        deck = (Path(run.HERE) / "raw.sp").read_text()
+        halves = deck.split(".if (level < 1.65)\n")[1].split(".endif\n.else\n")
+        for subckt, text, suffix in (("ptwo", halves[0], "p"), ("ntwo", halves[1], "n")):
+            drawn = {line.split()[0]: line for line in text.splitlines() if line.startswith("x")}
+            lines = cell_lines(cell, subckt)
+            for name in (*raw.FRONT, "xtail", "xtail2", "xtail2a", "xtail2b"):
+                line = lines[name]
+                expected = (line.replace(" vss", " 0").replace("{wl}", f"{{wl{suffix}}}")
+                            .replace("{w2}", f"{{w2{suffix}}}").replace("{tail2*wl}", f"{{tail2*wl{suffix}}}"))
+                if name in raw.FRONT:
+                    self.assertEqual(drawn[name], expected.replace(" mm_ok=0", ""), name)
+                else:
+                    self.assertEqual(drawn[name].replace(" mm_ok=0", ""), expected, name)
+            self.assertEqual(sorted(set(raw.FRONT) - set(drawn)), [])
+            for name in raw.FRONT:
+                self.assertIn(f"sg13_hv_{raw.KIND['x' + suffix][name]}", drawn[name])
+
+    def test_tails_and_bias_are_drawn_without_mismatch(self):
+        deck = (Path(run.HERE) / "raw.sp").read_text()
+        for line in deck.splitlines():
+            if line.split()[:1] and line.split()[0] in ("xbias", "xref", "xrefd", "xtail", "xtail2", "xtail2a",
+                                                         "xtail2b"):
+                self.assertIn("mm_ok=0", line)
+
+    def test_operating_point_columns_follow_the_deck(self):
+        deck = (Path(run.HERE) / "raw.sp").read_text()
+        written = re.search(r"^wrdata rawop\.dat (.*)$", deck, re.M).group(1).split()
+        self.assertEqual(written, [f"{q}_{name}" for name in raw.FRONT for q in ("gm", "ids", "w", "l")])
 
 
 class SigmaDeckTest(unittest.TestCase):
