@@ -128,3 +128,15 @@ zero:
 # the prototype with each of these resistors and cap_cmim, against its ideal elements
 kit: zero
 	$(RUN) prototype two_stage_kit --corners all --benches loop,hold,step,cut,deadzone --table two_stage_kit
+
+.PHONY: raw hand_two_stage
+
+BEST_TWO_STAGE := joined_ret2_wln3p5_cm0p4_rm600_kit1_sp2_sn1p5_wleast0p3_rect0p75
+
+# raw offset of the front end of each half between the choppers, 40 fixed-seed samples at tt
+raw:
+	python3 raw.py $(BEST_TWO_STAGE) --samples 40 --jobs $(JOBS)
+
+# hand estimate of each side at 0.1 V against the 40 samples of make two_stage_mismatch
+hand_two_stage:
+	python3 hand2.py $(BEST_TWO_STAGE) --level 0.1 --samples 40
