@@ -25,7 +25,6 @@ KIND = {**{f"xp.{name}": kind for name, kind in (
             ("xlink", "nmos"), ("xdp", "pmos"), ("xupn", "pmos"), ("xupp", "pmos"))}}
 NODES = ("xp.da", "xp.db", "xn.da", "xn.db")
 HALF_AT = hand.HALF_AT
-AGREEMENT = hand.AGREEMENT
 
 # comparator P sets gp from xupp against xdownp, comparator N sets gn from xupn against xdownn
 COMPARATORS = {"P": ("xupp", "xdownp"), "N": ("xupn", "xdownn")}
