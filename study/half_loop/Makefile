@@ -11,7 +11,7 @@ RUN := python3 run.py --jobs $(JOBS)
 all: test run study
 
 test:
-	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot test_two_stage
+	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot test_two_stage test_hand2
 
 # the study of the first cut, at tt
 run:

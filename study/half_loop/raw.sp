@@ -31,10 +31,10 @@ xloadb lb lb 0 0 sg13_hv_nmos w={wlp} l={ll} ng=1
 xsa da la t2 0 sg13_hv_nmos w={w2p} l={l2} ng=1
 xsb db lb t2 0 sg13_hv_nmos w={w2p} l={l2} ng=1
 .if (tail2 == 0)
-xtail2 t2 nref 0 0 sg13_hv_nmos w=1u l=4u ng=1 mm_ok=0
+xtail2 t2 nref 0 0 sg13_hv_nmos w={base*1u} l=4u ng=1 mm_ok=0
 .else
-xtail2a t2 la 0 0 sg13_hv_nmos w={tail2*wlp} l={ll} ng=1 mm_ok=0
-xtail2b t2 lb 0 0 sg13_hv_nmos w={tail2*wlp} l={ll} ng=1 mm_ok=0
+xtail2a t2 la 0 0 sg13_hv_nmos w={tail2*wlp < wleast ? wlp : tail2*wlp} l={tail2*wlp < wleast ? ll/tail2 : ll} ng=1 mm_ok=0
+xtail2b t2 lb 0 0 sg13_hv_nmos w={tail2*wlp < wleast ? wlp : tail2*wlp} l={tail2*wlp < wleast ? ll/tail2 : ll} ng=1 mm_ok=0
 .endif
 .else
 xtail tail nref 0 0 sg13_hv_nmos w=3u l=4u ng=3 mm_ok=0
@@ -45,7 +45,7 @@ xloadb lb lb vdd vdd sg13_hv_pmos w={wln} l={ll} ng=1
 xsa da la t2 vdd sg13_hv_pmos w={w2n} l={l2} ng=1
 xsb db lb t2 vdd sg13_hv_pmos w={w2n} l={l2} ng=1
 .if (tail2 == 0)
-xtail2 t2 bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1 mm_ok=0
+xtail2 t2 bias vdd vdd sg13_hv_pmos w={base*2u} l=4u ng=1 mm_ok=0
 .else
 xtail2a t2 la vdd vdd sg13_hv_pmos w={tail2*wln} l={ll} ng=1 mm_ok=0
 xtail2b t2 lb vdd vdd sg13_hv_pmos w={tail2*wln} l={ll} ng=1 mm_ok=0

@@ -368,8 +368,12 @@ for change in (dict(), dict(tail2=0.2), dict(retcopy=8), dict(shiftp=2.5, shiftn
 
 # the moves of the two-stage preamp under mismatch, in their order, each attempt a change to the point of fewest
 # misses before it
+MOVED = []
+
+
 def moved(group, point, **change):
     # the point's changes to the held clamps, with this attempt's on top
+    MOVED.append(group)
     return joined(group, **{**{key: CASES[point][key] for key, _, _ in JOINED_KEYS if key in CASES[point]
                                and CASES[point][key] != CASES["held_p6_n4_tilt_share2"].get(key)}, **change})
 

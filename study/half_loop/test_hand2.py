@@ -52,8 +52,13 @@ def trip_point(half, balanced, pair=25.0, load=5.0, second=28.0):
 
 
 def cell_lines(text, subckt):
+    # the first line of each device, which is the two-stage branch where the cell draws a third stage
     body = text.split(f".subckt {subckt} ")[1].split(".ends")[0]
-    return {line.split()[0]: line for line in body.splitlines() if line.startswith("x")}
+    lines = {}
+    for line in body.splitlines():
+        if line.startswith("x"):
+            lines.setdefault(line.split()[0], line)
+    return lines
 
 
 class BalanceTest(unittest.TestCase):
@@ -159,8 +164,7 @@ class RawDeckTest(unittest.TestCase):
             lines = cell_lines(cell, subckt)
             for name in (*raw.FRONT, "xtail", "xtail2", "xtail2a", "xtail2b"):
                 line = lines[name]
-                expected = (line.replace(" vss", " 0").replace("{wl}", f"{{wl{suffix}}}")
-                            .replace("{w2}", f"{{w2{suffix}}}").replace("{tail2*wl}", f"{{tail2*wl{suffix}}}"))
+                expected = re.sub(r"\b(wl|w2)\b", rf"\g<1>{suffix}", line.replace(" vss", " 0"))
                 if name in raw.FRONT:
                     self.assertEqual(drawn[name], expected.replace(" mm_ok=0", ""), name)
                 else:
@@ -204,7 +208,7 @@ class SigmaDeckTest(unittest.TestCase):
                 for name in hand2.COMPARATORS[comparator]:
                     self.assertIn(name, names)
                 gates = {lines[name].split()[2] for name in names}
-                self.assertEqual(gates, {"da", "db", "dn" if half == "xp" else "dp"}, (half, comparator))
+                self.assertEqual(gates, {"da", "db", "ca", "cb", "dn" if half == "xp" else "dp"}, (half, comparator))
 
 
 class ComparatorTest(unittest.TestCase):

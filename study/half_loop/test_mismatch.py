@@ -280,7 +280,7 @@ class DeckTest(unittest.TestCase):
             if not words or "sg13_hv_" not in line:
                 continue
             inside = words[0] in ("xin", "xfb", "xloada", "xloadb", "xcrossa", "xcrossb", "xfloora", "xfloorb",
-                                  "xlinka", "xlinkb", "xsa", "xsb")
+                                  "xlinka", "xlinkb", "xsa", "xsb", "xmloada", "xmloadb", "xta", "xtb")
             self.assertEqual("mm_ok=0" in words, inside, line)
 
 

@@ -528,8 +528,8 @@ class CaseTest(unittest.TestCase):
                     self.assertIn(f"_{key[3:]}{run.tag(point[key] * unit)}", name)
 
     def test_return_only_in_its_groups(self):
-        returned = {name for group, names in run.GROUPS_OF_CASES.items() if group.startswith(("return_", "joined_"))
-                    for name in names}
+        returned = {name for group, names in run.GROUPS_OF_CASES.items()
+                    if group.startswith(("return_", "joined_")) or group in run.MOVED for name in names}
         self.assertTrue(returned)
         for name, change in run.CASES.items():
             self.assertEqual(change.get("ret", 0) > 0, name in returned, name)
