@@ -125,6 +125,6 @@ let ids_xn_xupp = @n.xb.xn.xupp.nsg13_hv_pmos[ids]
 let w_xn_xupp = @n.xb.xn.xupp.nsg13_hv_pmos[w]
 let l_xn_xupp = @n.xb.xn.xupp.nsg13_hv_pmos[l]
 wrdata sigma2.dat gm_xp_xin ids_xp_xin w_xp_xin l_xp_xin gm_xp_xfb ids_xp_xfb w_xp_xfb l_xp_xfb gm_xp_xloada ids_xp_xloada w_xp_xloada l_xp_xloada gm_xp_xloadb ids_xp_xloadb w_xp_xloadb l_xp_xloadb gm_xp_xsa ids_xp_xsa w_xp_xsa l_xp_xsa gm_xp_xsb ids_xp_xsb w_xp_xsb l_xp_xsb gm_xp_xda ids_xp_xda w_xp_xda l_xp_xda gm_xp_xdb ids_xp_xdb w_xp_xdb l_xp_xdb gm_xp_xupp ids_xp_xupp w_xp_xupp l_xp_xupp gm_xp_xupn ids_xp_xupn w_xp_xupn l_xp_xupn gm_xp_xlink ids_xp_xlink w_xp_xlink l_xp_xlink gm_xp_xdn ids_xp_xdn w_xp_xdn l_xp_xdn gm_xp_xdownp ids_xp_xdownp w_xp_xdownp l_xp_xdownp gm_xp_xdownn ids_xp_xdownn w_xp_xdownn l_xp_xdownn gm_xn_xin ids_xn_xin w_xn_xin l_xn_xin gm_xn_xfb ids_xn_xfb w_xn_xfb l_xn_xfb gm_xn_xloada ids_xn_xloada w_xn_xloada l_xn_xloada gm_xn_xloadb ids_xn_xloadb w_xn_xloadb l_xn_xloadb gm_xn_xsa ids_xn_xsa w_xn_xsa l_xn_xsa gm_xn_xsb ids_xn_xsb w_xn_xsb l_xn_xsb gm_xn_xda ids_xn_xda w_xn_xda l_xn_xda gm_xn_xdb ids_xn_xdb w_xn_xdb l_xn_xdb gm_xn_xdownn ids_xn_xdownn w_xn_xdownn l_xn_xdownn gm_xn_xdownp ids_xn_xdownp w_xn_xdownp l_xn_xdownp gm_xn_xlink ids_xn_xlink w_xn_xlink l_xn_xlink gm_xn_xdp ids_xn_xdp w_xn_xdp l_xn_xdp gm_xn_xupn ids_xn_xupn w_xn_xupn l_xn_xupn gm_xn_xupp ids_xn_xupp w_xn_xupp l_xn_xupp
-wrdata nodes2.dat v(xb.xp.da) v(xb.xp.db) v(xb.xn.da) v(xb.xn.db)
+wrdata nodes2.dat v(xb.sda) v(xb.sdb) v(xb.xn.da) v(xb.xn.db)
 .endc
 .end

@@ -2,197 +2,209 @@
 
 This document fixes the loop structure on which the gm/ID engine (build step 2b) sizes
 column_buffer, and gives the rules that the engine takes from the structure study (build step 2a).
+The structure is the two-stage preamp of the architecture, sections The buffer and Loop structure.
 The study, its benches and all its tables are in study/half_loop. Every figure below names the make
 target of study/half_loop that produced it and the table under build/study/half_loop where it can
-be read.
+be read. The targets were run on eight cores with JOBS=8 or fewer.
 
-No point of the gate-RC structure, of its second-stage fallback or of the turn-off aid meets the
-structure table of the plan in full. The point below is the one with the fewest misses over the
-whole table. Its misses stay open in signoff/pending as build:loop_structure.
+No point of the two-stage preamp meets the structure table at every condition and under mismatch
+with kit elements only. The point below has the fewest misses over the whole table among the points
+that were run at every condition and under mismatch. Its misses stay open in signoff/pending as
+build:loop_structure.
 
 ## Chosen point
 
-The engine starts from the gate-RC structure of the plan at the point
-k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 of the study, which has the fewest misses over the
-whole table of the six points that were run at every condition and under mismatch: 10 of the 49
-judged figures at the seven conditions and 5 of the 9 under mismatch, 15 of 58 in all. The same
-structure at K = 1 and m = 0.85 misses 20, and 19 with the turn-off aid, which clears the hot
-overshoot and raises the far-end error. The second-stage point B
-(stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd) keeps 45 degrees at every corner
-and at ff_cold_rwcs, which no gate-RC point does, but it misses the holds, needs 80 um output
-devices and takes the supply current past 5 uA under mismatch (14 misses at the conditions and 8
-under mismatch, 22 of 58). A count weighs every figure alike. The chosen point has the least
-closure margin of the six (2.57 sigma at ff_cold) and the least phase margin at ff_cold_rwcs (17.1
-degrees), so it is a start for the engine and not a design.
+Each half has its input pair on two diode line loads in strong inversion and a second pair in weak
+inversion, which steers an adaptive tail between the diode nodes da and db. The comparator copies
+hang on the diode nodes, and the output chopper switches their gates between the two nodes, so the
+diode devices lie between the choppers and only the copies and the link lie outside. Replica clamps
+held at the largest drain voltage rest each gate short of conduction, a gate return pulls the gate
+being turned off back to rest, and a Miller capacitor with a nulling resistor runs from each gate to
+out. The case is joined_ret2_wln3p5_cm0p4_rm600_kit1_sp2_sn1p5_wleast0p3_rect0p75_chop1 of `make
+chop_1`. Sizes are W / L in um.
 
-| Part | Value |
-|---|---|
-| Halves | phalf and nhalf (form 0): pair, diode loads and cross-coupled pair on the load lines, copies on the lines |
-| k, g | 0.65, 4.71 |
-| m, n | 0.88, 1/m |
-| K | 1.5 |
-| Load diodes | 5 / 4.5 um |
-| Copies | length 3 um, width scaled from the diodes (xlink 8.25 um, xdownp 7.26 um, xdownn 9.38 um in phalf) |
-| Link mirror | 3 / 4 um |
-| Floor current | fl = 0.05 (10 nA per line) |
-| Gate RC | rhigh of 0.5 MOhm (0.5 um wide, 154 um long) and cap_cmim of 1.4 pF from each gate node to its rail |
-| Output devices | sg13_hv_pmos 8 / 0.5 um, sg13_hv_nmos 3.2 / 0.5 um |
+| Part | PMOS-input half | NMOS-input half |
+|---|---|---|
+| pair 1 | sg13_hv_pmos 24 / 1, 4 fingers, tail 0.6 uA | sg13_hv_nmos 28 / 2, 4 fingers, tail 0.6 uA |
+| line loads | sg13_hv_nmos 0.5 / 10 | sg13_hv_pmos 3.5 / 10 |
+| pair 2 | sg13_hv_nmos 4 / 1, base tail 0.2 uA | sg13_hv_pmos 8 / 1, base tail 0.2 uA |
+| diode nodes, copies and link | sg13_hv_pmos 0.8 / 5, sg13_hv_nmos 0.4 / 10, m = 0.85 | the mirror image |
+| output chopper | four transmission gates of 0.5 / 0.5 at the gates of the copies and of the link | the same |
+| rectifiers | copies at 0.75, adaptive tail copies at 1.2 | the same |
+| gate return | rectifier currents less 0.35 times the bias, copied four times into each gate, and a boost of twice the bias held while either output device conducts | |
+| clamps | replicas held at the largest drain voltage, level shifts of 2 um (PMOS) and 1.5 um (NMOS), one reference at half the bias for the buffer | |
+| Miller branches | cap_cmim of 0.4 pF and rhigh of 0.6 MOhm (0.5 um wide, 185 um long) from each gate to out | |
+| output devices | sg13_hv_pmos 8 / 0.5 | sg13_hv_nmos 3.2 / 0.5 |
 
-Figures of the study decks at every condition (`make corners`, build/study/half_loop/corners.md):
+Every device is at least 0.3 um wide. Figures of the study decks at every condition (`make
+chop_1`, build/study/half_loop/chop_1.md):
 
-| corner | pm_deg | ugf_mhz | ripple_mv | settle_us | overshoot_mv | turnoff_us | iq_ua | trip_mv | far_error_mv | cut_settle_us | misses |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 41 | 3.26 | 0.284 | 1.42 | 5.29 | 0.785 | 4.41 | 1 | -1 | 3.65 | pm_deg |
-| ss_hot | 52.2 | 1.85 | 0.512 | 2.06 | 26.8 | 3.3 | 4.39 | 1.3 | 1.87 | 4.74 | far_error_mv |
-| ff_cold | 34 | 4.51 | 0.251 | 1.56 | 2.71 | 0.805 | 4.47 | 0.8 | -0.855 | 3.03 | pm_deg |
-| sf_hot | 52.2 | 0.857 | 1.55 | 2.09 | 36 | never | 4.41 | 1.22 | 0.973 | 4.15 | ripple_mv overshoot_mv |
-| fs_cold | 25.7 | 5.16 | 0.499 | 1.55 | 4.15 | 0.76 | 4.43 | 0.802 | -0.526 | 3.3 | pm_deg |
-| ff_cold_rwcs | 17.1 | 4.93 | 0.349 | 1.53 | 3.28 | 0.79 | 4.47 | 0.8 | -0.568 | 2.48 | pm_deg |
-| compact_tt | 27.2 | 2.46 | 0.902 | 1.6 | 83.1 | 0.305 | 4.41 | 1 | -0.829 | 2.85 | pm_deg overshoot_mv iq_ua |
+| corner | pm_deg | ripple_mv | settle_us | overshoot_mv | turnoff_us | through_pc | iq_ua | ioff_na | window_mv | side_mv | far_error_mv | vds_mv | cut_settle_us | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 46.3 | 0.717 | 1.94 | 5.12 | 0.36 | 1.31 | 3.23 | 50.5 | 1.32 | -1.22 | 1.3 | 221 | 2.97 | ioff_na |
+| ss_hot | 38.8 | 1.25 | 2.01 | 7.02 | 0.33 | 1.55 | 3.87 | 93.6 | 1.92 | -1.67 | 2.13 | 203 | 4.09 | pm_deg ripple_mv ioff_na far_error_mv |
+| ff_cold | 34.1 | 0.579 | 2.07 | 5.23 | 0.515 | 0.685 | 2.81 | 43.2 | 0.992 | -0.901 | 0.881 | 235 | 2.71 | pm_deg |
+| sf_hot | 31.2 | 2.62 | 1.92 | 4.35 | 0.5 | 0.587 | 4.23 | 57.4 | 1.88 | -1.72 | 1.34 | 247 | 3.01 | pm_deg ripple_mv ioff_na |
+| fs_cold | 32.7 | 1.33 | 1.99 | 7.39 | 0.67 | 2.33 | 2.54 | 40.8 | 1.03 | -0.925 | 1.27 | 188 | 2.96 | pm_deg ripple_mv turnoff_us |
+| ff_cold_rwcs | 26.8 | 1.13 | 2.16 | 6.06 | 0.6 | 1.81 | 2.3 | 37.9 | 1.13 | -0.947 | 0.972 | 252 | 2.8 | pm_deg ripple_mv turnoff_us |
+| compact_tt | 21.7 | 6.85 | 2.09 | 68.9 | 0.22 | 0.0679 | 3.43 | 219 | 1.32 | -1.22 | 3.25 | 221 | 3.31 | pm_deg ripple_mv settle_us overshoot_mv iq_ua ioff_na far_error_mv |
 
-Under mismatch (`make mismatch`, build/study/half_loop/mismatch.md). The ripple and far-end error
-of the samples are shown and not judged.
+turnoff_us at ff_cold_rwcs prints as 0.6 and lies just above it. Under mismatch, 40 fixed-seed
+samples (`make chop_1_mismatch`, build/study/half_loop/chop_1_mismatch.md):
 
-| corner | samples | side_3sigma_mv | side_at | closure_sigma | closure_at | iq_ua | iq_sample | ripple_mv | far_error_mv | misses |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 40 | 2.37 | upper at 0.1 V | 3.52 | 0.1 V | 4.76 | s05 | 0.511 | -1.77 | side_3sigma_mv closure_sigma |
-| ss_hot | 40 | 2.72 | upper at 0.1 V | 4.99 | 0.1 V | 4.67 | s05 | 1.15 | 2.49 | side_3sigma_mv closure_sigma |
-| ff_cold | 40 | 2.09 | upper at 0.1 V | 2.57 | 0.1 V | 4.89 | s05 | 1 | -1.59 | closure_sigma |
+| corner | samples | side_3sigma_mv | side_at | closure_sigma | closure_at | iq_ua | ioff_na | misses |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40 | 2.41 | lower at 3.2 V | 2.48 | 3.2 V | 3.47 | 88.1 | side_3sigma_mv closure_sigma ioff_na |
+| ss_hot | 40 | 3.3 | lower at 3.2 V | 3.79 | 3.2 V | 4.1 | 125 | side_3sigma_mv closure_sigma ioff_na |
+| ff_cold | 40 | 1.96 | upper at 3.2 V | 2.06 | 3.2 V | 3.06 | 82.5 | closure_sigma ioff_na |
+
+The point misses 15 of the 72 judged figures of the main ladder and 8 of the 12 mismatch figures.
+At 0.1 V and 1.65 V each side stays within 2.34 mV at mean plus 3 sigma, the fade bands reach 2.6
+and 2.77 mV at ss_hot, and the closure margin away from 3.2 V is 4.81 to 7.85. The NMOS-input half
+alone at 3.2 V sets the worst side and the least closure at every corner, with a side sigma of 0.48
+to 0.57 mV against 0.23 to 0.35 mV at the other levels (the level table of chop_1_mismatch.md).
 
 ## Rules for the engine
 
-### Gate RC against the loop gain
+### Window gain
 
-Above the gate zero 1/(2 pi rz cz) the loop gain is about g K gm_in rz gm_out |Z_near| only while
-every node between the pair and the gate is faster than the crossing. In the gate-RC structure the
-load lines are not. Over the points of `make map` their pole lies at 0.51 to 2.14 MHz, below the
-highest crossing of the same point (1.39 to 3.89 MHz) in all but 4 of 173 points, so above the line
-pole the lines integrate and g drops out. At rz = 0.5 MOhm the crossing is 2.45, 2.52 and 2.54 MHz
-for k = 0.5, 0.6 and 0.7 (map_k, cz 0.35 pF), and the engine must not expect rz to scale with 1/g
-in this structure. K and gm_in act directly. K = 1.5 raises the crossing and costs about 6.5
-degrees at ff_cold, fs_cold and ff_cold_rwcs (`make corners`, corner_gain).
+The window gain of a half is G = (gm/ID of pair 1) (gm/ID of pair 2) / (gm/ID of the line load). The
+hand estimate of `make hand_two_stage` reads 143 and 144 /V at the two trip points of the PMOS-input
+half at 0.1 V at tt (build/study/half_loop/hand_two_stage_*_tt_0.1.md), and the nominal window of
+1.66 mV with m = 0.85 gives 139 /V. The engine computes G from the device tables at the trip point
+of each half, level and corner, and sizes the window from 2 (1 - m) / ((1 + m) G).
 
-With the lines fast (second stage, `make stage`), g enters the loop gain and rz must fall with it.
-Attempt 2 holds the crossing at 0.5 to 3.9 MHz over the corners with rz = 105 kOhm at k = 0.7,
-where the gate-RC points need 0.5 MOhm at k = 0.65. The product g K gm_in rz of these two points at
-tt is 4.6 and 18 (gm_in = 7.7 uS at 0.3 uA and a pair gm/ID of 25.8 /V).
+G cannot be raised with the first move of the architecture on this point. The NMOS-input half keeps
+only 188 to 252 mV of drain-source voltage on its pair at 3.2 V (vds_mv of `make chop_1`), so its line
+loads cannot go deeper. Line loads of 0.3 / 10 um in the PMOS-input half raise its G by about 1.2
+(window at 0.1 V of 1.37 against 1.66 mV at tt), take its pair to 136 mV at sf_hot and cost 3 to 5
+degrees (`make gain_1`, gain_1.md, 18 misses). A third stage between the choppers raises G about four
+times (window at 0.1 V of 0.59 mV at tt) and puts the middle node into the loop. With the comparator
+current and copies quartered it keeps 13.7 degrees at tt, and with four times the Miller capacitor
+15.3 degrees (`make gain_2`, `make gain_3`). The engine keeps two stages and treats G as a result
+of the pair, load and second-pair sizes, bounded by the 0.15 V headroom rule at 3.2 V.
 
-In both structures gm_in rz moves with the temperature. The pair's gm/ID at its trip point is 19.8
-/V at ss_hot and 32.4 to 37.1 /V at ff_cold (`make hand`, factors table), and rhigh has a
-temperature coefficient near -2300 ppm/K. The crossing of the least-margin run moves from 0.5 to
-0.7 MHz at sf_hot to 3.9 to 4.9 MHz at ff_cold_rwcs (k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05, and
-the second-stage points B and G of `make stage`). The hot end sits near or below the gate zero and
-the cold end meets the next pole. rppd has +170 ppm/K in the kit's models and gives back 5.5 to 14
-degrees at sf_hot and ff_cold_rwcs in the second stage (B against G), where rz is 105 kOhm (206
-um). At the 0.5 MOhm of the gate-RC structure an rppd is 982 um long, and its own capacitance costs
-12 degrees at tt (`make corners`, rppd), so rz stays rhigh there.
+### Copies: closure margin and error share
 
-### Nodes against the crossing
+Outside the choppers only the copies and the link mismatch. A side's current sigma is the sum in
+squares of the current sigmas of its comparator's two copies, the link and its diode, each
+gm/ID A_VT / sqrt(W L) plus the mobility term, and the side's input-referred sigma is that over G.
+The hand estimate of `make hand_two_stage` agrees with 40 samples within 0.90 to 1.11 (hand over
+simulated) for both sides, the window and the closure margin at 0.1 V at tt, with the diode devices
+counted outside. The closure margin is
 
-At the crossing of ff_cold_rwcs every pole between the pair and the gate node must lie at or above
-the crossing. The plan's rule for the line pole extends to the diode nodes of the second stage.
-From the nodes and diodes benches of `make stage` at ff_cold_rwcs:
+    closure = 2 F (1 - m) / ((1 + m) sigma_W)
 
-| Point | Slowest node | Pole (MHz) | Crossing at ff_cold_rwcs (MHz) | pm_deg at ff_cold_rwcs |
-|---|---|---|---|---|
-| second stage, attempt 2 (B) | da of phalf2, nb of nhalf2 | 5.45 to 5.72 | 3.92 | 46.2 |
-| second stage, attempt 3 (P, copies x4) | da of phalf2, nb of nhalf2 | 1.38 to 1.44 | 2.09 | 24.5 |
+with sigma_W the current sigma of the four comparator copies in squares and F the sum of the two
+side factors. The nominal window of 1.66 mV at 0.1 V at tt against the one-sided 1.13 mV of
+G = 143 /V gives F = 1.46, and at m = 0.85 a margin of 5 then asks for sigma_W of 4.7 % at most.
 
-In the gate-RC structure the load lines are the slowest node. For k = 0.65 with copies at 3 um
-their pole is 1.24 to 1.30 MHz at tt (`make map`, map_cz), below the crossing of
-k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 (2.78 MHz at tt, 4.35 MHz at ff_cold_rwcs, `make
-corners`), and that point keeps 23.6 degrees at ff_cold_rwcs. The rule cannot be met there without
-lowering k, which widens the window.
+Drawing the chopper at the copy gates lowers the side sigma at 0.1 V at tt from 0.42 to 0.28 mV and
+the output-device current of the worst sample from 169 to 88 nA (`make two_stage_mismatch` against
+`make chop_1_mismatch`). The error share then sets the rest. With the nominal side of 1.67 mV at
+ss_hot, a side may have 0.21 mV of sigma against the 0.29 to 0.31 mV at 0.1 V and the 0.55 to 0.57
+mV at 3.2 V of the chosen point. At a fixed gm/ID that asks for about twice the copy area of the
+PMOS-input half and about seven times that of the NMOS-input half. Copies of twice and four times
+the area by their length, with 1.5 and 2 times the base current, keep only COPIES degrees
+(`make copies_1`, `make copies_2`), because the diode-node pole falls with the area faster than the
+current raises it. The engine
+checks this feasibility before it sizes the copies and reports the point as out of reach when the
+closure margin, the error share and the diode-node pole at twice the crossing cannot hold together.
 
-### Trip point of each side and level
+### Gate return and clamps
 
-The engine sizes the window from the one-sided estimate 2 (1 - m) / ((1 + m) g gm/ID) with the
-pair's gm/ID at the hot corners, and takes a factor for each side and level from a simulated dead
-zone. For k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 (`make hand`,
-build/study/half_loop/factors_*.md) the outer side at each end of the range (upper at 0.1 V, lower
-at 3.2 V) is 0.88 to 1.02 of the estimate at every condition, and it sets the worst side. The inner
-sides are 0.38 to 0.78 of it. With the factor taken as 1.0 on the outer sides, the worst side at
-ss_hot is 1.72 mV for m = 0.85 and g = 4.71, against 1.8 mV in the structure table.
+A static restoring current inside the window acts as a lower m, so the gate return is dynamic. The
+rectifier currents less 0.35 times the bias pull the gate being turned off back to rest, and a boost
+of twice the bias is held while either output device conducts (`make return`, return_2.md). The clamp
+replicas are held at the output device's largest drain voltage, with one reference for the buffer
+(`make clamp`, clamp_1.md to clamp_3.md). The level shifts of 2 and 1.5 um rest the gates close
+enough to conduction that the slow swing of the holds without load stays under 1 mV at tt (`make
+joined`, joined_2.md). Gates resting further from conduction (shifts of 1.5 and 1 um) raise the
+output-device current at the end of a hold at five of the six conditions (67.5 against 50.5 nA at
+tt) and lower it only at ss_hot (80.4 against 93.6 nA), because the gate travels further back and
+the swing of the holds grows (`make balance_1`, balance_1.md). The engine keeps the clamp shifts of the chosen point
+and reads the output-device current at balance from the holds, not from the static rest.
 
-### Copy size for the closure margin
+### Nulling resistor
 
-The closure margin does not depend on g or on the pair: the width of the window and its sigma both
-scale with 1/(g gm/ID). In current it is
+The zero of each Miller branch spreads over the conditions by 1.67 with rhigh, 1.51 with rppd and
+1.55 with a triode device (`make zero`, zero.md). At 0.6 MOhm an rhigh is 185 um long (77 um2 a
+branch at 0.5 MOhm) and an rppd 1178 um. On the joined point rhigh misses 13 figures and rppd 17
+(`make joined`, joined_2.md), so the study's figures stand over the spread rule and the engine takes
+rhigh for rm. The engine places the zero from the kit's sheet resistance and the cap_cmim area
+capacitance, which agree with the zero bench within 15 % (test_probe.py).
 
-    closure = F x 2 (1 - m) / (1 + m) / sigma_W
+### Bias scale
 
-where sigma_W adds in squares the current sigmas of the four comparator copies (xupp, xdownp, xupn,
-xdownn), and F is the sum of the two side factors (1.35 at 0.1 V at ff_cold for that point). A
-copy's current sigma is gm/ID A / sqrt(W L) with the kit's one-device A of 7 mV um (sg13_hv_nmos)
-and 4.5 mV um (sg13_hv_pmos), plus a mobility term of 0.5 and 0.4 % um over sqrt(W L). The hand
-estimate of `make hand` agrees with the 40 samples within 0.81 to 1.14 (hand over simulated) at tt.
-At m = 0.85 a closure margin of 5 asks for sigma_W of 4.4 % at most.
+The bias comes from a generator proportional to absolute temperature over an rppd resistance. The
+engine scales every bias current by the factor of the architecture's table (1.182 at ss_hot, 0.871 at
+ff_cold, 1.300 at sf_hot, 0.784 at fs_cold, 0.713 at ff_cold_rwcs), which test_two_stage.py checks
+against the kit's rppd at each condition within 1 %. The scale holds the weak-inversion
+transconductances, and the crossing of the least-margin run still moves from 0.45 MHz at ss_hot to
+2.39 MHz at ff_cold_rwcs (ugf_mhz of `make chop_1`), which is the span that the Miller branch must
+cover.
 
-By hand k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 has sigma_W = 5.1 % at tt (xupp, xdownp, xupn and
-xdownn at 1.36, 3.59, 1.30 and 3.13 %), and more at the cold corners, where the copies' gm/ID
-rises. Its closure margin over 40 samples is 3.2 at ff_cold (`make mismatch`). Four times the copy
-area halves every sigma, and the second-stage point with such copies keeps 8.9 to 13.9 sigma. In
-the gate-RC structure the copies hang on the load lines and their area sets the line pole. In the
-second stage they hang on the diode nodes, whose slowest poles at ff_cold_rwcs fall from 5.45 to
-5.72 MHz to 1.38 to 1.44 MHz with the larger copies. At a given current sigma the area goes as
-(gm/ID)^2, so the node pole gm/C goes as the copy current over gm/ID: copies at a low gm/ID and a
-small area are faster for the same sigma. The fourth attempt of the second stage ran its copies at
-a low gm/ID and a quarter of the area with the same current and kept only 36 to 47 degrees, and
-more copy current takes iq_ua past 5 uA. No point that was run meets the copy-size rule and the
-node rule together.
+### Raw offset of each half
 
-Each side at mean plus 3 sigma then bounds the pair's gain at the hot corners:
-
-    g gm/ID >= (2 (1 - m) / (1 + m) + 3 sigma_side) / 2.3 mV
-
-with sigma_side the current sigma of the four copies of one comparator (link included). With
-sigma_side = 4 % and gm/ID = 19.8 /V at ss_hot this asks for g of at least 6.2 (k of 0.72).
-
-### Output width
-
-The output devices are sized for the hot turn-off, not for the rail pull. In the gate-RC structure
-at rz = 0.5 MOhm and cz = 1.4 pF (`make map`, map_wp, copies at 3 um) the overshoot at tt is 16.5
-mV with an 8 um PMOS, 31.5 mV with 6 um and 44.3 mV with 4.5 um, and below 4.5 um the output device
-does not turn off within the edge. The second stage needs about 80 um for the hot corners (`make
-stage`: 66.1, 50.1 and 24.8 mV of overshoot at ss_hot with 32, 48 and 80 um), and the turn-off aid
-brings the hot overshoot of the 8 um point within the row (`make aid`: 25.8 mV at ss_hot, 23.5 mV
-at sf_hot). The NMOS is 0.4 times the PMOS width.
-
-The width fault of the specification cuts the PMOS tenfold and must fail the settling row. At 8 um
-and K = 1 the cut settles in 3.11 to 4.6 us or never at every condition of the main ladder, with or
-without the aid (`make corners`, `make aid`). At K = 1.5, the chosen point, the larger comparator
-current drives the cut device harder, and the cut settles in 2.48 us at ff_cold_rwcs and 3.03 us at
-ff_cold. At 72 to 80 um it settles in 2.89 to 2.98 us at ff_cold and ff_cold_rwcs. The fault would
-pass where the cut settles within 3 us. The engine keeps the PMOS at the least width that holds the
-hot overshoot, and no wider.
+The raw offset of a half is that of pair 1, the line loads through their gm/ID ratio and the second
+pair through the line gain, in squares. Over 40 samples at tt with only these devices drawn with
+mismatch (`make raw`, build/study/half_loop/raw_*_tt.md) the PMOS-input half at 0.1 V has 1.59 mV of
+sigma against 1.89 mV by hand (1.31, 0.95 and 0.99 mV for the three parts), and the NMOS-input half
+at 3.2 V 1.47 mV against 1.46 mV (1.33, 0.27 and 0.56 mV). The engine predicts the offset of the
+whole half this way.
 
 ## Window against phase margin
 
-![Worst side of the window against the least phase margin](loop_structure_window.png)
+![Worst side of the device window against the least phase margin](loop_structure_window.png)
 
-The plot shows the worst trip point against the least phase margin of the 173 points of `make map`
-at tt (build/study/half_loop/map.md, drawn by `make plot`). The dashed lines are the 45 degrees and
-1.8 mV of the structure table. A higher k narrows the window and costs margin. The points inside
-both lines hold these two figures at tt. None of the 24 points that `make corners` ran at every
-condition and design case holds 45 degrees at all of them.
+The plot shows the worst side of the device window against the least phase margin over the six
+conditions of the main ladder, one point for each two-stage case run at every condition (`make
+plot`, drawn from the tables named in the image's description). The dashed lines are the 45 degrees
+and 1.8 mV of the structure table. No two-stage case holds 45 degrees at every condition. The sides
+stay within 1.8 mV on every point with the held clamps, and the margin falls with every move that
+adds a node or area to the diode nodes.
+
+## Moves under mismatch
+
+| Move | Target | Change on the point before it | Misses at the conditions | Least pm_deg | Under mismatch |
+|---|---|---|---|---|---|
+| start | `make two_stage_mismatch` | the point of fewest misses of the two-stage preamp | 13 | 27.5 | side 2.46 to 4.01 mV, closure 1.67 to 3.19, ioff up to 204 nA |
+| window gain | `make gain_1` | PMOS-input line loads 0.3 / 10 um | 18 | 23.2 | not run |
+| window gain | `make gain_2` | third stage, base current and copies quartered | 32 | -3.67 | not run |
+| window gain | `make gain_3` | third stage, 1.6 pF and 150 kOhm | 42 | -7.54 | not run |
+| diode nodes inside | `make chop_1` | output chopper at the copy gates | 15 | 26.8 | side 1.96 to 3.3 mV, closure 2.06 to 3.79, ioff up to 125 nA |
+| output devices at balance | `make balance_1` | level shifts of 1.5 and 1 um | 14 | 26.7 | see the study's README |
+| one set of copies | `make shared_1` | nshared, second-pair tails of a third of the first pair | 26 | 1.51 | see the study's README |
+| one set of copies | `make shared_2` | and 0.6 pF, 0.5 MOhm | 35 | 13.4 | see the study's README |
+| one set of copies | `make shared_3` | and 0.7 pF, 0.45 MOhm | 37 | 19.7 | see the study's README |
+| copies | `make copies_1` | copies twice as long, base current 1.5 times | 23 | 10 | see the study's README |
+| copies | `make copies_2` | copies four times as long, base current twice | see the study's README | | |
+| lower m | `make ratio_1` | m = 0.8 | see the study's README | | |
+
+## The gate-RC family (closed)
+
+The first plan put the preamp gain into a cross-coupled load, with a series RC from each gate node
+to its rail, a second-stage fallback and a turn-off aid (forms 0 and 1 of the study cell). Over 173
+points at tt, 24 at every condition and six under mismatch no point met the structure table (`make
+study`, map.md, corners.md, mismatch.md). The load lines had their pole at 0.5 to 2.1 MHz below the
+crossing, the crossing moved from 0.5 MHz at sf_hot to 4.9 MHz at ff_cold_rwcs, and the 1.4 pF gate
+capacitor was slewed by the comparator's standing current. Its best point,
+k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5, missed 15 of 58 judged figures, with 17.1 degrees
+at ff_cold_rwcs and a closure margin of 2.57 at ff_cold. The family's rules are not carried into the
+engine.
 
 ## Open items
 
-- The phase margin of the chosen point at tt (41 degrees), ff_cold (34), fs_cold (25.7),
-  ff_cold_rwcs (17.1) and on the compact ladder (27.2). The slow load lines set this limit in the
-  gate-RC structure, and the aid does not change it.
-- The hot holds and edges of the chosen point: ripple 1.55 mV and overshoot 36 mV at sf_hot, and
-  far-end error 1.87 mV at ss_hot. The turn-off aid clears the overshoot and raises the far-end
-  error after small steps to 2.0 to 2.8 mV.
-- Each side at mean plus 3 sigma (2.37 and 2.72 mV at tt and ss_hot) and the closure margin (2.57
-  to 4.99 sigma) under mismatch. By the copy-size rule the K = 1, m = 0.85 point needs about 2.4
-  times its copy area (or the same sigma at a lower gm/ID) and g near 6 (k near 0.71), and the
-  chosen point with its narrower window about 3.8 times, against the node rule.
-- The compact ladder (83 mV of overshoot), which also needs its own currents for the 3 uA and 2 us
-  rows.
-- The width fault, whose tenfold cut settles within 3 us at ff_cold_rwcs at the chosen point.
-- The second stage meets the margin but not the holds, and its link mirror takes the supply current
-  past 5 uA under mismatch.
+- The phase margin of the chosen point at ss_hot, ff_cold, sf_hot, fs_cold and ff_cold_rwcs (26.8
+  to 38.8 degrees) and on the compact ladder (21.7 degrees).
+- The ripple at ss_hot, sf_hot, fs_cold and ff_cold_rwcs (1.13 to 2.62 mV), the far-end error at
+  ss_hot (2.13 mV) and the turn-off at fs_cold and ff_cold_rwcs (0.67 and 0.6 us).
+- The output-device current at the end of a hold (50.5 to 93.6 nA at tt, ss_hot and sf_hot, and up
+  to 125 nA under mismatch).
+- Each side at mean plus 3 sigma (2.41 and 3.3 mV at tt and ss_hot) and the closure margin (2.06 to
+  3.79) at 3.2 V under mismatch.
+- The compact ladder, which needs its own currents for the 3 uA and 2 us rows.
+- The width fault, whose tenfold cut settles within 3 us at five conditions.
 
 These stay in signoff/pending as build:loop_structure and build:fault:pmos_width with the best
 figures and the attempts. The engine (build step 2b) starts from the chosen point and these rules,

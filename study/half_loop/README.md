@@ -144,6 +144,32 @@ and nsense (sg13_hv_pmos 2 / 1), and the copies xcopyp and xcopyn mirror it into
 about retsense, the switches xholdp and xholdn of each half add up to rethold times the bias to its
 second-pair tail.
 
+### Output chopper, third stage and shared copies
+
+Three options of the cell serve the moves under mismatch (section Mismatch of the two-stage preamp).
+All three are off in every case before that section.
+
+With gatechop = 1 each half draws the output chopper at the gates of its copies. The copies of da
+(xupp and xupn or xdownn and xdownp, ximage, and the first rectifier copy) take their gates from the
+line ca, and the link and the second rectifier copy from the line cb. Four transmission gates of
+0.5 / 0.5 um devices (xs1n to xs4p) connect ca to da and cb to db in phase 0, and ca to db and cb to
+da in phase 1. The diode devices xda and xdb then lie between the choppers and are drawn with
+mm_ok = 0. The buffer holds chop and chopb at the rails by two sources set by phase, and the input
+chopper is not drawn, so only phase 0 closes the loop with the right sense. With gatechop = 0 both
+lines are tied to the diode nodes by 0 V sources, which leaves the earlier cases unchanged.
+
+With stages = 3 the second pair drives a pair of diode loads in strong inversion (xmloada and
+xmloadb, wmp or wmn by lm, with its own tail xtailm of tailm times the bias), and a third pair in
+weak inversion (xta and xtb, w3p or w3n by l2) steers the adaptive tail t2 between the diode nodes.
+The middle loads and the third pair lie between the choppers.
+
+With onecopy = 1 the NMOS-input half is nshared. Its second pair is NMOS (w2n by l2), with its gates
+on its own lines and its drains on da and db of the PMOS-input half. Its tail xtail2 is a 1 / 4 um
+copy of the diode tc, which takes two PMOS copies of the line loads (tail2 times wln by ll), so the
+tail follows the first pair's current. Its boost copies take the rectifier diodes u1 and u2 of the
+PMOS-input half, and its held boost is drawn as in ptwo. The PMOS-input half's copies, rectifiers and
+gate return serve both halves. tail2 > 0 makes the PMOS-input half's tail a copy of its lines as well.
+
 ### Output stage, Miller branches and ladder
 
 outstage holds the output devices, sg13_hv_pmos xoutp of wp / lo (8 / 0.5) and sg13_hv_nmos xoutn of
@@ -213,7 +239,13 @@ run.py over BASE).
 | mr | ratio m of the comparator copies, m to gp and 1/m to gn in the PMOS-input half and the reverse in the NMOS-input half | 0.85 |
 | wp, wn | widths of the output PMOS and NMOS, which also size the clamp replicas and the hold-sense replicas | 8 um, 3.2 um |
 | cut | the output PMOS alone is drawn wp / cut wide (10 in the cut bench) | 1 |
-| wleast | least device width of the rectifier, return and hold-sense copies (0 keeps the drawn sizes) | 0 |
+| wleast | least device width of the rectifier, return and hold-sense copies, and of the tail2 copies of the PMOS-input half (0 keeps the drawn sizes) | 0 |
+| base | width of the base tail xtail2 against its drawn 1 um (NMOS) or 2 um (PMOS), so the base current in multiples of the bias | 1 |
+| stages | 2, or 3 for a third stage between the choppers (section Attempts of the moves) | 2 |
+| tailm, wmp, wmn, lm, w3p, w3n | with stages = 3, the middle pair's tail in multiples of the bias, the widths of its diode loads in each half and their length, and the widths of the third pair in each half | 1, 0.5 um, 0.5 um, 10 um, 4 um, 8 um |
+| gatechop | 1 draws the output chopper at the gates of the copies and of the link, so that xda and xdb lie between the choppers | 0 |
+| phase | chop phase of gatechop, which holds chop and chopb at the rails | 0 |
+| onecopy | 1 draws the NMOS-input half as nshared, without copies of its own | 0 |
 
 ## Bias model
 
