@@ -223,10 +223,10 @@ Review of the two-stage preamp
 
 The fourth review read the change of the loop structure to the two-stage preamp against the
 requirements, the prototype's decks and their results. The structure study in ``study/half_loop``
-covers rows S1 to S4, at the five corners and the two design cases, with the targets named below.
-No point meets the structure table in full with kit elements only, so build:loop_structure stays in
-signoff/pending with the best point, its figures and the attempts, and the mismatch rows wait for
-the next part of build step 2a.
+covers rows S1 to S5, at the five corners, the two design cases and under mismatch, with the
+targets named below. No point meets the structure table in full with kit elements only, so
+build:loop_structure stays in signoff/pending with the chosen point, its figures and the attempts
+of every move.
 
 .. list-table::
    :header-rows: 1
@@ -261,15 +261,25 @@ the next part of build step 2a.
        hold at tt, ss_hot and sf_hot, because its gates rest closer to conduction to damp the swing
        of S1.
      - The device window, the gate rest (rest.py) and ioff_na at seven conditions, with the
-       worst-side, worst-device and just-past cases in test_two_stage.py; mismatch rows at the next
-       part of step 2a; build:loop_structure.
+       worst-side, worst-device and just-past cases in test_two_stage.py; ioff_na of every mismatch
+       sample (``make chop_1_mismatch``: 82.5 to 125 nA, and ``make balance_1`` with the gates
+       resting further), with its cases in test_mismatch.py; build:loop_structure.
    * - S3
      - The copies cannot meet the closure margin and the mismatch share of the error budget with
        the first moves.
      - high
-     - Not run on the two-stage preamp in this part. The mismatch statistics of the study are in
-       place for it.
-     - Mismatch runs of the structure study (next part of step 2a); build:loop_structure.
+     - Confirmed on the two-stage preamp. Over 40 samples at tt, ss_hot and ff_cold the point of
+       fewest misses reaches 2.46 to 4.01 mV on a side and a closure margin of 1.67 to 3.19 (``make
+       two_stage_mismatch``). The output chopper at the copy gates takes the diode devices between
+       the choppers and brings this to 1.96 to 3.3 mV and 2.06 to 3.79 (``make chop_1_mismatch``),
+       with the misses at 3.2 V, where G is 97 /V against 143 /V at 0.1 V. More window gain, one set
+       of copies and larger copies each cost the phase margin (``make gain_1`` to ``gain_3``,
+       ``shared_1`` to ``shared_3``, ``copies_1`` and ``copies_2``, with their 20-sample screens).
+       The hand estimate of each side agrees with the samples within 0.86 to 1.15 (``make
+       hand_two_stage``), and the engine checks the feasibility of the copies before it sizes them.
+     - ``make two_stage_mismatch``, ``make chop_1_mismatch``, ``make hand_two_stage`` and the
+       screens of the moves, with the just-past, both-order, missing-sample and short-run cases in
+       test_mismatch.py and test_hand2.py; build:loop_structure.
    * - S4
      - Where a half fades, a second pair with a fixed tail dilutes the window gain of the other.
      - medium
@@ -279,12 +289,17 @@ the next part of build step 2a.
        cold conditions. With wider NMOS-input line loads a tail of 1/3 (5 um loads) and a tail of
        0.25 (3.5 um loads) stay stable and draw 4.4 to 5.9 and 6.1 to 7.3 uA (``make
        headroom``). On the third joined attempt the tail costs 4.2 to 7.7 degrees at tt and the
-       hot corners (``make joined``), so the best point keeps the fixed tail. The fade levels are run on every point.
+       hot corners (``make joined``), so the best point keeps the fixed tail. The fade levels are run on every point,
+       and under mismatch the side statistics include them.
      - Device-window sides at the fade levels of the structure study, with the fade-level cases in
        test_two_stage.py; build:loop_structure.
    * - S5
      - The raw offset of a half is about 1.5 times that of its pair, because the line loads and
        the second pair add to it.
      - medium
-     - The engine predicts the offset of each whole half.
-     - The engine's offset prediction (step 2b, build:engine) against the chop bench (step 7).
+     - The engine predicts the offset of each whole half. Over 40 samples at tt with only pair 1,
+       the line loads and the second pair drawn with mismatch, the PMOS-input half has 1.59 mV of
+       sigma at 0.1 V against 1.89 mV by hand, and the NMOS-input half 1.47 mV at 3.2 V against
+       1.46 mV (``make raw``).
+     - ``make raw``, with the agreement and garbled-record cases in test_hand2.py; the engine's
+       offset prediction (step 2b, build:engine) against the chop bench (step 7).

@@ -199,6 +199,20 @@ class SigmaDeckTest(unittest.TestCase):
             self.assertIn(f"sg13_hv_{kind}", lines[half][name], key)
             self.assertIn(f"@n.xb.{key}.nsg13_hv_{kind}[gm]", deck)
 
+    def test_node_voltages_name_nodes_of_the_cell(self):
+        deck = (Path(run.HERE) / "sigma2.sp").read_text()
+        cell = (Path(run.HERE) / "cell.sp").read_text()
+        nodes = re.search(r"^wrdata nodes2\.dat (.*)$", deck, re.M).group(1).split()
+        self.assertEqual(len(nodes), 4)
+        for node in nodes:
+            path = re.fullmatch(r"v\(xb\.(.*)\)", node).group(1).split(".")
+            subckt = {"": "buffer", "xp": "ptwo", "xn": "ntwo"}[".".join(path[:-1])]
+            body = cell.split(f".subckt {subckt} ")[1].split(".ends")[0]
+            ports = body.splitlines()[0].split("params:")[0].split()
+            self.assertNotIn(path[-1], ports[1:], node)
+            self.assertTrue(any(path[-1] in [word for word in line.split()[1:-1] if "=" not in word]
+                                for line in body.splitlines() if line.startswith("x")), node)
+
     def test_side_devices_are_copies_of_the_diode_nodes(self):
         cell = (Path(run.HERE) / "cell.sp").read_text()
         for half, subckt in (("xp", "ptwo"), ("xn", "ntwo")):

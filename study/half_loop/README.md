@@ -792,6 +792,145 @@ currents. The compact ladder needs currents and Miller elements of its own, whic
 here. Every joined point misses the compact rows as well (23.4 degrees and 7.8 mV of ripple for the
 best point).
 
+## Mismatch of the two-stage preamp
+
+### Method
+
+With --samples, run.py runs each case at each corner once for every sample, with the mismatch
+sections of the kit's corner libraries and `.option seed` at 1000 plus the sample number. On a
+two-stage case the benches are idle and deadzone. idle is the hold bench without its loaded runs
+(the ten holds without load and the four quiescent runs), and deadzone runs at 0.1, 1.65 and 3.2 V
+and at the fade level of each half, which fade.sp finds for each sample. The devices between the
+choppers carry mm_ok = 0: the first pairs, the line loads and the second pairs, with gatechop = 1
+the diode devices xda and xdb, and with stages = 3 the middle loads and the third pair. Every other
+device, the Miller capacitors and the nulling resistors included, draws its mismatch.
+
+The row of a case and corner judges four figures against the structure table.
+
+| Figure | Read as | Limit |
+|---|---|---|
+| side_3sigma_mv | the largest magnitude of mean plus 3 sigma over both device-window sides and the five levels | 2.3 mV at most |
+| closure_sigma | the least window mean over window sigma over the five levels | 5 at least |
+| iq_ua | the largest supply current over the holds of every sample | 5 uA at most |
+| ioff_na | the largest output-device current at the end of a hold without load over every sample | 50 nA at most |
+
+A sample with a run that failed, a device window that could not be read or no device currents fails
+the row, which then names the samples that did not run. The level table gives the mean, the sigma
+and mean plus 3 sigma of each side, and the window and closure margin, at each level. `make NAME_mismatch`
+runs 40 samples at tt, ss_hot and ff_cold, and `make NAME_screen` a first look with 20 samples at tt
+and ss_hot. A screen judges the same figures on fewer samples, and its sigmas carry about 16 % of
+sampling error against 11 % with 40.
+
+### The point of fewest misses
+
+`make two_stage_mismatch` runs the best point of section Held clamps with the gate return,
+joined_ret2_wln3p5_cm0p4_rm600_kit1_sp2_sn1p5_wleast0p3_rect0p75 (build/study/half_loop/two_stage_mismatch.md).
+
+| corner | samples | side_3sigma_mv | side_at | closure_sigma | closure_at | iq_ua | iq_sample | ioff_na | ioff_sample | misses |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 40 | 2.98 | lower at 3.2 V | 2.07 | 3.2 V | 3.51 | s08 | 169 | s29 | side_3sigma_mv closure_sigma ioff_na |
+| ss_hot | 40 | 4.01 | lower at 3.2 V | 3.19 | 3.2 V | 4.09 | s08 | 115 | s05 | side_3sigma_mv closure_sigma ioff_na |
+| ff_cold | 40 | 2.46 | lower at 3.2 V | 1.67 | 3.2 V | 3.11 | s08 | 204 | s29 | side_3sigma_mv closure_sigma ioff_na |
+
+Each side has a sigma of 0.34 to 0.56 mV at 0.1 V, 1.65 V and the fade levels, and 0.55 to 0.81 mV
+at 3.2 V, where the NMOS-input half decides alone. The sides move together, because the diode devices
+and the link are shared by both comparators of a half. The window sigma is 0.28 to 0.43 mV away from
+3.2 V against 0.55 to 0.65 mV at 3.2 V, so the least closure margin (1.67 to 3.19) and the worst side
+lie at 3.2 V at every corner. The output devices pass 50 nA in 75 of the 560 holds of the 40 samples at tt, 69
+of them at 3.2 V, and in 69 of the 75 the other device carries more than 20 nA as well.
+
+### The output chopper at the copy gates
+
+`make chop_1_mismatch` runs the same point with gatechop = 1
+(build/study/half_loop/chop_1_mismatch.md).
+
+| corner | samples | side_3sigma_mv | side_at | closure_sigma | closure_at | iq_ua | iq_sample | ioff_na | ioff_sample | misses |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 40 | 2.41 | lower at 3.2 V | 2.48 | 3.2 V | 3.47 | s08 | 88.1 | s36 | side_3sigma_mv closure_sigma ioff_na |
+| ss_hot | 40 | 3.3 | lower at 3.2 V | 3.79 | 3.2 V | 4.1 | s08 | 125 | s09 | side_3sigma_mv closure_sigma ioff_na |
+| ff_cold | 40 | 1.96 | upper at 3.2 V | 2.06 | 3.2 V | 3.06 | s08 | 82.5 | s29 | closure_sigma ioff_na |
+
+| corner | level | lower_mean_mv | lower_sigma_mv | lower_3sigma_mv | upper_mean_mv | upper_sigma_mv | upper_3sigma_mv | window_mean_mv | window_sigma_mv | closure_sigma |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.1 | -1.16 | 0.282 | 2 | 0.427 | 0.305 | 1.34 | 1.58 | 0.327 | 4.83 |
+| tt | 1.65 | -1.13 | 0.262 | 1.92 | 0.535 | 0.276 | 1.36 | 1.67 | 0.299 | 5.57 |
+| tt | 3.2 | -0.817 | 0.53 | 2.41 | 0.47 | 0.559 | 2.15 | 1.29 | 0.519 | 2.48 |
+| tt | fade_n | -1.26 | 0.277 | 2.09 | 0.806 | 0.299 | 1.7 | 2.07 | 0.316 | 6.53 |
+| tt | fade_p | -1.29 | 0.315 | 2.24 | 0.66 | 0.318 | 1.61 | 1.95 | 0.353 | 5.54 |
+| ss_hot | 0.1 | -1.42 | 0.292 | 2.3 | 0.455 | 0.308 | 1.38 | 1.88 | 0.346 | 5.43 |
+| ss_hot | 1.65 | -1.51 | 0.277 | 2.34 | 0.48 | 0.3 | 1.38 | 1.99 | 0.33 | 6.02 |
+| ss_hot | 3.2 | -1.66 | 0.548 | 3.3 | 0.46 | 0.574 | 2.18 | 2.12 | 0.559 | 3.79 |
+| ss_hot | fade_n | -1.7 | 0.3 | 2.6 | 0.994 | 0.322 | 1.96 | 2.69 | 0.343 | 7.85 |
+| ss_hot | fade_p | -1.74 | 0.342 | 2.77 | 0.626 | 0.349 | 1.67 | 2.37 | 0.39 | 6.07 |
+| ff_cold | 0.1 | -0.94 | 0.245 | 1.67 | 0.426 | 0.267 | 1.23 | 1.37 | 0.284 | 4.81 |
+| ff_cold | 1.65 | -0.835 | 0.233 | 1.53 | 0.492 | 0.24 | 1.21 | 1.33 | 0.264 | 5.03 |
+| ff_cold | 3.2 | -0.486 | 0.484 | 1.94 | 0.472 | 0.496 | 1.96 | 0.958 | 0.466 | 2.06 |
+| ff_cold | fade_n | -0.921 | 0.248 | 1.67 | 0.631 | 0.262 | 1.42 | 1.55 | 0.273 | 5.69 |
+| ff_cold | fade_p | -0.954 | 0.278 | 1.79 | 0.592 | 0.274 | 1.41 | 1.55 | 0.302 | 5.12 |
+
+With the diode devices between the choppers the side sigma away from 3.2 V falls to 0.23 to 0.35 mV
+and at 3.2 V to 0.48 to 0.57 mV, and the worst output-device current to 82.5 to 125 nA. The nominal
+figures at the seven conditions (`make chop_1`, chop_1.md) lose about a degree of margin to the
+switches and miss 15 figures of the main ladder against 13, the two more being ripple at fs_cold
+(1.33 mV) and the turn-off at ff_cold_rwcs, just over 0.6 us.
+
+### Attempts of the moves
+
+The moves of the architecture, section Loop structure, were run in their order on the point of
+fewest misses before each, every attempt a case of its own group in run.py and a make target of the
+same name at all seven conditions. The count of misses is over the six conditions of the main
+ladder, as in the tables above.
+
+MOVES_TABLE
+
+### Raw offset of each half
+
+`make raw` draws the front end of one half (pair 1, the line loads, the second pair and both tails)
+at the sizes of the chosen point in raw.sp, with mismatch on pair 1, the loads and the second pair
+only, the second pair's drains held at their balance voltages by sources, and the tail currents of
+the buffer at tt. raw.py sweeps the input difference and reads where the two second-pair drain
+currents are equal, in 40 samples at tt, and adds the three parts by hand from the kit's mismatch
+coefficients and the operating point: the pair's own offset, the loads' offset times their gm/ID over
+the pair's, and the second pair's offset over the line gain (build/study/half_loop/raw_*_tt.md).
+
+| half | level | pair_mv | load_mv | second_mv | hand_mv | sigma_mv | mean_mv | ratio | agrees |
+|---|---|---|---|---|---|---|---|---|---|
+| xp | 0.1 | 1.31 | 0.948 | 0.985 | 1.89 | 1.59 | 0.298 | 1.19 | yes |
+| xn | 3.2 | 1.33 | 0.271 | 0.557 | 1.46 | 1.47 | 0.124 | 0.996 | yes |
+
+The simulated raw offset of the PMOS-input half is 1.2 times the hand figure of its pair alone,
+and that of the NMOS-input half 1.1 times. The bench leaves out the boosts, so each second-pair device carries 94 nA against 97 nA in
+the buffer at balance.
+
+### Hand estimate of each side
+
+`make hand_two_stage` reads the operating point of every device of the chosen point at each trip
+point of 0.1 and 3.2 V at tt (sigma2.sp), finds the comparator of each side as the one whose two
+copies carry the most nearly equal currents, and adds the current sigmas of that comparator's
+copies, the link and its diode in squares, over G from the gm/ID of pair 1, pair 2 and the line load.
+It compares the result with the 40 samples of `make chop_1_mismatch`
+(build/study/half_loop/hand_two_stage_*_tt_0.1.md and _3.2.md).
+
+| level | figure | hand | simulated | ratio |
+|---|---|---|---|---|
+| 0.1 V | lower_sigma_mv | 0.324 | 0.282 | 1.15 |
+| 0.1 V | upper_sigma_mv | 0.339 | 0.305 | 1.11 |
+| 0.1 V | window_sigma_mv | 0.332 | 0.327 | 1.01 |
+| 0.1 V | closure_sigma | 5.01 | 4.83 | 1.04 |
+| 3.2 V | lower_sigma_mv | 0.488 | 0.53 | 0.921 |
+| 3.2 V | upper_sigma_mv | 0.479 | 0.559 | 0.858 |
+| 3.2 V | window_sigma_mv | 0.485 | 0.519 | 0.935 |
+| 3.2 V | closure_sigma | 2.73 | 2.48 | 1.1 |
+
+G is 143 and 144 /V at the two trips at 0.1 V and 96.8 and 96.9 /V at 3.2 V, where the NMOS-input
+pair works near its headroom and its copies are NMOS of 4 um2. The lower side belongs to comparator
+N and the upper side to comparator P at both levels. hand.py's factor of 1.5 either way is the
+agreement limit, and hand2.py returns a failure past it. On the point without the output chopper
+(diode devices counted outside) hand2.py read 0.90 to 1.11 of the 40 samples of `make
+two_stage_mismatch` at 0.1 V and 0.80 to 1.32 at 3.2 V, in runs made before the target was moved to
+the chosen point. The
+closure margin uses the nominal window, where the samples give their mean window.
+
 ## The gate-RC family (closed)
 
 In the gate-RC family (phalf and nhalf, form = 0) the pair works into diode loads with a
