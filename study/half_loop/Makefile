@@ -21,7 +21,7 @@ short:
 	$(RUN) first_cut_half first_cut final --table short
 
 # the structure study, at tt and then at every corner and design case
-study: plan floor map corners idle stage aid both mismatch hand plot
+study: plan floor map corners idle stage aid both mismatch hand
 
 plan:
 	$(RUN) plan --table plan
@@ -126,9 +126,10 @@ hand:
 	python3 hand.py k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 --level 3.2
 	python3 hand.py k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05 --factors all
 
-# the window against the margin over the map, drawn into doc/
+# the worst side against the least margin of every two-stage case run at every condition, drawn into doc/
 plot:
-	python3 plot.py --table map
+	python3 plot.py two_stage_kit headroom clamp_1 clamp_2 clamp_3 return_1 return_2 return_3 combined joined_1 \
+		joined_2 joined_3 $(MOVES)
 
 # clamps held at the largest drain voltage and the shared reference, in three attempts, with the gate rest levels
 clamp: clamp_1 clamp_2 clamp_3

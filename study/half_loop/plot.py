@@ -58,8 +58,10 @@ def draw(families, path, source):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(4.8, 3.4), dpi=100)
-    for family, data in families.items():
-        axes.scatter([pm for _, pm, _ in data], [side for _, _, side in data], s=12, label=family)
+    colors = plt.get_cmap("tab20").colors
+    for n, (family, data) in enumerate(families.items()):
+        axes.scatter([pm for _, pm, _ in data], [side for _, _, side in data], s=14, label=family,
+                     color=colors[2 * n % 20 + n // 10], marker="osD^v"[n % 5])
     limit = figures.TWO_STAGE_LIMITS
     axes.axvline(limit["pm_deg"][1], color="gray", linewidth=0.8, linestyle="--")
     axes.axhline(limit["side_mv"][1], color="gray", linewidth=0.8, linestyle="--")

@@ -160,9 +160,12 @@ whole half this way.
 The plot shows the worst side of the device window against the least phase margin over the six
 conditions of the main ladder, one point for each two-stage case run at every condition (`make
 plot`, drawn from the tables named in the image's description). The dashed lines are the 45 degrees
-and 1.8 mV of the structure table. No two-stage case holds 45 degrees at every condition. The sides
-stay within 1.8 mV on every point with the held clamps, and the margin falls with every move that
-adds a node or area to the diode nodes.
+and 1.8 mV of the structure table. Only cases with ideal Miller elements hold 45 degrees at every
+condition (the prototype, prototype_wln3p5, combined_cm0p7p_rm700k and
+joined_ret2_wln3p5_tail0p2_cm0p7_rm700), and each of them misses 23 or more other figures. With kit
+elements the least margin is 41.2 degrees at most. The prototype's clamps leave sides of 6 to 10 mV,
+the held clamps bring the worst side to 1.56 to 2.02 mV, and m = 0.8 widens it to 2.71 mV. The margin
+falls with every move that adds a node or area to the diode nodes.
 
 ## Moves under mismatch
 

@@ -18,9 +18,11 @@ of the architecture, section Loop structure, against the headroom rule of sectio
 ends of the range, and against the quiescent-current budget of section Budgets. The window follows
 section Dead zone and error, and is read from the currents of the two output devices.
 
-No point of the two-stage preamp meets the structure table at every condition with kit elements
-only. Section Runs of the two-stage preamp gives the prototype, the attempts at each finding and the
-best point with its misses.
+No point of the two-stage preamp meets the structure table at every condition and under mismatch
+with kit elements only. Section Runs of the two-stage preamp gives the prototype, the attempts at
+each finding and the best point with its misses, and section Mismatch of the two-stage preamp its
+mismatch samples, the moves of the architecture in their order, the raw offset of each half and the
+hand estimate of each side.
 
 The gate-RC family of the first plan (a cross-coupled load with a series RC from each gate node to
 its rail, its second-stage fallback and its turn-off aid) is closed. Its cells and make targets stay
@@ -982,13 +984,13 @@ build/study/half_loop.
 | aidtrials | the trials between the aid attempts at six conditions | fallback_aid_trials.md |
 | both | the aid on the second-stage points of 32, 48 and 80 um | fallback_both.md |
 | hand | hand estimate at 0.1 and 3.2 V and the factor of each side and level | hand_*.md, factors_*.md |
-| plot | the window against the margin over the map | doc/loop_structure_window.png |
 
 ## Known limits of the benches
 
-- The choppers are not in the decks, so the chop bench and the error row are not run. The mismatch
-  runs leave the devices that lie between the choppers (mm_ok = 0 in cell.sp) without mismatch
-  instead.
+- The input chopper is not in the decks, and the output chopper of gatechop = 1 runs in phase 0
+  only, so the chop bench and the error row are not run. The mismatch runs leave the devices that
+  lie between the choppers (mm_ok = 0 in cell.sp) without mismatch instead, and the raw offset of
+  the devices between the choppers is read by raw.sp alone.
 - With the default trapezoidal integration of ngspice, a fast edge on a gate node leaves the PSP
   output PMOS with a false terminal current of tens of nA to 0.8 uA, which lasts microseconds. Gear
   integration removes it, and the same device alone does not show it. The two-stage runs integrate
@@ -1024,10 +1026,10 @@ build/study/half_loop.
 
 ## Not run
 
-- Mismatch samples of the two-stage preamp. The three mismatch rows of the structure table (each
-  side at mean plus 3 sigma, the closure margin and iq_ua in each sample) are not run on any
-  two-stage case. The mismatch statistics of run.py read the device window at 0.1, 1.65 and 3.2 V
-  and not at the fade levels.
+- 40 mismatch samples of the attempts after chop_1. Their screens run 20 samples at tt and ss_hot,
+  and no screen of copies_2 was run, because that point oscillates at every condition.
+- The window-gain attempts under mismatch. Each misses the margin at every condition.
+- The input chopper, and the output chopper in phase 1.
 - The nodes bench on the two-stage preamp.
 - The compact ladder with currents of its own (the 3 uA and 2 us rows of the compact
   specification). The compact cases run the currents of the main ladder.
@@ -1049,11 +1051,18 @@ From the project root, with PDK_ROOT set:
     make -C study/half_loop return      # return1, return2 and return3
     make -C study/half_loop combined    # the Miller elements on the held clamps
     make -C study/half_loop joined      # joined_1, joined_2 and joined_3
-    make -C study/half_loop study       # the gate-RC family: plan, floor, map, corners, idle, stage, aid, both, mismatch, hand and plot
+    make -C study/half_loop two_stage_mismatch   # 40 samples of the best joined point
+    make -C study/half_loop moves       # every attempt of the moves at all conditions
+    make -C study/half_loop chop_1_mismatch      # 40 samples of an attempt, here the chosen point
+    make -C study/half_loop copies_1_screen      # 20 samples of an attempt at tt and ss_hot
+    make -C study/half_loop raw         # raw offset of each half, 40 samples at tt
+    make -C study/half_loop hand_two_stage       # hand estimate against make chop_1_mismatch
+    make -C study/half_loop plot        # the worst side against the least margin, into doc/
+    make -C study/half_loop study       # the gate-RC family: plan, floor, map, corners, idle, stage, aid, both, mismatch and hand
 
 `make test` runs the unit tests of the figures, the probe and the zero bench, the corner handling,
-the mismatch statistics, the plot and the two-stage figures with the bias scale and the device
-widths. The probe, zero, bias-scale and width tests run ngspice on small decks and need PDK_ROOT.
+the mismatch statistics, the plot, the two-stage figures with the bias scale and the device
+widths, and the raw offset and hand estimate of the two-stage preamp (test_hand2.py). The probe, zero, bias-scale and width tests run ngspice on small decks and need PDK_ROOT.
 `make` alone runs test, run and study. `make two_stage` took about 80 minutes on eight cores with
 JOBS=8.
 
@@ -1063,6 +1072,6 @@ with a copy of the kit's .spiceinit, the decks, corner.sp and case.sp, and a mis
 build/study/half_loop/CORNER/CASE/sNN/RUN. The figures of each case go to TABLE.json in its case
 folder and the tables of all cases to build/study/half_loop/TABLE.md, where TABLE is the name that
 the make target passes with --table. rest.py reads TABLE.json and writes TABLE_rest.md. With
---samples the benches are fixed to hold and deadzone. run.py returns a failure when a run breaks or
+--samples the benches are fixed to hold and deadzone, or idle and deadzone on a two-stage case. run.py returns a failure when a run breaks or
 a figure cannot be read, and when a case given with --require misses a limit. hand.py returns a
 failure when a hand estimate and the mismatch run differ by more than a factor of 1.5.
