@@ -105,9 +105,10 @@ the output-device current of the worst sample from 169 to 88 nA (`make two_stage
 ss_hot, a side may have 0.21 mV of sigma against the 0.29 to 0.31 mV at 0.1 V and the 0.55 to 0.57
 mV at 3.2 V of the chosen point. At a fixed gm/ID that asks for about twice the copy area of the
 PMOS-input half and about seven times that of the NMOS-input half. Copies of twice and four times
-the area by their length, with 1.5 and 2 times the base current, keep only COPIES degrees
-(`make copies_1`, `make copies_2`), because the diode-node pole falls with the area faster than the
-current raises it. The engine
+the area by their length, with 1.5 and 2 times the base current, keep only 10 degrees and oscillate
+(-22.9 degrees) at their least (`make copies_1`, `make copies_2`), because the diode-node pole falls
+with the area faster than the current raises it. Twice the area does close the window margin (7.33
+and 9.52 over 20 samples at tt and ss_hot, `make copies_1_screen`). The engine
 checks this feasibility before it sizes the copies and reports the point as out of reach when the
 closure margin, the error share and the diode-node pole at twice the crossing cannot hold together.
 
@@ -169,20 +170,13 @@ falls with every move that adds a node or area to the diode nodes.
 
 ## Moves under mismatch
 
-| Move | Target | Change on the point before it | Misses at the conditions | Least pm_deg | Under mismatch |
-|---|---|---|---|---|---|
-| start | `make two_stage_mismatch` | the point of fewest misses of the two-stage preamp | 13 | 27.5 | side 2.46 to 4.01 mV, closure 1.67 to 3.19, ioff up to 204 nA |
-| window gain | `make gain_1` | PMOS-input line loads 0.3 / 10 um | 18 | 23.2 | not run |
-| window gain | `make gain_2` | third stage, base current and copies quartered | 32 | -3.67 | not run |
-| window gain | `make gain_3` | third stage, 1.6 pF and 150 kOhm | 42 | -7.54 | not run |
-| diode nodes inside | `make chop_1` | output chopper at the copy gates | 15 | 26.8 | side 1.96 to 3.3 mV, closure 2.06 to 3.79, ioff up to 125 nA |
-| output devices at balance | `make balance_1` | level shifts of 1.5 and 1 um | 14 | 26.7 | see the study's README |
-| one set of copies | `make shared_1` | nshared, second-pair tails of a third of the first pair | 26 | 1.51 | see the study's README |
-| one set of copies | `make shared_2` | and 0.6 pF, 0.5 MOhm | 35 | 13.4 | see the study's README |
-| one set of copies | `make shared_3` | and 0.7 pF, 0.45 MOhm | 37 | 19.7 | see the study's README |
-| copies | `make copies_1` | copies twice as long, base current 1.5 times | 23 | 10 | see the study's README |
-| copies | `make copies_2` | copies four times as long, base current twice | see the study's README | | |
-| lower m | `make ratio_1` | m = 0.8 | see the study's README | | |
+The moves of the architecture were run in their order, each attempt a make target of study/half_loop
+at all seven conditions, and under mismatch with 40 samples at tt, ss_hot and ff_cold
+(NAME_mismatch) or with 20 samples at tt and ss_hot (NAME_screen). Misses count the judged figures
+of the six conditions of the main ladder. The full table, with the figures of each run, is in the
+study's README, section Attempts of the moves.
+
+DOC_MOVES
 
 ## The gate-RC family (closed)
 

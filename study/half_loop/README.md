@@ -885,6 +885,29 @@ ladder, as in the tables above.
 
 MOVES_TABLE
 
+- Window gain. The NMOS-input pair keeps only 188 to 252 mV at 3.2 V, so only the PMOS-input line
+  loads can go deeper. At 0.3 / 10 um they narrow the window at 0.1 V from 1.66 to 1.37 mV at tt and
+  take that pair to 136 mV at sf_hot. A third stage between the choppers narrows the window at 0.1 V
+  to 0.59 mV at tt, and the middle node and the added gain take the loop past its crossing: with the
+  base current quartered the margin is 13.7 degrees at tt, and with four times the Miller capacitor
+  15.3 degrees. None of the three was run under mismatch.
+- Diode nodes inside. On the same 20 seeds the chopped point reaches 2.64 and 3.6 mV on a side at tt
+  and ss_hot, against which the screens below compare.
+- Output devices at balance. The gates resting further from conduction raise the current at the end
+  of a nominal hold at five of the six conditions (67.5 against 50.5 nA at tt) and lower the least
+  closure margin from 2.3 to 1.52 at tt. Resting them closer (level shifts of 2.5 and 2 um, the fourth
+  case of joined_3) raised it as well, to 64.8 nA at tt and 150 nA at ss_hot, so the chosen point's
+  shifts lie near the least current, and the swing of the holds without load, not the static rest,
+  sets it.
+- One set of copies. SHARED_TEXT
+- Copies. Twice the copy area by length with 1.5 times the base current closes the window margin
+  (7.33 and 9.52) and brings the worst side at tt to 2.23 mV, at 4.36 to 4.99 uA in the worst sample,
+  and the diode nodes then sit below the crossing: 10 degrees at the least. Four times the area
+  oscillates at every condition, and its screen was not run.
+- Lower m. m = 0.8 widens the window, so the closure margin rises to 4.35 and 6.82 and the output
+  devices stay at or under 54.1 nA in every sample, while the sides grow to 3.18 and 4.54 mV and the
+  nominal sides pass 1.8 mV at tt, ss_hot and sf_hot. RATIO_TEXT
+
 ### Raw offset of each half
 
 `make raw` draws the front end of one half (pair 1, the line loads, the second pair and both tails)
