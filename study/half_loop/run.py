@@ -393,7 +393,7 @@ moved("balance_1", CHOPPED, shiftp=1.5, shiftn=1)
 
 # one set of comparator copies: the nmos-input half's second pair made nmos on the diode nodes of the pmos-input
 # half, each second-pair tail a third of its first pair's current, with the miller elements of the chopped point,
-# then two settings that hold the crossing at tt
+# then with two larger miller capacitors
 moved("shared_1", CHOPPED, onecopy=1, tail2=1 / 3, w2n=4e-6)
 moved("shared_2", CHOPPED, onecopy=1, tail2=1 / 3, w2n=4e-6, cm=0.6e-12, rm=0.5e6)
 moved("shared_3", CHOPPED, onecopy=1, tail2=1 / 3, w2n=4e-6, cm=0.7e-12, rm=0.45e6)
@@ -567,8 +567,8 @@ BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copi
 SIGMA_NAMES = ("xlink", "xlinkd", "xupp", "xupn", "xdownp", "xdownn", "xin", "xfb")
 SIGMA_DEVICES = tuple(f"{half}.{name}" for half in ("xp", "xn") for name in SIGMA_NAMES)
 
-MAKERS = {"loop": loop_runs, "hold": hold_runs, "idle": idle_runs, "recovery": recovery_runs, "step": step_runs, "cut": cut_runs,
-          "deadzone": deadzone_runs, "nodes": node_runs, "budget": budget_runs}
+MAKERS = {"loop": loop_runs, "hold": hold_runs, "idle": idle_runs, "recovery": recovery_runs, "step": step_runs,
+          "cut": cut_runs, "deadzone": deadzone_runs, "nodes": node_runs, "budget": budget_runs}
 
 
 def zero_runs(params):

@@ -899,7 +899,13 @@ MOVES_TABLE
   case of joined_3) raised it as well, to 64.8 nA at tt and 150 nA at ss_hot, so the chosen point's
   shifts lie near the least current, and the swing of the holds without load, not the static rest,
   sets it.
-- One set of copies. SHARED_TEXT
+- One set of copies. The NMOS-input half's second pair on the PMOS-input half's diode nodes doubles
+  the comparator current at mid-range. With the chopped point's Miller elements the margin falls to
+  1.51 degrees, and with 0.7 pF and 0.45 MOhm to 19.7 degrees at ff_cold_rwcs, with misses of
+  settling, turn-off, through charge and supply current added (37 against 15). Its screen brings the
+  worst side at ss_hot to 2.75 mV, but the window closes in part of the samples (closure margin 2.6
+  and 1.44) and the output devices then carry up to 1.79 uA. The screens of shared_1 and shared_2,
+  whose margins are lower, were not run.
 - Copies. Twice the copy area by length with 1.5 times the base current closes the window margin
   (7.33 and 9.52) and brings the worst side at tt to 2.23 mV, at 4.36 to 4.99 uA in the worst sample,
   and the diode nodes then sit below the crossing: 10 degrees at the least. Four times the area
