@@ -262,8 +262,8 @@ of every move.
        of S1.
      - The device window, the gate rest (rest.py) and ioff_na at seven conditions, with the
        worst-side, worst-device and just-past cases in test_two_stage.py; ioff_na of every mismatch
-       sample (``make chop_1_mismatch``: 82.5 to 125 nA, and ``make balance_1`` with the gates
-       resting further), with its cases in test_mismatch.py; build:loop_structure.
+       sample (``make chop_1_mismatch``: 82.5 to 125 nA, ``make ratio_1_mismatch``: 50.8 to 83.1
+       nA, and ``make balance_1`` with the gates resting further), with its cases in test_mismatch.py; build:loop_structure.
    * - S3
      - The copies cannot meet the closure margin and the mismatch share of the error budget with
        the first moves.
@@ -275,10 +275,13 @@ of every move.
        with the misses at 3.2 V, where G is 97 /V against 143 /V at 0.1 V. More window gain, one set
        of copies and larger copies each cost the phase margin (``make gain_1`` to ``gain_3``,
        ``shared_1`` to ``shared_3``, ``copies_1`` and ``copies_2``, with their 20-sample screens).
-       The hand estimate of each side agrees with the samples within 0.86 to 1.15 (``make
-       hand_two_stage``), and the engine checks the feasibility of the copies before it sizes them.
-     - ``make two_stage_mismatch``, ``make chop_1_mismatch``, ``make hand_two_stage`` and the
-       screens of the moves, with the just-past, both-order, missing-sample and short-run cases in
+       A lower m (0.8) lifts the closure margin to 3.71 to 7.1 and widens the sides to 2.39 to
+       4.23 mV (``make ratio_1_mismatch``), and that point is the chosen one of the Loop structure
+       document.
+       The hand estimate of each side agrees with the samples of the chosen point within 0.85 to
+       1.12 (``make hand_two_stage``), and the engine checks the feasibility of the copies before it sizes them.
+     - ``make two_stage_mismatch``, ``make chop_1_mismatch``, ``make ratio_1_mismatch``, ``make
+       hand_two_stage`` and the screens of the moves, with the just-past, both-order, missing-sample and short-run cases in
        test_mismatch.py and test_hand2.py; build:loop_structure.
    * - S4
      - Where a half fades, a second pair with a fixed tail dilutes the window gain of the other.

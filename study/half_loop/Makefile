@@ -149,14 +149,14 @@ kit: zero
 
 .PHONY: raw hand_two_stage
 
-# the chosen point, the chopped point of fewest misses over the whole table
-CHOSEN := joined_ret2_wln3p5_cm0p4_rm600_kit1_sp2_sn1p5_wleast0p3_rect0p75_chop1
+# the chosen point, the chopped point at m = 0.8
+CHOSEN := joined_ret2_wln3p5_cm0p4_rm600_kit1_m0p8_sp2_sn1p5_wleast0p3_rect0p75_chop1
 
 # raw offset of the front end of each half between the choppers, 40 fixed-seed samples at tt
 raw:
 	python3 raw.py $(CHOSEN) --samples 40 --jobs $(JOBS)
 
-# hand estimate of each side at 0.1 and 3.2 V against the 40 samples of make chop_1_mismatch
+# hand estimate of each side at 0.1 and 3.2 V against the 40 samples of make ratio_1_mismatch
 hand_two_stage:
-	python3 hand2.py $(CHOSEN) --level 0.1 --samples 40 --record ../../build/study/half_loop/tt/$(CHOSEN)/chop_1_mismatch.json
-	python3 hand2.py $(CHOSEN) --level 3.2 --samples 40 --record ../../build/study/half_loop/tt/$(CHOSEN)/chop_1_mismatch.json
+	python3 hand2.py $(CHOSEN) --level 0.1 --samples 40 --record ../../build/study/half_loop/tt/$(CHOSEN)/ratio_1_mismatch.json
+	python3 hand2.py $(CHOSEN) --level 3.2 --samples 40 --record ../../build/study/half_loop/tt/$(CHOSEN)/ratio_1_mismatch.json

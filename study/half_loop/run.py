@@ -366,8 +366,8 @@ RETUNED = dict(CLOSER, kit=1, cm=0.45e-12, rm=0.5e6)
 for change in (dict(), dict(tail2=0.2), dict(retcopy=8), dict(shiftp=2.5, shiftn=2)):
     joined("joined_3", **dict(RETUNED, **change))
 
-# the moves of the two-stage preamp under mismatch, in their order, each attempt a change to the point of fewest
-# misses before it
+# the moves of the two-stage preamp under mismatch, in their order, each attempt a change to the start point or,
+# after the chopper, to the chopped point
 MOVED = []
 
 

@@ -20,15 +20,15 @@ hang on the diode nodes, and the output chopper switches their gates between the
 diode devices lie between the choppers and only the copies and the link lie outside. Replica clamps
 held at the largest drain voltage rest each gate short of conduction, a gate return pulls the gate
 being turned off back to rest, and a Miller capacitor with a nulling resistor runs from each gate to
-out. The case is joined_ret2_wln3p5_cm0p4_rm600_kit1_sp2_sn1p5_wleast0p3_rect0p75_chop1 of `make
-chop_1`. Sizes are W / L in um.
+out. The case is joined_ret2_wln3p5_cm0p4_rm600_kit1_m0p8_sp2_sn1p5_wleast0p3_rect0p75_chop1 of
+`make ratio_1`. Sizes are W / L in um.
 
 | Part | PMOS-input half | NMOS-input half |
 |---|---|---|
 | pair 1 | sg13_hv_pmos 24 / 1, 4 fingers, tail 0.6 uA | sg13_hv_nmos 28 / 2, 4 fingers, tail 0.6 uA |
 | line loads | sg13_hv_nmos 0.5 / 10 | sg13_hv_pmos 3.5 / 10 |
 | pair 2 | sg13_hv_nmos 4 / 1, base tail 0.2 uA | sg13_hv_pmos 8 / 1, base tail 0.2 uA |
-| diode nodes, copies and link | sg13_hv_pmos 0.8 / 5, sg13_hv_nmos 0.4 / 10, m = 0.85 | the mirror image |
+| diode nodes, copies and link | sg13_hv_pmos 0.8 / 5, sg13_hv_nmos 0.4 / 10, m = 0.8 | the mirror image |
 | output chopper | four transmission gates of 0.5 / 0.5 at the gates of the copies and of the link | the same |
 | rectifiers | copies at 0.75, adaptive tail copies at 1.2 | the same |
 | gate return | rectifier currents less 0.35 times the bias, copied four times into each gate, and a boost of twice the bias held while either output device conducts | |
@@ -37,48 +37,55 @@ chop_1`. Sizes are W / L in um.
 | output devices | sg13_hv_pmos 8 / 0.5 | sg13_hv_nmos 3.2 / 0.5 |
 
 Every device is at least 0.3 um wide. Figures of the study decks at every condition (`make
-chop_1`, build/study/half_loop/chop_1.md):
+ratio_1`, build/study/half_loop/ratio_1.md):
 
 | corner | pm_deg | ripple_mv | settle_us | overshoot_mv | turnoff_us | through_pc | iq_ua | ioff_na | window_mv | side_mv | far_error_mv | vds_mv | cut_settle_us | misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46.3 | 0.717 | 1.94 | 5.12 | 0.36 | 1.31 | 3.23 | 50.5 | 1.32 | -1.22 | 1.3 | 221 | 2.97 | ioff_na |
-| ss_hot | 38.8 | 1.25 | 2.01 | 7.02 | 0.33 | 1.55 | 3.87 | 93.6 | 1.92 | -1.67 | 2.13 | 203 | 4.09 | pm_deg ripple_mv ioff_na far_error_mv |
-| ff_cold | 34.1 | 0.579 | 2.07 | 5.23 | 0.515 | 0.685 | 2.81 | 43.2 | 0.992 | -0.901 | 0.881 | 235 | 2.71 | pm_deg |
-| sf_hot | 31.2 | 2.62 | 1.92 | 4.35 | 0.5 | 0.587 | 4.23 | 57.4 | 1.88 | -1.72 | 1.34 | 247 | 3.01 | pm_deg ripple_mv ioff_na |
-| fs_cold | 32.7 | 1.33 | 1.99 | 7.39 | 0.67 | 2.33 | 2.54 | 40.8 | 1.03 | -0.925 | 1.27 | 188 | 2.96 | pm_deg ripple_mv turnoff_us |
-| ff_cold_rwcs | 26.8 | 1.13 | 2.16 | 6.06 | 0.6 | 1.81 | 2.3 | 37.9 | 1.13 | -0.947 | 0.972 | 252 | 2.8 | pm_deg ripple_mv turnoff_us |
-| compact_tt | 21.7 | 6.85 | 2.09 | 68.9 | 0.22 | 0.0679 | 3.43 | 219 | 1.32 | -1.22 | 3.25 | 221 | 3.31 | pm_deg ripple_mv settle_us overshoot_mv iq_ua ioff_na far_error_mv |
+| tt | 45.1 | 1.24 | 1.97 | 5.33 | 0.38 | 0.641 | 3.27 | 33.8 | 2.44 | -1.83 | 1.21 | 221 | 2.95 | ripple_mv side_mv |
+| ss_hot | 38.8 | 2.54 | 2.65 | 14 | 0.34 | 0.494 | 3.87 | 40.6 | 2.99 | -2.55 | 2.07 | 203 | 4.34 | pm_deg ripple_mv side_mv far_error_mv |
+| ff_cold | 32.7 | 0.365 | 2.07 | 4.76 | 0.525 | 0.322 | 2.83 | 28.2 | 1.78 | -1.34 | 1.11 | 235 | 2.72 | pm_deg |
+| sf_hot | 31.4 | 1.08 | 1.98 | 9.36 | 0.5 | 0.201 | 4.27 | 32.3 | 2.98 | -2.71 | 2.12 | 247 | 3.01 | pm_deg ripple_mv side_mv far_error_mv |
+| fs_cold | 30.9 | 0.62 | 2.02 | 5.04 | 0.685 | 1.07 | 2.55 | 28.8 | 1.81 | -1.4 | 1.33 | 188 | 2.97 | pm_deg turnoff_us |
+| ff_cold_rwcs | 25 | 0.454 | 2.2 | 3.26 | 0.6 | 0.656 | 2.31 | 22.6 | 1.95 | -1.41 | 1.21 | 252 | 2.84 | pm_deg |
+| compact_tt | 21 | 8.56 | 2.23 | 69.1 | 0.22 | 0.0468 | 3.67 | 131 | 2.44 | -1.83 | -3.22 | 221 | 2.54 | pm_deg ripple_mv settle_us overshoot_mv iq_ua ioff_na side_mv far_error_mv |
 
-turnoff_us at ff_cold_rwcs prints as 0.6 and lies just above it. Under mismatch, 40 fixed-seed
-samples (`make chop_1_mismatch`, build/study/half_loop/chop_1_mismatch.md):
+turnoff_us at ff_cold_rwcs prints as 0.6 and lies within it. Under mismatch, 40 fixed-seed samples
+(`make ratio_1_mismatch`, build/study/half_loop/ratio_1_mismatch.md):
 
 | corner | samples | side_3sigma_mv | side_at | closure_sigma | closure_at | iq_ua | ioff_na | misses |
 |---|---|---|---|---|---|---|---|---|
-| tt | 40 | 2.41 | lower at 3.2 V | 2.48 | 3.2 V | 3.47 | 88.1 | side_3sigma_mv closure_sigma ioff_na |
-| ss_hot | 40 | 3.3 | lower at 3.2 V | 3.79 | 3.2 V | 4.1 | 125 | side_3sigma_mv closure_sigma ioff_na |
-| ff_cold | 40 | 1.96 | upper at 3.2 V | 2.06 | 3.2 V | 3.06 | 82.5 | closure_sigma ioff_na |
+| tt | 40 | 2.95 | lower at 3.2 V | 4.71 | 3.2 V | 3.54 | 52.6 | side_3sigma_mv closure_sigma ioff_na |
+| ss_hot | 40 | 4.23 | lower at 3.2 V | 7.1 | 3.2 V | 4.09 | 83.1 | side_3sigma_mv ioff_na |
+| ff_cold | 40 | 2.39 | upper at 3.2 V | 3.71 | 3.2 V | 3.12 | 50.8 | side_3sigma_mv closure_sigma ioff_na |
 
-The point misses 15 of the 72 judged figures of the main ladder and 8 of the 12 mismatch figures.
-At 0.1 V and 1.65 V each side stays within 2.34 mV at mean plus 3 sigma, the fade bands reach 2.6
-and 2.77 mV at ss_hot, and the closure margin away from 3.2 V is 4.81 to 7.85. The NMOS-input half
-alone at 3.2 V sets the worst side and the least closure at every corner, with a side sigma of 0.48
-to 0.57 mV against 0.23 to 0.35 mV at the other levels (the level table of chop_1_mismatch.md).
+Three points were run at every condition and with 40 samples at tt, ss_hot and ff_cold. This one
+misses 14 of the 72 judged figures of the main ladder and 8 of the 12 mismatch figures, 22 of 84.
+The point without the output chopper at m = 0.85 (`make joined_2`, `make two_stage_mismatch`)
+misses 13 and 9, also 22, and the chopped point at m = 0.85 (`make chop_1`, `make chop_1_mismatch`)
+15 and 8. Of the three, only this one keeps both output devices under 50 nA at the end of every
+nominal hold (22.6 to 40.6 nA), which the architecture asks of a class-B candidate, and it has the
+largest closure margin (3.71 to 7.1 against 1.67 to 3.79). Its wider window costs the sides: 1.83,
+2.55 and 2.71 mV nominally at tt, ss_hot and sf_hot, and 2.39 to 4.23 mV at mean plus 3 sigma. The
+NMOS-input half alone at 3.2 V sets the worst side and the least closure at every corner, with a
+side sigma of 0.49 to 0.58 mV against 0.24 to 0.36 mV at the other levels (the level table of
+ratio_1_mismatch.md).
 
 ## Rules for the engine
 
 ### Window gain
 
 The window gain of a half is G = (gm/ID of pair 1) (gm/ID of pair 2) / (gm/ID of the line load). The
-hand estimate of `make hand_two_stage` reads 143 and 144 /V at the two trip points of the PMOS-input
-half at 0.1 V at tt (build/study/half_loop/hand_two_stage_*_tt_0.1.md), and the nominal window of
-1.66 mV with m = 0.85 gives 139 /V. The engine computes G from the device tables at the trip point
+hand estimate of `make hand_two_stage` reads 143 /V at both trip points of the PMOS-input half at
+0.1 V at tt and 96.6 and 96.7 /V for the NMOS-input half at 3.2 V
+(build/study/half_loop/hand_two_stage_*_tt_0.1.md and _3.2.md). The nominal window of 1.66 mV of the
+chopped point at m = 0.85 gives 139 /V at 0.1 V. The engine computes G from the device tables at the trip point
 of each half, level and corner, and sizes the window from 2 (1 - m) / ((1 + m) G).
 
 G cannot be raised with the first move of the architecture on this point. The NMOS-input half keeps
 only 188 to 252 mV of drain-source voltage on its pair at 3.2 V (vds_mv of `make chop_1`), so its line
 loads cannot go deeper. Line loads of 0.3 / 10 um in the PMOS-input half raise its G by about 1.2
-(window at 0.1 V of 1.37 against 1.66 mV at tt), take its pair to 136 mV at sf_hot and cost 3 to 5
-degrees (`make gain_1`, gain_1.md, 18 misses). A third stage between the choppers raises G about four
+(window at 0.1 V of 1.37 against 1.66 mV at tt), take its pair to 136 mV at sf_hot and cost up to
+4.4 degrees (`make gain_1`, gain_1.md, 18 misses). A third stage between the choppers raises G about four
 times (window at 0.1 V of 0.59 mV at tt) and puts the middle node into the loop. With the comparator
 current and copies quartered it keeps 13.7 degrees at tt, and with four times the Miller capacitor
 15.3 degrees (`make gain_2`, `make gain_3`). The engine keeps two stages and treats G as a result
@@ -89,21 +96,22 @@ of the pair, load and second-pair sizes, bounded by the 0.15 V headroom rule at 
 Outside the choppers only the copies and the link mismatch. A side's current sigma is the sum in
 squares of the current sigmas of its comparator's two copies, the link and its diode, each
 gm/ID A_VT / sqrt(W L) plus the mobility term, and the side's input-referred sigma is that over G.
-The hand estimate of `make hand_two_stage` agrees with 40 samples within 0.90 to 1.11 (hand over
-simulated) for both sides, the window and the closure margin at 0.1 V at tt, with the diode devices
-counted outside. The closure margin is
+The hand estimate of `make hand_two_stage` agrees with the 40 samples of the chosen point within 0.85
+to 1.12 (hand over simulated) for both sides, the window and the closure margin at 0.1 and 3.2 V at
+tt. The closure margin is
 
     closure = 2 F (1 - m) / ((1 + m) sigma_W)
 
 with sigma_W the current sigma of the four comparator copies in squares and F the sum of the two
-side factors. The nominal window of 1.66 mV at 0.1 V at tt against the one-sided 1.13 mV of
-G = 143 /V gives F = 1.46, and at m = 0.85 a margin of 5 then asks for sigma_W of 4.7 % at most.
+side factors. The nominal window of the chopped point at m = 0.85, 1.66 mV at 0.1 V at tt, against
+the one-sided 1.13 mV of G = 143 /V gives F = 1.46, and at m = 0.85 a margin of 5 then asks for
+sigma_W of 4.7 % at most. At m = 0.8 the same copies give 7.26 at 0.1 V and 4.71 at 3.2 V at tt.
 
 Drawing the chopper at the copy gates lowers the side sigma at 0.1 V at tt from 0.42 to 0.28 mV and
 the output-device current of the worst sample from 169 to 88 nA (`make two_stage_mismatch` against
 `make chop_1_mismatch`). The error share then sets the rest. With the nominal side of 1.67 mV at
-ss_hot, a side may have 0.21 mV of sigma against the 0.29 to 0.31 mV at 0.1 V and the 0.55 to 0.57
-mV at 3.2 V of the chosen point. At a fixed gm/ID that asks for about twice the copy area of the
+ss_hot, a side of the chopped point at m = 0.85 may have 0.21 mV of sigma, against its 0.29 to 0.31
+mV at 0.1 V and 0.55 to 0.57 mV at 3.2 V. At a fixed gm/ID that asks for about twice the copy area of the
 PMOS-input half and about seven times that of the NMOS-input half. Copies of twice and four times
 the area by their length, with 1.5 and 2 times the base current, keep only 10 degrees and oscillate
 (-22.9 degrees) at their least (`make copies_1`, `make copies_2`), because the diode-node pole falls
@@ -141,8 +149,8 @@ The bias comes from a generator proportional to absolute temperature over an rpp
 engine scales every bias current by the factor of the architecture's table (1.182 at ss_hot, 0.871 at
 ff_cold, 1.300 at sf_hot, 0.784 at fs_cold, 0.713 at ff_cold_rwcs), which test_two_stage.py checks
 against the kit's rppd at each condition within 1 %. The scale holds the weak-inversion
-transconductances, and the crossing of the least-margin run still moves from 0.45 MHz at ss_hot to
-2.39 MHz at ff_cold_rwcs (ugf_mhz of `make chop_1`), which is the span that the Miller branch must
+transconductances, and the crossing of the least-margin run still moves from 0.44 MHz at ss_hot to
+2.47 MHz at ff_cold_rwcs (ugf_mhz of `make ratio_1`), which is the span that the Miller branch must
 cover.
 
 ### Raw offset of each half
@@ -176,7 +184,22 @@ at all seven conditions, and under mismatch with 40 samples at tt, ss_hot and ff
 of the six conditions of the main ladder. The full table, with the figures of each run, is in the
 study's README, section Attempts of the moves.
 
-DOC_MOVES
+| move | target | misses at the conditions | least pm_deg | mismatch run | side_3sigma_mv | closure_sigma | ioff_na |
+|---|---|---|---|---|---|---|---|
+| start | `make joined_2` | 13 | 27.5 | `make two_stage_mismatch`, 40 x tt, ss_hot, ff_cold | 2.46 to 4.01 | 1.67 to 3.19 | 115 to 204 |
+| window gain | `make gain_1` | 18 | 23.2 | not run |  |  |  |
+| window gain | `make gain_2` | 32 | -3.67 | not run |  |  |  |
+| window gain | `make gain_3` | 42 | -7.54 | not run |  |  |  |
+| diode nodes inside | `make chop_1` | 15 | 26.8 | `make chop_1_mismatch`, 40 x tt, ss_hot, ff_cold | 1.96 to 3.3 | 2.06 to 3.79 | 82.5 to 125 |
+| diode nodes inside | `make chop_1` | 15 | 26.8 | `make chop_1_screen`, 20 x tt, ss_hot | 2.64 to 3.6 | 2.3 to 3.67 | 79.9 to 125 |
+| output devices at balance | `make balance_1` | 14 | 26.7 | `make balance_1_screen`, 20 x tt, ss_hot | 2.59 to 3.53 | 1.52 to 2.31 | 98.8 to 99.4 |
+| one set of copies | `make shared_1` | 26 | 1.51 | not run |  |  |  |
+| one set of copies | `make shared_2` | 35 | 13.4 | not run |  |  |  |
+| one set of copies | `make shared_3` | 37 | 19.7 | `make shared_3_screen`, 20 x tt, ss_hot | 2.41 to 2.75 | 1.44 to 2.6 | 860 to 1.79e+03 |
+| copies | `make copies_1` | 23 | 10 | `make copies_1_screen`, 20 x tt, ss_hot | 2.23 to 3.04 | 7.33 to 9.52 | 58.6 to 96.6 |
+| copies | `make copies_2` | 48 | -22.9 | not run |  |  |  |
+| lower m | `make ratio_1` | 14 | 25 | `make ratio_1_screen`, 20 x tt, ss_hot | 3.18 to 4.54 | 4.35 to 6.82 | 48.7 to 54.1 |
+| lower m | `make ratio_1` | 14 | 25 | `make ratio_1_mismatch`, 40 x tt, ss_hot, ff_cold | 2.39 to 4.23 | 3.71 to 7.1 | 50.8 to 83.1 |
 
 ## The gate-RC family (closed)
 
@@ -192,16 +215,16 @@ engine.
 
 ## Open items
 
-- The phase margin of the chosen point at ss_hot, ff_cold, sf_hot, fs_cold and ff_cold_rwcs (26.8
-  to 38.8 degrees) and on the compact ladder (21.7 degrees).
-- The ripple at ss_hot, sf_hot, fs_cold and ff_cold_rwcs (1.13 to 2.62 mV), the far-end error at
-  ss_hot (2.13 mV) and the turn-off at fs_cold and ff_cold_rwcs (0.67 and 0.6 us).
-- The output-device current at the end of a hold (50.5 to 93.6 nA at tt, ss_hot and sf_hot, and up
-  to 125 nA under mismatch).
-- Each side at mean plus 3 sigma (2.41 and 3.3 mV at tt and ss_hot) and the closure margin (2.06 to
-  3.79) at 3.2 V under mismatch.
+- The phase margin of the chosen point at ss_hot, ff_cold, sf_hot, fs_cold and ff_cold_rwcs (25 to
+  38.8 degrees) and on the compact ladder (21 degrees).
+- The ripple at tt, ss_hot and sf_hot (1.24, 2.54 and 1.08 mV), the far-end error at ss_hot and
+  sf_hot (2.07 and 2.12 mV), the sides at tt, ss_hot and sf_hot (1.83 to 2.71 mV) and the turn-off at
+  fs_cold (0.685 us).
+- Under mismatch, each side at mean plus 3 sigma (2.39 to 4.23 mV), the closure margin at tt and
+  ff_cold (4.71 and 3.71) and the output-device current of the worst sample (50.8 to 83.1 nA), all
+  set at 3.2 V but the current.
 - The compact ladder, which needs its own currents for the 3 uA and 2 us rows.
-- The width fault, whose tenfold cut settles within 3 us at five conditions.
+- The width fault, whose tenfold cut settles within 3 us at tt, ff_cold, fs_cold and ff_cold_rwcs.
 
 These stay in signoff/pending as build:loop_structure and build:fault:pmos_width with the best
 figures and the attempts. The engine (build step 2b) starts from the chosen point and these rules,

@@ -878,12 +878,29 @@ switches and miss 15 figures of the main ladder against 13, the two more being r
 
 ### Attempts of the moves
 
-The moves of the architecture, section Loop structure, were run in their order on the point of
-fewest misses before each, every attempt a case of its own group in run.py and a make target of the
-same name at all seven conditions. The count of misses is over the six conditions of the main
-ladder, as in the tables above.
+The moves of the architecture, section Loop structure, were run in their order, every attempt a
+case of its own group in run.py and a make target of the same name at all seven conditions. The
+window-gain and chopper attempts change the start point, and every later attempt changes the chopped
+point, because the output chopper lowers every mismatch figure for two nominal misses more. The
+count of misses is over the six conditions of the main ladder, as in the tables above, and a
+mismatch run names its target, its samples and its corners.
 
-MOVES_TABLE
+| move | target | change | misses at the conditions | least pm_deg | mismatch run | side_3sigma_mv | closure_sigma | ioff_na | iq_ua | mismatch misses |
+|---|---|---|---|---|---|---|---|---|---|---|
+| start | `make joined_2` | the point of fewest misses of make joined | 13 | 27.5 | `make two_stage_mismatch`, 40 x tt, ss_hot, ff_cold | 2.46 to 4.01 | 1.67 to 3.19 | 115 to 204 | 3.11 to 4.09 | 9 |
+| window gain | `make gain_1` | PMOS-input line loads 0.3 / 10 um | 18 | 23.2 | not run | | | | | |
+| window gain | `make gain_2` | third stage, base current a quarter, PMOS copies 0.4 / 2.5 um | 32 | -3.67 | not run | | | | | |
+| window gain | `make gain_3` | third stage, 1.6 pF and 0.15 MOhm | 42 | -7.54 | not run | | | | | |
+| diode nodes inside | `make chop_1` | output chopper at the copy gates | 15 | 26.8 | `make chop_1_mismatch`, 40 x tt, ss_hot, ff_cold | 1.96 to 3.3 | 2.06 to 3.79 | 82.5 to 125 | 3.06 to 4.1 | 8 |
+| diode nodes inside | `make chop_1` | the same, its screen | 15 | 26.8 | `make chop_1_screen`, 20 x tt, ss_hot | 2.64 to 3.6 | 2.3 to 3.67 | 79.9 to 125 | 3.47 to 4.1 | 6 |
+| output devices at balance | `make balance_1` | level shifts of 1.5 and 1 um | 14 | 26.7 | `make balance_1_screen`, 20 x tt, ss_hot | 2.59 to 3.53 | 1.52 to 2.31 | 98.8 to 99.4 | 3.44 to 4.02 | 6 |
+| one set of copies | `make shared_1` | nshared, second-pair tails a third of the first pair's current | 26 | 1.51 | not run | | | | | |
+| one set of copies | `make shared_2` | the same with 0.6 pF and 0.5 MOhm | 35 | 13.4 | not run | | | | | |
+| one set of copies | `make shared_3` | the same with 0.7 pF and 0.45 MOhm | 37 | 19.7 | `make shared_3_screen`, 20 x tt, ss_hot | 2.41 to 2.75 | 1.44 to 2.6 | 860 to 1.79e+03 | 4.52 to 4.6 | 6 |
+| copies | `make copies_1` | copies twice as long, base current 1.5 times | 23 | 10 | `make copies_1_screen`, 20 x tt, ss_hot | 2.23 to 3.04 | 7.33 to 9.52 | 58.6 to 96.6 | 4.36 to 4.99 | 3 |
+| copies | `make copies_2` | copies four times as long, base current twice | 48 | -22.9 | not run | | | | | |
+| lower m | `make ratio_1` | m = 0.8 | 14 | 25 | `make ratio_1_screen`, 20 x tt, ss_hot | 3.18 to 4.54 | 4.35 to 6.82 | 48.7 to 54.1 | 3.54 to 4.09 | 4 |
+| lower m | `make ratio_1` | the same, 40 samples | 14 | 25 | `make ratio_1_mismatch`, 40 x tt, ss_hot, ff_cold | 2.39 to 4.23 | 3.71 to 7.1 | 50.8 to 83.1 | 3.12 to 4.09 | 8 |
 
 - Window gain. The NMOS-input pair keeps only 188 to 252 mV at 3.2 V, so only the PMOS-input line
   loads can go deeper. At 0.3 / 10 um they narrow the window at 0.1 V from 1.66 to 1.37 mV at tt and
@@ -912,7 +929,12 @@ MOVES_TABLE
   oscillates at every condition, and its screen was not run.
 - Lower m. m = 0.8 widens the window, so the closure margin rises to 4.35 and 6.82 and the output
   devices stay at or under 54.1 nA in every sample, while the sides grow to 3.18 and 4.54 mV and the
-  nominal sides pass 1.8 mV at tt, ss_hot and sf_hot. RATIO_TEXT
+  nominal sides pass 1.8 mV at tt, ss_hot and sf_hot. Over 40 samples at tt, ss_hot and ff_cold it
+  misses 8 of the 12 mismatch figures, as the chopped point at m = 0.85 does, with a closure margin of
+  3.71 to 7.1 and 50.8 to 83.1 nA in the worst sample. With its 14 nominal misses it ties with the
+  start point for the fewest misses over the whole table (22 of 84), and it is the chosen point of
+  the project document Loop structure, because it alone of the points run with 40 samples holds
+  every output device under 50 nA in every nominal hold (22.6 to 40.6 nA).
 
 ### Raw offset of each half
 
@@ -939,28 +961,28 @@ the buffer at balance.
 point of 0.1 and 3.2 V at tt (sigma2.sp), finds the comparator of each side as the one whose two
 copies carry the most nearly equal currents, and adds the current sigmas of that comparator's
 copies, the link and its diode in squares, over G from the gm/ID of pair 1, pair 2 and the line load.
-It compares the result with the 40 samples of `make chop_1_mismatch`
+It compares the result with the 40 samples of `make ratio_1_mismatch`
 (build/study/half_loop/hand_two_stage_*_tt_0.1.md and _3.2.md).
 
 | level | figure | hand | simulated | ratio |
 |---|---|---|---|---|
-| 0.1 V | lower_sigma_mv | 0.324 | 0.282 | 1.15 |
-| 0.1 V | upper_sigma_mv | 0.339 | 0.305 | 1.11 |
-| 0.1 V | window_sigma_mv | 0.332 | 0.327 | 1.01 |
-| 0.1 V | closure_sigma | 5.01 | 4.83 | 1.04 |
-| 3.2 V | lower_sigma_mv | 0.488 | 0.53 | 0.921 |
-| 3.2 V | upper_sigma_mv | 0.479 | 0.559 | 0.858 |
-| 3.2 V | window_sigma_mv | 0.485 | 0.519 | 0.935 |
-| 3.2 V | closure_sigma | 2.73 | 2.48 | 1.1 |
+| 0.1 V | lower_sigma_mv | 0.321 | 0.286 | 1.12 |
+| 0.1 V | upper_sigma_mv | 0.339 | 0.308 | 1.1 |
+| 0.1 V | window_sigma_mv | 0.331 | 0.333 | 0.992 |
+| 0.1 V | closure_sigma | 7.37 | 7.26 | 1.02 |
+| 3.2 V | lower_sigma_mv | 0.486 | 0.531 | 0.916 |
+| 3.2 V | upper_sigma_mv | 0.476 | 0.558 | 0.853 |
+| 3.2 V | window_sigma_mv | 0.483 | 0.519 | 0.93 |
+| 3.2 V | closure_sigma | 5.15 | 4.71 | 1.09 |
 
-G is 143 and 144 /V at the two trips at 0.1 V and 96.8 and 96.9 /V at 3.2 V, where the NMOS-input
-pair works near its headroom and its copies are NMOS of 4 um2. The lower side belongs to comparator
-N and the upper side to comparator P at both levels. hand.py's factor of 1.5 either way is the
-agreement limit, and hand2.py returns a failure past it. On the point without the output chopper
-(diode devices counted outside) hand2.py read 0.90 to 1.11 of the 40 samples of `make
-two_stage_mismatch` at 0.1 V and 0.80 to 1.32 at 3.2 V, in runs made before the target was moved to
-the chosen point. The
-closure margin uses the nominal window, where the samples give their mean window.
+G is 143 /V at both trips at 0.1 V and 96.6 and 96.7 /V at 3.2 V, where the NMOS-input pair works
+near its headroom and its copies are NMOS of 4 um2. The lower side belongs to comparator N and the
+upper side to comparator P at both levels. hand.py's factor of 1.5 either way is the agreement
+limit, and hand2.py returns a failure past it. The same script read 0.86 to 1.15 on the chopped
+point at m = 0.85 against `make chop_1_mismatch`, and 0.80 to 1.32 on the point without the output
+chopper (diode devices counted outside) against `make two_stage_mismatch`, in runs made before the
+target was moved to the chosen point. The closure margin uses the nominal window, where the samples
+give their mean window.
 
 ## The gate-RC family (closed)
 
