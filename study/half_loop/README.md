@@ -1074,6 +1074,13 @@ build/study/half_loop.
   joined points) is read by ripple_mv over the last 2 us only, and a hold that ends at a quiet phase
   of the swing can read low. far_error_mv and ioff_na, read at the end of the hold, see the phase.
 - The crossing study is not part of this study.
+- A mismatch sample whose output device stays above 100 nA over the whole dead-zone sweep of 30 mV
+  either side has no device window, and its row names it among the samples that did not run. Every
+  mismatch row above holds all its samples.
+- raw.py and hand2.py set up the folders of their own decks in the manner of run.run_one, and must
+  follow any change to it.
+- The output chopper's switches carry no current at balance, and their mismatch is drawn but does
+  not enter the window.
 
 ## Not run
 
