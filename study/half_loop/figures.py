@@ -199,6 +199,7 @@ def gate_rest(offset, gate, current, device, threshold=100e-9):
             f"short_{device}_mv": sign * (rest - conducting) * 1e3,
             f"rest_{device}_na": float(np.interp(0.0, offset, current)) * 1e9}
 
+
 def level_order(level):
     return (1, level, 0.0) if isinstance(level, str) else (0, "", float(level))
 
