@@ -269,7 +269,7 @@ of every move.
        the first moves.
      - high
      - Confirmed on the two-stage preamp. Over 40 samples at tt, ss_hot and ff_cold the point of
-       fewest misses reaches 2.46 to 4.01 mV on a side and a closure margin of 1.67 to 3.19 (``make
+       fewest misses reaches 2.29 to 3.74 mV on a side and a closure margin of 1.75 to 3.45 (``make
        two_stage_mismatch``). The output chopper at the copy gates takes the diode devices between
        the choppers and brings this to 1.96 to 3.3 mV and 2.06 to 3.79 (``make chop_1_mismatch``),
        with the misses at 3.2 V, where G is 97 /V against 143 /V at 0.1 V. More window gain, one set

@@ -61,10 +61,12 @@ turnoff_us at ff_cold_rwcs prints as 0.6 and lies within it. Under mismatch, 40 
 Three points were run at every condition and with 40 samples at tt, ss_hot and ff_cold. This one
 misses 14 of the 72 judged figures of the main ladder and 8 of the 12 mismatch figures, 22 of 84.
 The point without the output chopper at m = 0.85 (`make joined_2`, `make two_stage_mismatch`)
-misses 13 and 9, also 22, and the chopped point at m = 0.85 (`make chop_1`, `make chop_1_mismatch`)
-15 and 8. Of the three, only this one keeps both output devices under 50 nA at the end of every
-nominal hold (22.6 to 40.6 nA), which the architecture asks of a class-B candidate, and it has the
-largest closure margin (3.71 to 7.1 against 1.67 to 3.79). Its wider window costs the sides: 1.83,
+misses 13 and 8, 21 in all, and the chopped point at m = 0.85 (`make chop_1`, `make chop_1_mismatch`)
+15 and 8. Both of these carry 50.5 to 93.6 nA in an output device at the end of a nominal hold at
+tt, ss_hot and sf_hot, and the architecture does not count a structure that keeps an output device
+on beyond 50 nA at balance as a class-B candidate. Of the three, only this one keeps both output
+devices under 50 nA at the end of every nominal hold (22.6 to 40.6 nA), and it has the largest
+closure margin (3.71 to 7.1 against 1.75 to 3.79). Its wider window costs the sides: 1.83,
 2.55 and 2.71 mV nominally at tt, ss_hot and sf_hot, and 2.39 to 4.23 mV at mean plus 3 sigma. The
 NMOS-input half alone at 3.2 V sets the worst side and the least closure at every corner, with a
 side sigma of 0.49 to 0.58 mV against 0.24 to 0.36 mV at the other levels (the level table of
@@ -107,9 +109,8 @@ side factors. The nominal window of the chopped point at m = 0.85, 1.66 mV at 0.
 the one-sided 1.13 mV of G = 143 /V gives F = 1.46, and at m = 0.85 a margin of 5 then asks for
 sigma_W of 4.7 % at most. At m = 0.8 the same copies give 7.26 at 0.1 V and 4.71 at 3.2 V at tt.
 
-Drawing the chopper at the copy gates lowers the side sigma at 0.1 V at tt from 0.42 to 0.28 mV and
-the output-device current of the worst sample from 169 to 88 nA (`make two_stage_mismatch` against
-`make chop_1_mismatch`). The error share then sets the rest. With the nominal side of 1.67 mV at
+Drawing the chopper at the copy gates lowers the side sigma at 0.1 V at tt from 0.45 to 0.28 mV and
+at 3.2 V from 0.67 to 0.53 mV (`make two_stage_mismatch` against `make chop_1_mismatch`). The error share then sets the rest. With the nominal side of 1.67 mV at
 ss_hot, a side of the chopped point at m = 0.85 may have 0.21 mV of sigma, against its 0.29 to 0.31
 mV at 0.1 V and 0.55 to 0.57 mV at 3.2 V. At a fixed gm/ID that asks for about twice the copy area of the
 PMOS-input half and about seven times that of the NMOS-input half. Copies of twice and four times
@@ -186,7 +187,7 @@ study's README, section Attempts of the moves.
 
 | move | target | misses at the conditions | least pm_deg | mismatch run | side_3sigma_mv | closure_sigma | ioff_na |
 |---|---|---|---|---|---|---|---|
-| start | `make joined_2` | 13 | 27.5 | `make two_stage_mismatch`, 40 x tt, ss_hot, ff_cold | 2.46 to 4.01 | 1.67 to 3.19 | 115 to 204 |
+| start | `make joined_2` | 13 | 27.5 | `make two_stage_mismatch`, 40 x tt, ss_hot, ff_cold | 2.29 to 3.74 | 1.75 to 3.45 | 92.6 to 123 |
 | window gain | `make gain_1` | 18 | 23.2 | not run |  |  |  |
 | window gain | `make gain_2` | 32 | -3.67 | not run |  |  |  |
 | window gain | `make gain_3` | 42 | -7.54 | not run |  |  |  |

@@ -830,16 +830,16 @@ joined_ret2_wln3p5_cm0p4_rm600_kit1_sp2_sn1p5_wleast0p3_rect0p75 (build/study/ha
 
 | corner | samples | side_3sigma_mv | side_at | closure_sigma | closure_at | iq_ua | iq_sample | ioff_na | ioff_sample | misses |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 40 | 2.98 | lower at 3.2 V | 2.07 | 3.2 V | 3.51 | s08 | 169 | s29 | side_3sigma_mv closure_sigma ioff_na |
-| ss_hot | 40 | 4.01 | lower at 3.2 V | 3.19 | 3.2 V | 4.09 | s08 | 115 | s05 | side_3sigma_mv closure_sigma ioff_na |
-| ff_cold | 40 | 2.46 | lower at 3.2 V | 1.67 | 3.2 V | 3.11 | s08 | 204 | s29 | side_3sigma_mv closure_sigma ioff_na |
+| tt | 40 | 2.75 | lower at 3.2 V | 2.14 | 3.2 V | 3.4 | s34 | 92.6 | s19 | side_3sigma_mv closure_sigma ioff_na |
+| ss_hot | 40 | 3.74 | lower at 3.2 V | 3.45 | 3.2 V | 4.01 | s34 | 102 | s24 | side_3sigma_mv closure_sigma ioff_na |
+| ff_cold | 40 | 2.29 | upper at 3.2 V | 1.75 | 3.2 V | 3.03 | s21 | 123 | s17 | closure_sigma ioff_na |
 
-Each side has a sigma of 0.34 to 0.56 mV at 0.1 V, 1.65 V and the fade levels, and 0.55 to 0.81 mV
+Each side has a sigma of 0.36 to 0.53 mV at 0.1 V, 1.65 V and the fade levels, and 0.60 to 0.73 mV
 at 3.2 V, where the NMOS-input half decides alone. The sides move together, because the diode devices
-and the link are shared by both comparators of a half. The window sigma is 0.28 to 0.43 mV away from
-3.2 V against 0.55 to 0.65 mV at 3.2 V, so the least closure margin (1.67 to 3.19) and the worst side
-lie at 3.2 V at every corner. The output devices pass 50 nA in 75 of the 560 holds of the 40 samples at tt, 69
-of them at 3.2 V, and in 69 of the 75 the other device carries more than 20 nA as well.
+and the link are shared by both comparators of a half. The window sigma is 0.26 to 0.38 mV away from
+3.2 V against 0.53 to 0.60 mV at 3.2 V, so the least closure margin (1.75 to 3.45) and the worst side
+lie at 3.2 V at every corner. The output devices pass 50 nA in 64 of the 560 holds of the 40 samples
+at tt, 59 of them at 3.2 V, and in 60 of the 64 the other device carries more than 20 nA as well.
 
 ### The output chopper at the copy gates
 
@@ -871,7 +871,8 @@ of them at 3.2 V, and in 69 of the 75 the other device carries more than 20 nA a
 | ff_cold | fade_p | -0.954 | 0.278 | 1.79 | 0.592 | 0.274 | 1.41 | 1.55 | 0.302 | 5.12 |
 
 With the diode devices between the choppers the side sigma away from 3.2 V falls to 0.23 to 0.35 mV
-and at 3.2 V to 0.48 to 0.57 mV, and the worst output-device current to 82.5 to 125 nA. The nominal
+and at 3.2 V to 0.48 to 0.57 mV. The worst output-device current, the tail of one sample, moves from
+92.6 to 123 nA to 82.5 to 125 nA. The nominal
 figures at the seven conditions (`make chop_1`, chop_1.md) lose about a degree of margin to the
 switches and miss 15 figures of the main ladder against 13, the two more being ripple at fs_cold
 (1.33 mV) and the turn-off at ff_cold_rwcs, just over 0.6 us.
@@ -887,7 +888,7 @@ mismatch run names its target, its samples and its corners.
 
 | move | target | change | misses at the conditions | least pm_deg | mismatch run | side_3sigma_mv | closure_sigma | ioff_na | iq_ua | mismatch misses |
 |---|---|---|---|---|---|---|---|---|---|---|
-| start | `make joined_2` | the point of fewest misses of make joined | 13 | 27.5 | `make two_stage_mismatch`, 40 x tt, ss_hot, ff_cold | 2.46 to 4.01 | 1.67 to 3.19 | 115 to 204 | 3.11 to 4.09 | 9 |
+| start | `make joined_2` | the point of fewest misses of make joined | 13 | 27.5 | `make two_stage_mismatch`, 40 x tt, ss_hot, ff_cold | 2.29 to 3.74 | 1.75 to 3.45 | 92.6 to 123 | 3.03 to 4.01 | 8 |
 | window gain | `make gain_1` | PMOS-input line loads 0.3 / 10 um | 18 | 23.2 | not run | | | | | |
 | window gain | `make gain_2` | third stage, base current a quarter, PMOS copies 0.4 / 2.5 um | 32 | -3.67 | not run | | | | | |
 | window gain | `make gain_3` | third stage, 1.6 pF and 0.15 MOhm | 42 | -7.54 | not run | | | | | |
@@ -931,10 +932,12 @@ mismatch run names its target, its samples and its corners.
   devices stay at or under 54.1 nA in every sample, while the sides grow to 3.18 and 4.54 mV and the
   nominal sides pass 1.8 mV at tt, ss_hot and sf_hot. Over 40 samples at tt, ss_hot and ff_cold it
   misses 8 of the 12 mismatch figures, as the chopped point at m = 0.85 does, with a closure margin of
-  3.71 to 7.1 and 50.8 to 83.1 nA in the worst sample. With its 14 nominal misses it ties with the
-  start point for the fewest misses over the whole table (22 of 84), and it is the chosen point of
-  the project document Loop structure, because it alone of the points run with 40 samples holds
-  every output device under 50 nA in every nominal hold (22.6 to 40.6 nA).
+  3.71 to 7.1 and 50.8 to 83.1 nA in the worst sample. With its 14 nominal misses it misses 22 of the
+  84 figures of the whole table, one more than the start point (21) and one fewer than the chopped
+  point at m = 0.85 (23). It is the chosen point of the project document Loop structure, because it
+  alone of the points run with 40 samples holds every output device under 50 nA in every nominal
+  hold (22.6 to 40.6 nA), without which the architecture does not count a structure as a class-B
+  candidate.
 
 ### Raw offset of each half
 
@@ -979,9 +982,9 @@ G is 143 /V at both trips at 0.1 V and 96.6 and 96.7 /V at 3.2 V, where the NMOS
 near its headroom and its copies are NMOS of 4 um2. The lower side belongs to comparator N and the
 upper side to comparator P at both levels. hand.py's factor of 1.5 either way is the agreement
 limit, and hand2.py returns a failure past it. The same script read 0.86 to 1.15 on the chopped
-point at m = 0.85 against `make chop_1_mismatch`, and 0.80 to 1.32 on the point without the output
-chopper (diode devices counted outside) against `make two_stage_mismatch`, in runs made before the
-target was moved to the chosen point. The closure margin uses the nominal window, where the samples
+point at m = 0.85 against `make chop_1_mismatch`, and 0.83 to 1.28 on the point without the output
+chopper (diode devices counted outside) against `make two_stage_mismatch`, in runs of hand2.py on
+those cases with their records. The closure margin uses the nominal window, where the samples
 give their mean window.
 
 ## The gate-RC family (closed)
