@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -40,19 +39,9 @@ SIDES = ("lower", "upper")
 
 
 def bench(corner, case, params, deck, name, extra, sample=None):
-    # run.run_one reads only the decks that run.py knows, so the decks of the hand estimates are set up here
-    # the same way, in the same folders
-    folder = run.BUILD / corner / case / (name if sample is None else f"s{sample:02d}/{name}")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    shutil.copy(run.HERE / "cell.sp", folder)
-    shutil.copy(run.HERE / f"{deck}.sp", folder)
-    setting = run.condition(corner)
-    values = {**params, "rsec": setting["rsec"], "csec": setting["csec"],
-              "ibias": run.bias_current(setting, params), **extra}
-    (folder / "corner.sp").write_text(run.corner_deck(setting, None if sample is None else run.seed_of(sample)))
+    # run.run_one reads only the decks that run.py knows, so the decks of the hand estimates run here in the
+    # folders that run.prepare sets up
+    folder, values = run.prepare(corner, case, params, deck, name, extra, sample)
     run.write_case(folder, values)
     run.ngspice(folder, deck)
     return folder

@@ -578,7 +578,8 @@ def zero_runs(params):
 MAKERS["zero"] = zero_runs
 
 
-def run_one(corner, case, params, deck, name, extra, sample=None):
+def prepare(corner, case, params, deck, name, extra, sample=None):
+    # a fresh folder with the kit's .spiceinit, the cell, the deck and corner.sp, and the values for case.sp
     folder = BUILD / corner / case / name if sample is None else BUILD / corner / case / f"s{sample:02d}" / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -590,6 +591,11 @@ def run_one(corner, case, params, deck, name, extra, sample=None):
     values = {**params, "rsec": setting["rsec"], "csec": setting["csec"], "ibias": bias_current(setting, params),
               **extra}
     (folder / "corner.sp").write_text(corner_deck(setting, None if sample is None else seed_of(sample)))
+    return folder, values
+
+
+def run_one(corner, case, params, deck, name, extra, sample=None):
+    folder, values = prepare(corner, case, params, deck, name, extra, sample)
     fade = {}
     if "fade" in extra:
         write_case(folder, values)

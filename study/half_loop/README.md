@@ -1080,8 +1080,6 @@ build/study/half_loop.
 - A mismatch sample whose output device stays above 100 nA over the whole dead-zone sweep of 30 mV
   either side has no device window, and its row names it among the samples that did not run. Every
   mismatch row above holds all its samples.
-- raw.py and hand2.py set up the folders of their own decks in the manner of run.run_one, and must
-  follow any change to it.
 - The output chopper's switches carry no current at balance, and their mismatch is drawn but does
   not enter the window.
 
