@@ -1085,8 +1085,9 @@ build/study/half_loop.
 
 ## Not run
 
-- 40 mismatch samples of the attempts after chop_1. Their screens run 20 samples at tt and ss_hot,
-  and no screen of copies_2 was run, because that point oscillates at every condition.
+- 40 mismatch samples of balance_1, the shared attempts and the copies attempts. Their screens run 20
+  samples at tt and ss_hot. No screen of shared_1, shared_2 or copies_2 was run, because copies_2
+  oscillates at every condition and the other two have less margin than shared_3.
 - The window-gain attempts under mismatch. Each misses the margin at every condition.
 - The input chopper, and the output chopper in phase 1.
 - The nodes bench on the two-stage preamp.
