@@ -38,6 +38,14 @@ GATE_CHOPPED = ("xda", "xdb")
 SIDES = ("lower", "upper")
 
 
+def check_structure(params):
+    # the decks and the device lists draw two stages in each half with copies of its own
+    if params.get("stages", 2) != 2:
+        raise figures.FigureError(f"hand: the decks draw two stages, not {params['stages']}")
+    if params.get("onecopy", 0):
+        raise figures.FigureError("hand: the decks draw copies in each half, not one set of copies (onecopy)")
+
+
 def bench(corner, case, params, deck, name, extra, sample=None):
     # run.run_one reads only the decks that run.py knows, so the decks of the hand estimates run here in the
     # folders that run.prepare sets up
@@ -143,6 +151,10 @@ def main():
     if arguments.level not in HALF_AT:
         sys.exit(f"error: the hand estimate needs one half alone, at {' or '.join(f'{v:g}' for v in HALF_AT)} V")
     params = {**run.BASE, **run.CASES[arguments.case]}
+    try:
+        check_structure(params)
+    except figures.FigureError as error:
+        sys.exit(f"error: {error}")
     gatechop = params.get("gatechop", 0) if arguments.gatechop is None else arguments.gatechop
     level, half = arguments.level, HALF_AT[arguments.level]
     path = Path(arguments.record) if arguments.record else (

@@ -51,10 +51,11 @@ def sweep_offset(folder):
 
 def parts(point, half, coefficients):
     sigma = {name: hand.current_sigma(point[name], KIND[half][name], coefficients) for name in FRONT}
+    # a load's current error over its own gm/ID, times the line gain back to the input, is over the pair's gm/ID
     pair, load, second = (float(np.mean([hand2.gm_id(point[a]), hand2.gm_id(point[b])]))
                           for a, b in (("xin", "xfb"), ("xloada", "xloadb"), ("xsa", "xsb")))
     result = {"pair_mv": math.hypot(sigma["xin"], sigma["xfb"]) / pair * 1e3,
-              "load_mv": math.hypot(sigma["xloada"], sigma["xloadb"]) / load * load / pair * 1e3,
+              "load_mv": math.hypot(sigma["xloada"], sigma["xloadb"]) / pair * 1e3,
               "second_mv": math.hypot(sigma["xsa"], sigma["xsb"]) / second / (pair / load) * 1e3}
     result["hand_mv"] = math.sqrt(sum(result[part] ** 2 for part in ("pair_mv", "load_mv", "second_mv")))
     return result
@@ -118,6 +119,11 @@ def main():
         sys.exit("error: PDK_ROOT is not set")
     if arguments.case not in run.CASES or not run.two_stage(arguments.case):
         sys.exit(f"error: {arguments.case} is not a case of the two-stage preamp")
+    params = {**run.BASE, **run.CASES[arguments.case]}
+    try:
+        hand2.check_structure(params)
+    except figures.FigureError as error:
+        sys.exit(f"error: {error}")
     try:
         levels = [float(word) for word in arguments.levels.split(",")]
     except ValueError:
@@ -125,7 +131,6 @@ def main():
     if any(level not in HALF_AT for level in levels):
         sys.exit(f"error: the raw offset is read where one half works alone, at "
                  f"{' or '.join(f'{v:g}' for v in HALF_AT)} V")
-    params = {**run.BASE, **run.CASES[arguments.case]}
     rows, agreed, record = [], True, {}
     try:
         run.condition(arguments.corner)

@@ -154,6 +154,16 @@ class RawEstimateTest(unittest.TestCase):
                 raw.sweep_offset(Path(folder))
 
 
+class StructureTest(unittest.TestCase):
+    def test_two_stages_with_copies_in_each_half_pass(self):
+        hand2.check_structure({**run.BASE, **run.CASES[run.BEST_TWO_STAGE]})
+
+    def test_third_stage_or_one_set_of_copies_fails(self):
+        for group in ("gain_2", "shared_1"):
+            with self.assertRaises(figures.FigureError):
+                hand2.check_structure({**run.BASE, **run.CASES[run.GROUPS_OF_CASES[group][0]]})
+
+
 class RawDeckTest(unittest.TestCase):
     def test_front_end_follows_the_cell(self):
         cell = (Path(run.HERE) / "cell.sp").read_text()
