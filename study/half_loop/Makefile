@@ -6,7 +6,7 @@ RUN := python3 run.py --jobs $(JOBS)
 
 .PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp zero kit \
 	return return1 return2 return3 two_stage prototype headroom compact combined joined \
-	two_stage_mismatch
+	two_stage_mismatch loop_check split $(SPLIT)
 
 all: test run study
 
@@ -160,3 +160,17 @@ raw:
 hand_two_stage:
 	python3 hand2.py $(CHOSEN) --level 0.1 --samples 40 --record ../../build/study/half_loop/tt/$(CHOSEN)/ratio_1_mismatch.json
 	python3 hand2.py $(CHOSEN) --level 3.2 --samples 40 --record ../../build/study/half_loop/tt/$(CHOSEN)/ratio_1_mismatch.json
+
+# the loop bench on the fb wire against the bench at out, on the chosen point with the input chopper drawn, at the six
+# conditions of the main ladder
+loop_check:
+	$(RUN) loop_check --corners corners,ff_cold_rwcs --benches loop,fbloop --table loop_check
+
+# the split output stage, one target a named case at every condition with every bench
+SPLIT := split_1 split_2 split_3 split_4
+SPLIT_BENCHES := --benches fbloop,hold,step,cut,deadzone,budget
+
+split: $(SPLIT)
+
+$(SPLIT): %:
+	$(RUN) $* --corners all $(SPLIT_BENCHES) --table $*

@@ -373,12 +373,65 @@ xclampn vdd refn gn vss sg13_hv_nmos w=1u l=2u ng=1
 xcapn rn vss cap_cmim w=13u l=13u
 .ends
 
-* vsensep and vsensen read the currents of the output devices for the turn-off delay
-.subckt outstage gp gn drv vdd vss params: wp=2.5u wn=1u lo=0.5u
+* vsensep and vsensen read the currents of the output devices, vsmallp and vsmalln those of the small stage
+.subckt outstage gp gn drv sdrv vdd vss bias params: wp=2.5u wn=1u lo=0.5u cut=1 split=0 ilimit=0
 vsensep vdd sp 0
 vsensen sn vss 0
-xoutp drv gp sp vdd sg13_hv_pmos w={wp} l={lo} ng=1
+vsmallp vdd ssp 0
+vsmalln ssn vss 0
+.if (split == 0)
+xoutp drv gp sp vdd sg13_hv_pmos w={wp/cut} l={lo} ng=1
 xoutn drv gn sn vss sg13_hv_nmos w={wn} l={lo} ng=1
+.else
+
+* big stage of split fingers, each wp/split wide, which cut narrows alone
+xoutp drv gp sp vdd sg13_hv_pmos w={wp/cut} l={lo} ng={split}
+xoutn drv gn sn vss sg13_hv_nmos w={wn} l={lo} ng={split}
+
+* small stage, one finger of each on the same gates, draining into sdrv
+.if (ilimit == 0)
+xsmallp sdrv gp ssp vdd sg13_hv_pmos w={wp/split} l={lo} ng=1
+xsmalln sdrv gn ssn vss sg13_hv_nmos w={wn/split} l={lo} ng=1
+.else
+
+* series limiters, copies of the bias at ilimit over 0.2 uA (pmos on bias, nmos on a 0.1 uA diode)
+xsmallp sdrv gp lp vdd sg13_hv_pmos w={wp/split} l={lo} ng=1
+xlimitp lp bias ssp vdd sg13_hv_pmos w={ilimit/0.2u*2u} l=4u ng=1
+xsmalln sdrv gn ln vss sg13_hv_nmos w={wn/split} l={lo} ng=1
+xlimitn ln nlimit ssn vss sg13_hv_nmos w={ilimit/0.1u*0.5u} l=4u ng=1
+xlimitref nlimit bias vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+xlimitd nlimit nlimit vss vss sg13_hv_nmos w=0.5u l=4u ng=1
+.endif
+.endif
+.ends
+
+* r_c from the small stage's drain sdrv to drv: ideal (rckind 0), rhigh (1), rppd (2), or a triode pair (3)
+* each kit resistor is 1 um wide, its length from the typical resistance at 27 C, 1478 ohm/um of rhigh and
+* 256.9 ohm/um of rppd, less both heads (160 and 70 ohm)
+.subckt compres sdrv drv vdd vss bias params: rc=4k rckind=0
+.if (rckind == 0)
+rc sdrv drv {rc}
+.endif
+.if (rckind == 1)
+xrc sdrv drv vss rhigh w=1u l={(rc-160)/1478*1u}
+.endif
+.if (rckind == 2)
+xrc sdrv drv vss rppd w=1u l={(rc-70)/256.9*1u}
+.endif
+
+* the triode pair: each device is gated by a 20 nA replica diode hung from drv, so its overdrive follows
+* drv; the replica currents cancel where both conduct, and near a rail one device and its replica drop out;
+* each device alone is 2 rc at tt (the nmos at 0.1 V, the pmos at 3.2 V), so the pair is about rc at mid-range
+.if (rckind == 3)
+xrepn gtn gtn drv vss sg13_hv_nmos w=0.5u l=20u ng=1
+xfeedn gtn bias vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
+xrcn sdrv gtn drv vss sg13_hv_nmos w=1u l={rc*29.6p} ng=1
+xrepp gtp gtp drv vdd sg13_hv_pmos w=0.5u l=20u ng=1
+xdrainp gtp ntri vss vss sg13_hv_nmos w=0.5u l=10u ng=1
+xtriref ntri bias vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
+xtrid ntri ntri vss vss sg13_hv_nmos w=0.5u l=10u ng=1
+xrcp sdrv gtp drv vdd sg13_hv_pmos w=1u l={rc*28.2p} ng=1
+.endif
 .ends
 
 .subckt ladder near far params: rsec=2k csec=10p
@@ -483,7 +536,7 @@ xdiodenn nsensen nsensen vss vss sg13_hv_nmos w=1u l=1u ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1 onecopy=0
+.subckt buffer in fb sdrv drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1 onecopy=0 split=0 rc=4k rckind=0 ilimit=0 inchop=0
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * the chop phase of the study is fixed, so its two logic inputs are held at the rails
@@ -499,11 +552,26 @@ xrefd nref nref vss vss sg13_hv_nmos w=1u l=4u ng=1
 xref nref bias vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xrefd nref nref vss vss sg13_hv_nmos w=1u l=8u ng=1
 .endif
-xp in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb sda sdb su1 su2 ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} stages={stages} tailm={tailm} wm={wmp} lm={lm} w3={w3p} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
-.if (onecopy == 0)
-xn in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ntwo wl={wln} ll={ll} w2={w2n} l2={l2} stages={stages} tailm={tailm} wm={wmn} lm={lm} w3={w3n} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+
+* input chopper ahead of both halves: in to ia and fb to ib in phase 0, crossed in phase 1
+.if (inchop == 0)
+vina ia in 0
+vinb ib fb 0
 .else
-xn in fb sda sdb su1 su2 vdd vss bias nref psense nsensen nshared wl={wln} ll={ll} w2={w2n} l2={l2} wcn={wcn} lcn={lcn} boost={boost} tail2={tail2} ret={ret} rethold={rethold}
+xi1n ia chopb in vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xi1p ia chop in vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xi2n ib chopb fb vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xi2p ib chop fb vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xi3n ia chop fb vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xi3p ia chopb fb vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xi4n ib chop in vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xi4p ib chopb in vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+.endif
+xp ia ib gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb sda sdb su1 su2 ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} stages={stages} tailm={tailm} wm={wmp} lm={lm} w3={w3p} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+.if (onecopy == 0)
+xn ia ib gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ntwo wl={wln} ll={ll} w2={w2n} l2={l2} stages={stages} tailm={tailm} wm={wmn} lm={lm} w3={w3n} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+.else
+xn ia ib sda sdb su1 su2 vdd vss bias nref psense nsensen nshared wl={wln} ll={ll} w2={w2n} l2={l2} wcn={wcn} lcn={lcn} boost={boost} tail2={tail2} ret={ret} rethold={rethold}
 .endif
 .if (clamp == 1)
 xclamps gp gn vdd vss bias nref clamps wp={wp} wn={wn} lo={lo} share={share}
@@ -528,7 +596,14 @@ xp in fb gp gn vdd vss bias phalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl
 xn in fb gp gn vdd vss bias nhalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl} fl={fl} wd={wd} ld={ld}
 .endif
 .endif
-xo gp gn drv vdd vss outstage wp={wp/cut} wn={wn} lo={lo}
+xo gp gn drv sdrv vdd vss bias outstage wp={wp} wn={wn} lo={lo} cut={cut} split={split} ilimit={ilimit}
+
+* without the split the small stage's drain is the output itself
+.if (split == 0)
+vsplit sdrv drv 0
+.else
+xrc sdrv drv vdd vss bias compres rc={rc} rckind={rckind}
+.endif
 .if (rz > 0 && kit == 0)
 rzn gn zn {rz}
 czn zn vss {cz}

@@ -62,6 +62,19 @@ def loop_figures(frequency, gain):
     return {"gain_db": 20.0 * math.log10(magnitude[0]), "ugf_mhz": ugf / 1e6, "pm_deg": pm}
 
 
+def loop_agreement(out_margins, fb_margins):
+    # least margin of the bench at out and of the bench on the fb wire over the same runs, and their gap
+    margins = {}
+    for name, values in (("out", out_margins), ("fb", fb_margins)):
+        values = list(values)
+        if not values:
+            raise FigureError(f"loop agreement: no margin of the bench {'at out' if name == 'out' else 'on fb'}")
+        if any(not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+            raise FigureError("loop agreement: a margin is not a finite number")
+        margins[name] = min(values)
+    return {"pm_out_deg": margins["out"], "pm_fb_deg": margins["fb"], "loop_gap_deg": margins["fb"] - margins["out"]}
+
+
 def lag_at(frequency, values, at):
     phase = np.degrees(np.unwrap(np.angle(values)))
     return float(phase[0] - np.interp(at, frequency, phase))
@@ -148,13 +161,16 @@ def trip_points(offset, current, threshold=100e-9):
     return {"lower_mv": lower * 1e3, "upper_mv": upper * 1e3, "deadzone_mv": (upper - lower) * 1e3}
 
 
-def device_window(offset, ioutp, ioutn, threshold=100e-9):
+def device_window(offset, ioutp, ioutn, threshold=100e-9, drop=None):
+    # offset is the input less out, which the sweep raises; with drop (fb less out, the small stage's current
+    # through r_c) each side is referred to fb, which is what the preamp compares with the input
     offset = np.asarray(offset, dtype=float)
     pmos, nmos = np.abs(np.asarray(ioutp, dtype=float)), np.abs(np.asarray(ioutn, dtype=float))
-    if not offset.size == pmos.size == nmos.size or offset.size < 2 or np.any(np.diff(offset) <= 0):
+    drop = np.zeros_like(offset) if drop is None else np.asarray(drop, dtype=float)
+    if not offset.size == pmos.size == nmos.size == drop.size or offset.size < 2 or np.any(np.diff(offset) <= 0):
         raise FigureError("deadzone: offsets must rise and match the device currents")
-    if not np.all(np.isfinite(pmos)) or not np.all(np.isfinite(nmos)):
-        raise FigureError("deadzone: a device current is not finite")
+    if not np.all(np.isfinite(pmos)) or not np.all(np.isfinite(nmos)) or not np.all(np.isfinite(drop)):
+        raise FigureError("deadzone: a device current or the drop across r_c is not finite")
     if pmos[-1] < threshold or nmos[0] < threshold:
         raise FigureError("deadzone: the sweep does not turn both output devices on")
     pmos_off, nmos_off = np.where(pmos < threshold)[0], np.where(nmos < threshold)[0]
@@ -162,8 +178,8 @@ def device_window(offset, ioutp, ioutn, threshold=100e-9):
         raise FigureError("deadzone: an output device is on over the whole sweep")
     # the last point with the pmos off and the first with the nmos off bound the window
     j, i = pmos_off[-1], nmos_off[0]
-    upper = np.interp(threshold, [pmos[j], pmos[j + 1]], [offset[j], offset[j + 1]])
-    lower = np.interp(threshold, [nmos[i], nmos[i - 1]], [offset[i], offset[i - 1]])
+    upper = np.interp(threshold, [pmos[j], pmos[j + 1]], [offset[j] - drop[j], offset[j + 1] - drop[j + 1]])
+    lower = np.interp(threshold, [nmos[i], nmos[i - 1]], [offset[i] - drop[i], offset[i - 1] - drop[i - 1]])
     return {"lower_device_mv": lower * 1e3, "upper_device_mv": upper * 1e3, "window_mv": (upper - lower) * 1e3}
 
 
@@ -510,7 +526,8 @@ LIMITS = {
     "far_error_mv": ("magnitude", 1.8),
 }
 TWO_STAGE_LIMITS = {**LIMITS, "turnoff_us": ("max", 0.6), "through_pc": ("max", 15.0), "ioff_na": ("max", 50.0),
-                    "window_mv": ("above", 0.0), "side_mv": ("magnitude", 1.8), "vds_mv": ("min", 150.0)}
+                    "inet_na": ("magnitude", 25.0), "rc_mv": ("magnitude", 0.1), "window_mv": ("above", 0.0),
+                    "side_mv": ("magnitude", 1.8), "vds_mv": ("min", 150.0), "loop_gap_deg": ("magnitude", 1.0)}
 COMPACT_LIMITS = {**LIMITS, "settle_us": ("max", 2.0), "iq_ua": ("max", 3.0)}
 TT_LIMITS = {**TWO_STAGE_LIMITS, "iq_ua": ("max", 3.5)}
 MISMATCH_LIMITS = {"side_3sigma_mv": ("max", 2.3), "closure_sigma": ("min", 5.0), "iq_ua": ("max", 5.0),

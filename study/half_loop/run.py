@@ -43,7 +43,7 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "ret": 0, "retcopy": 4, "rethold": 2,
         "retsense": 10e-6, "retlevel": 0.35, "scaled": 0, "cut": 1, "wleast": 0,
         "stages": 2, "tailm": 1, "wmp": 0.5e-6, "wmn": 0.5e-6, "lm": 10e-6, "w3p": 4e-6, "w3n": 8e-6, "gatechop": 0,
-        "phase": 0, "base": 1, "onecopy": 0}
+        "phase": 0, "base": 1, "onecopy": 0, "split": 0, "rc": 4e3, "rckind": 0, "ilimit": 0, "inchop": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -332,7 +332,9 @@ JOINED_KEYS = (("ret", "ret", 1), ("retcopy", "copy", 1), ("wln", "wln", 1e6), (
                ("stages", "stages", 1), ("tailm", "tailm", 1), ("wmp", "wmp", 1e6), ("wmn", "wmn", 1e6),
                ("lm", "lm", 1e6), ("w3p", "w3p", 1e6), ("w3n", "w3n", 1e6), ("wlp", "wlp", 1e6), ("ll", "ll", 1e6),
                ("gatechop", "chop", 1), ("wcp", "wcp", 1e6), ("lcp", "lcp", 1e6), ("wcn", "wcn", 1e6),
-               ("lcn", "lcn", 1e6), ("base", "base", 1), ("onecopy", "one", 1), ("w2n", "w2n", 1e6))
+               ("lcn", "lcn", 1e6), ("base", "base", 1), ("onecopy", "one", 1), ("w2n", "w2n", 1e6),
+               ("inchop", "inchop", 1), ("split", "split", 1), ("rc", "rc", 1e-3), ("rckind", "rckind", 1),
+               ("ilimit", "limit", 1e6))
 
 
 def joined(group, **change):
@@ -409,6 +411,18 @@ moved("ratio_1", CHOPPED, mr=0.8)
 # the point of fewest misses of the two-stage preamp under mismatch
 GROUPS_OF_CASES["two_stage_mismatch"] = [BEST_TWO_STAGE]
 
+# the split output stage on the chosen point with the input chopper, so that the loop bench runs in both chop
+# phases: the chosen point itself for the check of the loop bench, then the three double-injection rows of the
+# architecture's split table (small stage 1/10, r_c ideal) and the small stage of n = 3 limited to 2 uA
+CHOSEN = GROUPS_OF_CASES["ratio_1"][0]
+SPLIT_START = moved("loop_check", CHOSEN, inchop=1)
+SPLIT_MILLER = dict(cm=0.6e-12, rm=0.3e6)
+moved("split_1", SPLIT_START, split=10, rc=44e3, **SPLIT_MILLER)
+moved("split_2", SPLIT_START, split=10, rc=33e3, shiftp=1.5, shiftn=1, **SPLIT_MILLER)
+moved("split_3", SPLIT_START, split=10, rc=44e3, shiftp=1.5, shiftn=1, cm=0.5e-12, rm=0.3e6)
+moved("split_4", SPLIT_START, split=3, rc=20e3, ilimit=2e-6, **SPLIT_MILLER)
+SPLIT_GROUPS = ("split_1", "split_2", "split_3", "split_4")
+
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
     "k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05",
@@ -462,10 +476,17 @@ def seed_of(sample):
     return 1000 + sample
 
 
-def loop_runs(params):
+def loop_runs(params, deck="loop"):
+    # with the input chopper drawn, both chop phases close the loop with the right sense
     levels = LEVELS if params["halves"] == 2 else (0.1, 1.65)
-    return [("loop", f"loop_{v}_{'source' if i > 0 else 'sink'}", dict(vin=v, iload=i))
-            for v in levels for i in (1e-6, -1e-6)]
+    phases = (0, 1) if params["inchop"] else (0,)
+    return [(deck, f"{deck}_{v}_{'source' if i > 0 else 'sink'}{'_phase1' if phase else ''}",
+             dict(vin=v, iload=i, **({"phase": phase} if params["inchop"] else {})))
+            for v in levels for i in (1e-6, -1e-6) for phase in phases]
+
+
+def fbloop_runs(params):
+    return loop_runs(params, "fbloop")
 
 
 def approaches(level):
@@ -559,15 +580,16 @@ BRANCHES = {"xbias": "bias input", "xref": "references", "xrefd": "references",
             **{f"{half}.{name}": "gate return" for half, names in (
                 ("xp", ("xdiodeu2", "xrdn")), ("xn", ("xrdn", "xcopyu2", "xhold")),
                 ("xret", ("xdiodeup", "xlevelup", "xreturnp")),
-                ("xsense", ("xsensep", "xdiodepp", "xleveln", "xdioden", "xcopyn"))) for name in names}}
+                ("xsense", ("xsensep", "xdiodepp", "xleveln", "xdioden", "xcopyn"))) for name in names},
+            "xo.xlimitref": "split stage", "xrc.xfeedn": "split stage", "xrc.xtriref": "split stage"}
 BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copies, links and rectifiers",
-                "clamps and replicas", "gate return", "output devices")
+                "clamps and replicas", "gate return", "split stage", "output devices")
 
 
 SIGMA_NAMES = ("xlink", "xlinkd", "xupp", "xupn", "xdownp", "xdownn", "xin", "xfb")
 SIGMA_DEVICES = tuple(f"{half}.{name}" for half in ("xp", "xn") for name in SIGMA_NAMES)
 
-MAKERS = {"loop": loop_runs, "hold": hold_runs, "idle": idle_runs, "recovery": recovery_runs, "step": step_runs,
+MAKERS = {"loop": loop_runs, "fbloop": fbloop_runs, "hold": hold_runs, "idle": idle_runs, "recovery": recovery_runs, "step": step_runs,
           "cut": cut_runs, "deadzone": deadzone_runs, "nodes": node_runs, "budget": budget_runs}
 
 
@@ -639,30 +661,44 @@ def ngspice(folder, deck):
         raise figures.FigureError(f"{folder}: ngspice returned {done.returncode} on {deck}.sp, see {deck}.log")
 
 
-def end_of_record(data):
-    # gate nodes, output currents and the load lines of both halves
+# vectors of tran.dat: in, out, far, supply, gp, gn, both stages' pmos and nmos currents, the four load lines,
+# fb, and the small stage's pmos and nmos currents
+TRAN_VECTORS = 15
+
+
+def end_of_record(data, split=0):
+    # gate nodes, output currents of both stages and the load lines of both halves; the net currents are
+    # positive into the line, and rc_mv is fb less out, the small stage's net current times r_c
     result = {key: float(data[-1, column]) for key, column in (
         ("gp_v", 9), ("gn_v", 11), ("p_la_v", 17), ("p_lb_v", 19), ("n_la_v", 21), ("n_lb_v", 23))}
     result["ioutp_ua"], result["ioutn_ua"] = abs(data[-1, 13]) * 1e6, abs(data[-1, 15]) * 1e6
+    result["inet_na"] = float(data[-1, 13] - data[-1, 15]) * 1e9
+    if split:
+        result["small_na"] = float(data[-1, 27] - data[-1, 29]) * 1e9
+        result["rc_mv"] = float(data[-1, 25] - data[-1, 3]) * 1e3
     return result
 
 
 def measure(folder, deck, name, extra, sample=None):
-    if deck == "loop":
-        frequency, (gain, lines, gn, gp, zout) = figures.read_complex(folder / "loop.dat", 5)
+    if deck in ("loop", "fbloop"):
+        if deck == "loop":
+            frequency, (gain, lines, gn, gp, zout) = figures.read_complex(folder / "loop.dat", 5)
+        else:
+            frequency, (gain, lines, gn, gp) = figures.read_complex(folder / "fbloop.dat", 4)
         gate = gn if extra["iload"] > 0 else gp
         result = figures.loop_figures(frequency, gain)
         ugf = result["ugf_mhz"] * 1e6
         if extra["vin"] < 3.0:
             result["lines_lag_deg"] = figures.lag_at(frequency, lines, ugf)
             result["gate_lag_deg"] = figures.lag_at(frequency, gate / lines, ugf)
-        result["ladder_deg"] = figures.angle_at(frequency, zout, ugf)
+        if deck == "loop":
+            result["ladder_deg"] = figures.angle_at(frequency, zout, ugf)
         op = figures.read_table(folder / "op.dat", 8, "operating point")
         result["out_v"], result["gp_v"], result["gn_v"], result["isupply_ua"] = (
             op[0, 1], op[0, 3], op[0, 5], op[0, 7] * 1e6)
         return result
     if deck == "tran":
-        data = figures.read_table(folder / "tran.dat", 24, "transient")
+        data = figures.read_table(folder / "tran.dat", 2 * TRAN_VECTORS, "transient")
         time, target, out, far, supply = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
         pmos, nmos = data[:, 13], data[:, 15]
         tstop = extra["tstop"]
@@ -681,7 +717,8 @@ def measure(folder, deck, name, extra, sample=None):
             return result
         if name.startswith("recover"):
             return {"recovery_us": figures.recovery(time, supply, extra["t1"]),
-                    "iq_end_ua": figures.average(time, supply, tstop - 1e-6) * 1e6, **end_of_record(data)}
+                    "iq_end_ua": figures.average(time, supply, tstop - 1e-6) * 1e6,
+                    **end_of_record(data, extra.get("split", 0))}
         result = {}
         if extra["iload"] == 0.0:
             result["iq_ua"] = figures.average(time, supply, tstop - 1e-6) * 1e6
@@ -689,9 +726,9 @@ def measure(folder, deck, name, extra, sample=None):
             result["ripple_mv"] = figures.ripple(time, out, tstop - 2e-6)
             if extra["iload"] == 0.0:
                 result["far_error_mv"] = (far[-1] - target[-1]) * 1e3
-                result.update(end_of_record(data))
+                result.update(end_of_record(data, extra.get("split", 0)))
         if name.startswith("quiet") and extra.get("form") == 2:
-            result.update(end_of_record(data))
+            result.update(end_of_record(data, extra.get("split", 0)))
         return result
     if deck == "budget":
         return budget(folder, extra)
@@ -724,8 +761,8 @@ def measure(folder, deck, name, extra, sample=None):
         for side, impedance in (("p", gp), ("n", gn)):
             result.update({f"{side}_{key}": value for key, value in figures.branch_zero(frequency, impedance).items()})
         return result
-    data = figures.read_table(folder / "deadzone.dat", 8, "dead-zone sweep")
-    window = figures.device_window(data[:, 1], data[:, 5], data[:, 7])
+    data = figures.read_table(folder / "deadzone.dat", 10, "dead-zone sweep")
+    window = figures.device_window(data[:, 1], data[:, 5], data[:, 7], drop=data[:, 9])
     # a mismatch sample may close its window, which the device currents still measure
     if sample is not None:
         return window
@@ -771,10 +808,10 @@ COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "ripple_mv", "settle_us", "ove
            "iq_ua", "trip_mv", "far_error_mv", "cut_settle_us", "recovery_us", "iq_end_ua")
 JUDGED = ("pm_deg", "ripple_mv", "settle_us", "overshoot_mv", "iq_ua", "trip_mv", "far_error_mv")
 TWO_STAGE_JUDGED = ("pm_deg", "ripple_mv", "settle_us", "overshoot_mv", "iq_ua", "turnoff_us", "through_pc",
-                    "ioff_na", "window_mv", "side_mv", "far_error_mv", "vds_mv")
+                    "ioff_na", "inet_na", "rc_mv", "window_mv", "side_mv", "far_error_mv", "vds_mv", "loop_gap_deg")
 TWO_STAGE_COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "ripple_mv", "settle_us", "overshoot_mv", "turnoff_us",
-                     "through_pc", "iq_ua", "ioff_na", "window_mv", "side_mv", "far_error_mv", "vds_mv",
-                     "cut_settle_us", "misses")
+                     "through_pc", "iq_ua", "ioff_na", "inet_na", "rc_mv", "window_mv", "side_mv", "far_error_mv",
+                     "vds_mv", "cut_settle_us", "misses")
 
 
 def two_stage(case):
@@ -786,7 +823,8 @@ def limits_for(case, corner):
     if not two_stage(case):
         return figures.COMPACT_LIMITS if compact else figures.LIMITS
     if compact:
-        return {**figures.TWO_STAGE_LIMITS, "settle_us": ("max", 2.0), "iq_ua": ("max", 3.0)}
+        return {**figures.TWO_STAGE_LIMITS, "settle_us": ("max", 2.0), "iq_ua": ("max", 3.0),
+                "inet_na": ("magnitude", 12.5)}
     return figures.TT_LIMITS if corner == "tt" else figures.TWO_STAGE_LIMITS
 
 
@@ -804,6 +842,13 @@ def summarize(case, corner, entries):
     errors = sorted(n for n, e in entries.items() if "error" in e)
     row, failed = {"case": case, "corner": corner}, []
     limits = limits_for(case, corner)
+    # with both loop benches run, each bench's least margin and their gap
+    margins = {deck: [e["pm_deg"] for n, e in entries.items() if n.startswith(f"{deck}_") and "pm_deg" in e]
+               for deck in ("loop", "fbloop")}
+    if all(margins.values()):
+        agreement = figures.loop_agreement(margins["loop"], margins["fbloop"])
+        row.update(agreement)
+        entries = {**entries, "loop agreement": {"loop_gap_deg": agreement["loop_gap_deg"]}}
     for figure in TWO_STAGE_JUDGED if two_stage(case) else JUDGED:
         values = values_of(figure, entries)
         if not values:
@@ -999,8 +1044,11 @@ def two_stage_tables(rows, sides):
     lines = [{"case": row["case"], "corner": row["corner"], "level": level,
               **{line: row.get(f"budget {line}_{level}", "not run") for line in BUDGET_LINES},
               "total": row.get(f"isupply_ua_{level}", "not run")} for row in rows for level in LEVELS]
-    return "\n".join((table(rows, TWO_STAGE_COLUMNS), table(rows, sides + fades), table(rows, charges),
-                      table(lines, ("case", "corner", "level") + BUDGET_LINES + ("total",))))
+    tables = [table(rows, TWO_STAGE_COLUMNS), table(rows, sides + fades), table(rows, charges),
+              table(lines, ("case", "corner", "level") + BUDGET_LINES + ("total",))]
+    if any("loop_gap_deg" in row for row in rows):
+        tables.append(table(rows, ("case", "corner", "pm_out_deg", "pm_fb_deg", "loop_gap_deg")))
+    return "\n".join(tables)
 
 
 def close_row(arguments, case, corner, row, failed, errors, record):

@@ -293,7 +293,8 @@ class ReadTest(unittest.TestCase):
     def record(self, lower, upper):
         offset, pmos, nmos = sweep(lower, upper)
         net = pmos + nmos
-        return "".join(f"{o:g} {o:g} {o:g} {c:g} {o:g} {p:g} {o:g} {n:g}\n" for o, c, p, n in zip(offset, net, pmos, nmos))
+        return "".join(f"{o:g} {o:g} {o:g} {c:g} {o:g} {p:g} {o:g} {n:g} {o:g} 0\n"
+                       for o, c, p, n in zip(offset, net, pmos, nmos))
 
     def test_sample_reads_the_device_window(self):
         result = self.measure(self.record(-1e-3, 1.2e-3), 4)

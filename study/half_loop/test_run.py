@@ -246,7 +246,7 @@ class ReadTest(unittest.TestCase):
             self.measure("other.dat", "", "tran", "step", {"tstop": 11e-6})
 
     def test_transient_that_stops_early_fails(self):
-        rows = "\n".join(" ".join([f"{t * 1e-6:g}"] + ["1"] * 23) for t in range(5))
+        rows = "\n".join(" ".join([f"{t * 1e-6:g}"] + ["1"] * (2 * run.TRAN_VECTORS - 1)) for t in range(5))
         with self.assertRaises(figures.FigureError):
             self.measure("tran.dat", rows + "\n", "tran", "hold_0.1_full_down_+0u",
                          {"tstop": 11e-6, "iload": 0.0, "t1": 1e-6})
@@ -258,7 +258,7 @@ class ReadTest(unittest.TestCase):
         pmos = np.where((time > 1.6e-6) & (time < 1.7e-6), 1e-5, pmos)
         nmos = np.where((time > 6e-6) & (time < 6.4e-6), -1e-4, 0.0)
         vectors = [out, out, out, np.full_like(time, 3e-6), *[np.zeros_like(time)] * 2, pmos, nmos,
-                   *[np.zeros_like(time)] * 4]
+                   *[np.zeros_like(time)] * 4, out, *[np.zeros_like(time)] * 2]
         rows = "\n".join(" ".join(f"{t:g} {v[k]:g}" for v in vectors) for k, t in enumerate(time))
         extra = {"tstop": 11e-6, "t1": 1e-6, "t2": 6e-6, "v0": 0.1, "v1": 3.2, "v2": 0.1, "form": 2,
                  "csec": 10e-12}
@@ -276,7 +276,7 @@ def dead_zone_record(rows=601):
     gp = 2.9 - 0.05 * np.maximum(0.0, offset * 1e3) + 0.02 * np.minimum(0.0, offset * 1e3)
     gn = 0.4 + 0.05 * np.maximum(0.0, -offset * 1e3) - 0.02 * np.minimum(0.0, -offset * 1e3)
     pmos, nmos = 5e-9 * np.exp((2.9 - gp) / 0.04), -5e-9 * np.exp((gn - 0.4) / 0.04)
-    sweep = "".join(f"{o:g} {o:g} {o:g} {p + n:g} {o:g} {p:g} {o:g} {n:g}\n"
+    sweep = "".join(f"{o:g} {o:g} {o:g} {p + n:g} {o:g} {p:g} {o:g} {n:g} {o:g} 0\n"
                     for o, p, n in zip(offset, pmos, nmos))
     gates = "".join(f"{o:g} {p:g} {o:g} {n:g}\n" for o, p, n in zip(offset, gp, gn))
     return sweep, gates
