@@ -6,12 +6,12 @@ RUN := python3 run.py --jobs $(JOBS)
 
 .PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp zero kit \
 	return return1 return2 return3 two_stage prototype headroom compact combined joined \
-	two_stage_mismatch loop_check split $(SPLIT)
+	two_stage_mismatch loop_check split
 
 all: test run study
 
 test:
-	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot test_two_stage test_hand2
+	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot test_two_stage test_hand2 test_split
 
 # the study of the first cut, at tt
 run:
@@ -169,6 +169,7 @@ loop_check:
 # the split output stage, one target a named case at every condition with every bench
 SPLIT := split_1 split_2 split_3 split_4
 SPLIT_BENCHES := --benches fbloop,hold,step,cut,deadzone,budget
+.PHONY: $(SPLIT)
 
 split: $(SPLIT)
 

@@ -1,0 +1,324 @@
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+import figures
+import run
+from test_two_stage import simulate
+
+
+def tran_row(values):
+    # one record row of tran.dat, every vector at its column after the time
+    row = np.zeros(2 * run.TRAN_VECTORS)
+    for vector, value in values.items():
+        row[2 * vector + 1] = value
+    return row.reshape(1, -1)
+
+
+OUT, PMOS, NMOS, FB, SMALLP, SMALLN = 1, 6, 7, 12, 13, 14
+
+
+class LimitTest(unittest.TestCase):
+    def test_net_current_just_past_its_limit_in_both_senses(self):
+        limits = figures.TWO_STAGE_LIMITS
+        for value in (25.01, -25.01):
+            self.assertFalse(figures.judge("inet_na", [value], limits)[1], value)
+        self.assertTrue(figures.judge("inet_na", [24.99, -24.99], limits)[1])
+
+    def test_compact_ladder_halves_the_net_current(self):
+        limits = run.limits_for(run.GROUPS_OF_CASES["split_4"][0], "compact_tt")
+        self.assertFalse(figures.judge("inet_na", [12.51], limits)[1])
+        self.assertTrue(figures.judge("inet_na", [-12.49], limits)[1])
+        self.assertEqual(run.limits_for(run.GROUPS_OF_CASES["split_4"][0], "tt")["inet_na"], ("magnitude", 25.0))
+
+    def test_drop_across_r_c_just_past_its_limit(self):
+        limits = figures.TWO_STAGE_LIMITS
+        for value in (0.101, -0.101):
+            self.assertFalse(figures.judge("rc_mv", [value], limits)[1], value)
+        self.assertTrue(figures.judge("rc_mv", [0.099, -0.099], limits)[1])
+
+    def test_loop_gap_just_past_a_degree(self):
+        limits = figures.TWO_STAGE_LIMITS
+        for value in (1.01, -1.01):
+            self.assertFalse(figures.judge("loop_gap_deg", [value], limits)[1], value)
+        self.assertTrue(figures.judge("loop_gap_deg", [0.99, -0.99], limits)[1])
+
+
+class EndOfHoldTest(unittest.TestCase):
+    def test_net_current_of_both_stages_in_both_senses(self):
+        for pmos, nmos, net in ((30e-9, 10e-9, 20.0), (10e-9, 30e-9, -20.0)):
+            result = run.end_of_record(tran_row({PMOS: pmos, NMOS: nmos}), split=3)
+            self.assertAlmostEqual(result["inet_na"], net)
+            self.assertAlmostEqual(result["ioutp_ua"], pmos * 1e6)
+
+    def test_small_stage_and_its_drop_in_both_senses(self):
+        for small_p, small_n in ((8e-9, 2e-9), (2e-9, 8e-9)):
+            drop = (small_p - small_n) * 20e3
+            result = run.end_of_record(tran_row({OUT: 1.65, FB: 1.65 + drop, SMALLP: small_p, SMALLN: small_n}), 3)
+            self.assertAlmostEqual(result["small_na"], (small_p - small_n) * 1e9)
+            self.assertAlmostEqual(result["rc_mv"], drop * 1e3)
+
+    def test_no_drop_without_the_split(self):
+        result = run.end_of_record(tran_row({OUT: 1.65, FB: 1.65}), split=0)
+        self.assertNotIn("rc_mv", result)
+        self.assertIn("inet_na", result)
+
+
+def hold_entries(first, second, figure):
+    return {"hold_0.1_full_down_+0u": {figure: first}, "hold_1.65_full_up_+0u": {figure: second}}
+
+
+class WorstTest(unittest.TestCase):
+    case = run.GROUPS_OF_CASES["split_4"][0]
+
+    def test_worst_net_current_over_the_holds_in_both_orders(self):
+        for first, second in ((-30.0, 20.0), (20.0, -30.0)):
+            row, failed, _ = run.summarize(self.case, "tt", hold_entries(first, second, "inet_na"))
+            self.assertEqual(row["inet_na"], -30.0)
+            self.assertIn("inet_na", failed)
+
+    def test_worst_drop_over_the_holds_in_both_orders(self):
+        for first, second in ((0.05, -0.12), (-0.12, 0.05)):
+            row, failed, _ = run.summarize(self.case, "tt", hold_entries(first, second, "rc_mv"))
+            self.assertEqual(row["rc_mv"], -0.12)
+            self.assertIn("rc_mv", failed)
+
+    def test_least_margin_over_both_chop_phases_in_both_orders(self):
+        for zero, one in ((50.0, 44.0), (44.0, 50.0)):
+            entries = {"fbloop_1.65_sink": {"pm_deg": zero, "ugf_mhz": 1.0},
+                       "fbloop_1.65_sink_phase1": {"pm_deg": one, "ugf_mhz": 2.0}}
+            row, failed, _ = run.summarize(self.case, "tt", entries)
+            self.assertEqual(row["pm_deg"], 44.0)
+            self.assertEqual(row["ugf_mhz"], 1.0 if zero < one else 2.0)
+            self.assertIn("pm_deg", failed)
+            self.assertNotIn("loop_gap_deg", row)
+
+    def test_gap_of_the_two_benches_in_both_orders(self):
+        for out, fb in ((47.0, 45.5), (45.5, 47.0)):
+            entries = {"loop_0.1_sink": {"pm_deg": out, "ugf_mhz": 1.0}, "loop_3.2_sink": {"pm_deg": 60.0, "ugf_mhz": 1.0},
+                       "fbloop_0.1_sink": {"pm_deg": fb, "ugf_mhz": 1.0},
+                       "fbloop_3.2_sink_phase1": {"pm_deg": 61.0, "ugf_mhz": 1.0}}
+            row, failed, _ = run.summarize(self.case, "tt", entries)
+            self.assertEqual((row["pm_out_deg"], row["pm_fb_deg"]), (out, fb))
+            self.assertAlmostEqual(row["loop_gap_deg"], fb - out)
+            self.assertIn("loop_gap_deg", failed)
+            self.assertEqual(row["pm_deg"], 45.5)
+
+
+class AgreementTest(unittest.TestCase):
+    def test_least_of_each_bench(self):
+        result = figures.loop_agreement([50.0, 46.0, 48.0], [47.0, 46.4])
+        self.assertEqual((result["pm_out_deg"], result["pm_fb_deg"]), (46.0, 46.4))
+        self.assertAlmostEqual(result["loop_gap_deg"], 0.4)
+
+    def test_missing_or_garbled_margins_fail(self):
+        for out, fb in (([], [45.0]), ([45.0], []), ([45.0], [math.nan]), ([float("inf")], [45.0]),
+                        (["45"], [45.0])):
+            with self.assertRaises(figures.FigureError):
+                figures.loop_agreement(out, fb)
+
+
+def window_sweep(drop):
+    offset = np.linspace(-5e-3, 5e-3, 1001)
+    pmos = 100e-9 * np.exp((offset - 1e-3) / 0.2e-3)
+    nmos = 100e-9 * np.exp((-1.5e-3 - offset) / 0.2e-3)
+    return offset, pmos, nmos, np.broadcast_to(np.asarray(drop, dtype=float), offset.shape)
+
+
+class ReferredWindowTest(unittest.TestCase):
+    def test_sides_at_out_without_a_drop(self):
+        result = figures.device_window(*window_sweep(0.0)[:3])
+        self.assertAlmostEqual(result["upper_device_mv"], 1.0, places=3)
+        self.assertAlmostEqual(result["lower_device_mv"], -1.5, places=3)
+
+    def test_constant_drop_moves_both_sides(self):
+        offset, pmos, nmos, drop = window_sweep(0.5e-3)
+        result = figures.device_window(offset, pmos, nmos, drop=drop)
+        self.assertAlmostEqual(result["upper_device_mv"], 0.5, places=3)
+        self.assertAlmostEqual(result["lower_device_mv"], -2.0, places=3)
+        self.assertAlmostEqual(result["window_mv"], 2.5, places=3)
+
+    def test_drop_read_at_each_edge(self):
+        # the small stage sources at the upper edge and sinks at the lower one, so the window widens at fb
+        offset, pmos, nmos, _ = window_sweep(0.0)
+        drop = np.where(offset > 0.0, 0.3e-3, -0.2e-3)
+        result = figures.device_window(offset, pmos, nmos, drop=drop)
+        self.assertAlmostEqual(result["upper_device_mv"], 0.7, places=3)
+        self.assertAlmostEqual(result["lower_device_mv"], -1.3, places=3)
+
+    def test_short_or_garbled_drop_fails(self):
+        offset, pmos, nmos, _ = window_sweep(0.0)
+        with self.assertRaises(figures.FigureError):
+            figures.device_window(offset, pmos, nmos, drop=np.zeros(offset.size - 1))
+        drop = np.zeros(offset.size)
+        drop[10] = math.nan
+        with self.assertRaises(figures.FigureError):
+            figures.device_window(offset, pmos, nmos, drop=drop)
+
+
+class RecordTest(unittest.TestCase):
+    def measure(self, name, text, deck, run_name, extra):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / name).write_text(text)
+            return run.measure(Path(folder), deck, run_name, extra)
+
+    def test_transient_without_the_small_stage_fails(self):
+        rows = "\n".join(" ".join([f"{t * 1e-6:g}"] + ["1"] * 23) for t in range(12))
+        with self.assertRaises(figures.FigureError):
+            self.measure("tran.dat", rows + "\n", "tran", "hold_0.1_full_down_+0u",
+                         {"tstop": 11e-6, "iload": 0.0, "t1": 1e-6, "split": 3})
+
+    def test_dead_zone_without_the_drop_fails(self):
+        offset, pmos, nmos, _ = window_sweep(0.0)
+        text = "".join(f"{o:g} {o:g} {o:g} 0 {o:g} {p:g} {o:g} {-n:g}\n" for o, p, n in zip(offset, pmos, nmos))
+        with self.assertRaises(figures.FigureError):
+            self.measure("deadzone.dat", text, "deadzone", "deadzone_0.1", {"level": 0.1})
+
+    def test_dead_zone_reads_the_drop(self):
+        offset, pmos, nmos, _ = window_sweep(0.0)
+        text = "".join(f"{o:g} {o:g} {o:g} {p - n:g} {o:g} {p:g} {o:g} {-n:g} {o:g} 0.0005\n"
+                       for o, p, n in zip(offset, pmos, nmos))
+        result = self.measure("deadzone.dat", text, "deadzone", "deadzone_0.1", {"level": 0.1})
+        self.assertAlmostEqual(result["upper_device_mv"], 0.5, places=3)
+
+    def test_missing_or_garbled_fb_loop_fails(self):
+        extra = {"vin": 1.65, "iload": 1e-6}
+        with self.assertRaises(figures.FigureError):
+            self.measure("loop.dat", "", "fbloop", "fbloop_1.65_source", extra)
+        with self.assertRaises(figures.FigureError):
+            self.measure("fbloop.dat", "1 2 3\n4 x 6\n", "fbloop", "fbloop_1.65_source", extra)
+        with self.assertRaises(figures.FigureError):
+            self.measure("fbloop.dat", " ".join(["1"] * 15) + "\n" + " ".join(["2"] * 15) + "\n", "fbloop",
+                         "fbloop_1.65_source", extra)
+
+
+class RunsTest(unittest.TestCase):
+    def test_both_chop_phases_with_the_input_chopper(self):
+        params = {**run.BASE, **run.CASES[run.GROUPS_OF_CASES["split_4"][0]]}
+        runs = run.fbloop_runs(params)
+        self.assertEqual(len(runs), 12)
+        self.assertEqual(len({name for _, name, _ in runs}), 12)
+        self.assertEqual({deck for deck, _, _ in runs}, {"fbloop"})
+        self.assertEqual(sorted({extra["phase"] for _, _, extra in runs}), [0, 1])
+        for _, name, extra in runs:
+            self.assertEqual(name.endswith("_phase1"), extra["phase"] == 1, name)
+
+    def test_one_phase_without_the_input_chopper(self):
+        params = {**run.BASE, **run.CASES[run.CHOSEN]}
+        runs = run.loop_runs(params)
+        self.assertEqual(len(runs), 6)
+        self.assertTrue(all("phase" not in extra for _, _, extra in runs))
+
+
+class CaseTest(unittest.TestCase):
+    def test_named_cases_of_the_split_table(self):
+        rows = {"split_1": (10, 44e3, 0, 0.6e-12, 2, 1.5), "split_2": (10, 33e3, 0, 0.6e-12, 1.5, 1),
+                "split_3": (10, 44e3, 0, 0.5e-12, 1.5, 1), "split_4": (3, 20e3, 2e-6, 0.6e-12, 2, 1.5)}
+        for group, (split, rc, limit, cm, shiftp, shiftn) in rows.items():
+            point = {**run.BASE, **run.CASES[run.GROUPS_OF_CASES[group][0]]}
+            self.assertEqual((point["split"], point["rc"], point["ilimit"], point["cm"]), (split, rc, limit, cm), group)
+            self.assertEqual((point["shiftp"], point["shiftn"]), (shiftp, shiftn), group)
+            self.assertEqual((point["rm"], point["kit"], point["rckind"]), (0.3e6, 1, 0), group)
+            self.assertEqual((point["gatechop"], point["inchop"], point["mr"]), (1, 1, 0.8), group)
+        # r_s = r_c / (n + 1): 4, 3, 4 and 5 kOhm
+        self.assertEqual([run.CASES[run.GROUPS_OF_CASES[g][0]]["rc"] / (run.CASES[run.GROUPS_OF_CASES[g][0]]["split"] + 1)
+                          for g in run.SPLIT_GROUPS], [4e3, 3e3, 4e3, 5e3])
+
+    def test_loop_check_is_the_chosen_point_with_the_input_chopper(self):
+        self.assertEqual(run.CASES[run.SPLIT_START], dict(run.CASES[run.CHOSEN], inchop=1))
+
+
+class CellTest(unittest.TestCase):
+    def outstage(self):
+        cell = (run.HERE / "cell.sp").read_text()
+        return {line.split()[0]: line for line in cell.split(".subckt outstage ")[1].split(".ends")[0].splitlines()
+                if line.startswith(("x", "v"))}
+
+    def test_small_stage_is_one_finger_of_each_output_device(self):
+        lines = self.outstage()
+        for name in ("xsmallp", "xsmalln"):
+            self.assertIn(f"w={{w{name[-1]}/split}} l={{lo}} ng=1", lines[name])
+        self.assertIn("w={wp/cut} l={lo} ng={split}", lines["xoutp"])
+        self.assertIn("w={wn} l={lo} ng={split}", lines["xoutn"])
+
+    def test_benches_count_both_stages(self):
+        for deck in ("tran.sp", "deadzone.sp"):
+            text = (run.HERE / deck).read_text()
+            self.assertIn("let ioutp = i(v.xb.xo.vsensep)+", text, deck)
+            self.assertIn("i(v.xb.xo.vsmallp)", text.replace("ismallp", "i(v.xb.xo.vsmallp)"), deck)
+            self.assertIn("i(v.xb.xo.vsmalln)", text.replace("ismalln", "i(v.xb.xo.vsmalln)"), deck)
+        self.assertIn("let ioutp = i(v.xb.xo.vsensep)+i(v.xb.xo.vsmallp)", (run.HERE / "budget.sp").read_text())
+
+
+def compres_resistance(kind, level, rc=20e3):
+    deck = f"""r_c of the split stage
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.include cell.sp
+vdd vdd 0 3.3
+ibias bias 0 0.2u
+xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+vd drv 0 {level}
+vs sdrv 0 {level + 0.01}
+xr sdrv drv vdd 0 bias compres rc={rc:g} rckind={kind}
+.control
+op
+wrdata r.dat i(vs)
+.endc
+.end
+"""
+    current = simulate({"r.sp": deck, "cell.sp": (run.HERE / "cell.sp").read_text()}, "r.sp",
+                       lambda folder: figures.read_table(folder / "r.dat", 2, "r_c operating point")[0, 1])
+    return 0.01 / abs(current)
+
+
+def case_files(case, deck, corner="tt", **extra):
+    setting = run.condition(corner)
+    params = {**run.BASE, **run.CASES[case]}
+    values = {**params, "rsec": setting["rsec"], "csec": setting["csec"],
+              "ibias": run.bias_current(setting, params), **extra}
+    with tempfile.TemporaryDirectory() as folder:
+        run.write_case(Path(folder), values)
+        case_deck = (Path(folder) / "case.sp").read_text()
+    return {"cell.sp": (run.HERE / "cell.sp").read_text(), f"{deck}.sp": (run.HERE / f"{deck}.sp").read_text(),
+            "corner.sp": run.corner_deck(setting), "case.sp": case_deck}
+
+
+class KitTest(unittest.TestCase):
+    def test_kit_resistors_hold_r_c_at_tt(self):
+        for kind in (1, 2):
+            self.assertAlmostEqual(compres_resistance(kind, 1.65) / 20e3, 1.0, delta=0.01)
+
+    def test_triode_pair_near_twice_r_c_at_the_rails(self):
+        for level in (0.1, 3.2):
+            self.assertAlmostEqual(compres_resistance(3, level) / 40e3, 1.0, delta=0.1)
+
+    def test_fb_bench_against_the_bench_at_out(self):
+        # one point of the chosen point, where the two benches cut the same single loop
+        margins = {}
+        for deck in ("loop", "fbloop"):
+            files = case_files(run.SPLIT_START, deck, vin=1.65, iload=1e-6)
+            frequency, (gain, *_) = simulate(files, f"{deck}.sp", lambda folder: figures.read_complex(
+                folder / f"{deck}.dat", 5 if deck == "loop" else 4))
+            margins[deck] = figures.loop_figures(frequency, gain)["pm_deg"]
+        self.assertLess(abs(margins["fbloop"] - margins["loop"]), 1.0)
+        self.assertGreater(margins["loop"], 30.0)
+
+    def test_budget_counts_the_small_stage(self):
+        case = run.GROUPS_OF_CASES["split_4"][0]
+        files = case_files(case, "budget", level=1.65)
+        listing = simulate(files, "budget.sp", lambda folder: (folder / "listing.txt").read_text())
+        widths = {line.split()[2]: float(line.split("w=")[1].split()[0]) for line in listing.splitlines()
+                  if " : n.xb.xo." in line}
+        self.assertAlmostEqual(widths["n.xb.xo.xsmallp.nsg13_hv_pmos"], 8e-6 / 3)
+        self.assertAlmostEqual(widths["n.xb.xo.xoutp.nsg13_hv_pmos"], 8e-6)
+        self.assertAlmostEqual(widths["n.xb.xo.xlimitp.nsg13_hv_pmos"], 20e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()
