@@ -6,7 +6,7 @@ RUN := python3 run.py --jobs $(JOBS)
 
 .PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp zero kit \
 	return return1 return2 return3 two_stage prototype headroom compact combined joined \
-	two_stage_mismatch loop_check split
+	two_stage_mismatch loop_check split split_reference
 
 all: test run study
 
@@ -167,7 +167,7 @@ loop_check:
 	$(RUN) loop_check --corners corners,ff_cold_rwcs --benches loop,fbloop --table loop_check
 
 # the split output stage, one target a named case at every condition with every bench
-SPLIT := split_1 split_2 split_3 split_4
+SPLIT := split_1 split_2 split_3 split_4 split_5 split_6
 SPLIT_BENCHES := --benches fbloop,hold,step,cut,deadzone,budget
 .PHONY: $(SPLIT)
 
@@ -175,3 +175,7 @@ split: $(SPLIT)
 
 $(SPLIT): %:
 	$(RUN) $* --corners all $(SPLIT_BENCHES) --table $*
+
+# the four points of the architecture's table without the input chopper, the loop bench alone
+split_reference:
+	$(RUN) split_reference --corners corners,ff_cold_rwcs --benches fbloop --table split_reference

@@ -421,7 +421,15 @@ moved("split_1", SPLIT_START, split=10, rc=44e3, **SPLIT_MILLER)
 moved("split_2", SPLIT_START, split=10, rc=33e3, shiftp=1.5, shiftn=1, **SPLIT_MILLER)
 moved("split_3", SPLIT_START, split=10, rc=44e3, shiftp=1.5, shiftn=1, cm=0.5e-12, rm=0.3e6)
 moved("split_4", SPLIT_START, split=3, rc=20e3, ilimit=2e-6, **SPLIT_MILLER)
-SPLIT_GROUPS = ("split_1", "split_2", "split_3", "split_4")
+
+# the same point with r_c in rhigh and in rppd
+moved("split_5", SPLIT_START, split=3, rc=20e3, ilimit=2e-6, rckind=1, **SPLIT_MILLER)
+moved("split_6", SPLIT_START, split=3, rc=20e3, ilimit=2e-6, rckind=2, **SPLIT_MILLER)
+SPLIT_GROUPS = ("split_1", "split_2", "split_3", "split_4", "split_5", "split_6")
+
+# the named points without the input chopper, for their margins against the architecture's table
+for group in SPLIT_GROUPS[:4]:
+    moved("split_reference", GROUPS_OF_CASES[group][0], inchop=0)
 
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [

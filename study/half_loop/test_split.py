@@ -215,17 +215,25 @@ class RunsTest(unittest.TestCase):
 
 class CaseTest(unittest.TestCase):
     def test_named_cases_of_the_split_table(self):
-        rows = {"split_1": (10, 44e3, 0, 0.6e-12, 2, 1.5), "split_2": (10, 33e3, 0, 0.6e-12, 1.5, 1),
-                "split_3": (10, 44e3, 0, 0.5e-12, 1.5, 1), "split_4": (3, 20e3, 2e-6, 0.6e-12, 2, 1.5)}
-        for group, (split, rc, limit, cm, shiftp, shiftn) in rows.items():
+        rows = {"split_1": (10, 44e3, 0, 0.6e-12, 2, 1.5, 0), "split_2": (10, 33e3, 0, 0.6e-12, 1.5, 1, 0),
+                "split_3": (10, 44e3, 0, 0.5e-12, 1.5, 1, 0), "split_4": (3, 20e3, 2e-6, 0.6e-12, 2, 1.5, 0),
+                "split_5": (3, 20e3, 2e-6, 0.6e-12, 2, 1.5, 1), "split_6": (3, 20e3, 2e-6, 0.6e-12, 2, 1.5, 2)}
+        for group, (split, rc, limit, cm, shiftp, shiftn, kind) in rows.items():
             point = {**run.BASE, **run.CASES[run.GROUPS_OF_CASES[group][0]]}
             self.assertEqual((point["split"], point["rc"], point["ilimit"], point["cm"]), (split, rc, limit, cm), group)
             self.assertEqual((point["shiftp"], point["shiftn"]), (shiftp, shiftn), group)
-            self.assertEqual((point["rm"], point["kit"], point["rckind"]), (0.3e6, 1, 0), group)
+            self.assertEqual((point["rm"], point["kit"], point["rckind"]), (0.3e6, 1, kind), group)
             self.assertEqual((point["gatechop"], point["inchop"], point["mr"]), (1, 1, 0.8), group)
+        self.assertEqual(sorted(rows), sorted(run.SPLIT_GROUPS))
         # r_s = r_c / (n + 1): 4, 3, 4 and 5 kOhm
         self.assertEqual([run.CASES[run.GROUPS_OF_CASES[g][0]]["rc"] / (run.CASES[run.GROUPS_OF_CASES[g][0]]["split"] + 1)
-                          for g in run.SPLIT_GROUPS], [4e3, 3e3, 4e3, 5e3])
+                          for g in run.SPLIT_GROUPS[:4]], [4e3, 3e3, 4e3, 5e3])
+
+    def test_reference_points_differ_only_in_the_input_chopper(self):
+        references = run.GROUPS_OF_CASES["split_reference"]
+        self.assertEqual(len(references), 4)
+        for group, name in zip(run.SPLIT_GROUPS, references):
+            self.assertEqual(run.CASES[name], dict(run.CASES[run.GROUPS_OF_CASES[group][0]], inchop=0))
 
     def test_loop_check_is_the_chosen_point_with_the_input_chopper(self):
         self.assertEqual(run.CASES[run.SPLIT_START], dict(run.CASES[run.CHOSEN], inchop=1))

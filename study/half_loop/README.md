@@ -174,6 +174,45 @@ swings.
 The ladder is five equal sections of a series resistor rsec and a capacitor csec to ground, from the
 near end out to the far end far. The corner table gives its values.
 
+### Split output stage and input chopper
+
+The buffer's ports are in, fb (the feedback input of both halves), sdrv (the small stage's drain),
+drv (the output drains), vdd, vss and bias. The benches tie fb and sdrv to one node fb and put the
+ladder on drv, which they call out. With split = 0, a 0 V source (vsplit) ties sdrv to drv, so that fb
+is out and the cases without the split are unchanged.
+
+With split = N > 0 the output stage is split as in the architecture, section The buffer. xoutp and
+xoutn are drawn as N fingers (wp and wn wide in all, each finger wp/N or wn/N), and the small stage
+xsmallp and xsmalln is one more finger of each (wp/N and wn/N by lo) on the same gates, draining into
+sdrv. The subcircuit compres draws R_c (rc) from sdrv to drv, so that for small signals the loop sees
+R_s = R_c / (N + 1) in series with the ladder. The Miller branches stay between the gates and drv.
+The cut bench narrows the big PMOS alone (wp / cut over its N fingers), and the small stage and R_c
+keep their sizes. vsmallp and vsmalln read the small stage's currents.
+
+| rckind | R_c |
+|---|---|
+| 0 | ideal resistor rc (reference cases only) |
+| 1 | rhigh, 1 um wide, (rc - 160 Ohm) / 1478 Ohm/um long (13.4 um at 20 kOhm) |
+| 2 | rppd, 1 um wide, (rc - 70 Ohm) / 256.9 Ohm/um long (77.6 um at 20 kOhm) |
+| 3 | a triode pair, an sg13_hv_nmos and an sg13_hv_pmos of 1 um width from sdrv to drv, each gated by a 20 nA replica diode (0.5 / 20) whose source is drv |
+
+The lengths of rhigh and rppd come from the kit's typical resistance at 27 C, so R_c moves with the
+resistor section and the temperature of each condition. In the triode pair each device alone is
+about 2 rc at tt (the NMOS at 0.1 V, the PMOS at 3.2 V, 41 and 42 kOhm at 20 kOhm), and both together
+0.8 rc at 1.65 V. Near a rail one device and its replica drop out, and the other replica's 20 nA then
+flows into the line.
+
+With ilimit > 0 each small-stage device has a series limiter in its source. xlimitp (sg13_hv_pmos,
+ilimit / 0.2 uA times 2 um by 4 um) is gated by bias, and xlimitn (sg13_hv_nmos, ilimit / 0.1 uA
+times 0.5 um by 4 um) by the diode xlimitd (0.5 / 4), which xlimitref (sg13_hv_pmos 1 / 4 on bias)
+feeds with half the bias current. At 2 uA they are 20 / 4 and 10 / 4. The limit follows the bias
+scale of the condition, and the reference branch adds 0.1 uA to the supply at tt.
+
+With inchop = 1 the buffer draws the input chopper ahead of both halves, eight 0.5 / 0.5 um devices
+(xi1n to xi4p) that pass in to the first pairs' input gates and fb to their feedback gates in phase
+0, and cross them in phase 1. Together with the output chopper of gatechop = 1 both chop phases then
+close the loop with the right sense. With inchop = 0 two 0 V sources take the place of the switches.
+
 ### Parameters
 
 run.py passes all parameters of BASE to each deck, and a case replaces some of them. The table gives
@@ -218,6 +257,11 @@ run.py over BASE).
 | gatechop | 1 draws the output chopper at the gates of the copies and of the link, so that xda and xdb lie between the choppers | 0 |
 | phase | chop phase of gatechop, which holds chop and chopb at the rails | 0 |
 | onecopy | 1 draws the NMOS-input half as nshared, without copies of its own | 0 |
+| inchop | 1 draws the input chopper ahead of both halves | 0 |
+| split | N, the big stage's fingers against the small stage's one (0 for no split) | 0 |
+| rc | R_c from the small stage's drain to out | 4 kOhm (unused) |
+| rckind | element of R_c (0 ideal, 1 rhigh, 2 rppd, 3 triode pair) | 0 |
+| ilimit | current limit of each small-stage device at the bias of 0.2 uA (0 for no limiter) | 0 |
 
 ## Bias model
 
@@ -249,17 +293,25 @@ injection.
 
 | Deck | Method | Figures |
 |---|---|---|
-| loop.sp | ac from 10 Hz to 1 GHz, a 0 V source between the output drains and out and a current source into the drains, T = (Tv Ti - 1) / (Tv + Ti + 2). Input at 0.1, 1.65 and 3.2 V, 1 uA sourced and sunk at out. | gain_db, ugf_mhz, pm_deg (least margin of all crossings), lags, operating point |
+| loop.sp | ac from 10 Hz to 1 GHz, a 0 V source between the output drains and out and a current source into the drains, T = (Tv Ti - 1) / (Tv + Ti + 2). Input at 0.1, 1.65 and 3.2 V, 1 uA sourced and sunk at out. It cuts the loop only without the split. | gain_db, ugf_mhz, pm_deg (least margin of all crossings), lags, operating point |
+| fbloop.sp | the same double injection on the wire from fb to both halves: the 0 V source between fb and the halves' feedback input, the current source into fb | the same figures without the ladder's phase |
 | probe.sp | the same probe on a loop of known gain | compared with the analytic gain by test_probe.py |
 | nodes.sp | feedback opened for ac, current into the conducting gate node and the load lines | conductance at 10 Hz, capacitance at 1 MHz, pole |
 | tran.sp, hold | levels 0.1, 1.65 and 3.2 V entered at 1 us by a full-range step and by a 20 mV step, held 10 us, with 0, +1 and -1 uA of load. Four more holds without load enter from the other side. | ripple_mv (peak-to-peak of out in the last 2 us), far_error_mv (far end minus input), iq_ua (supply current over the last 1 us, bias included), node voltages and output-device currents (ioutp_ua, ioutn_ua) at the end of each hold without load |
 | tran.sp, quiescent | 0.8 and 2.5 V entered by a 20 mV step from below and by a full-range step, no load | iq_ua and the end-of-hold figures |
 | tran.sp, step | 0.1 V to 3.2 V at 1 us, back at 6 us, read at the far end | settle_us (slower edge, until the far end stays within 10 mV), overshoot_mv, turnoff_us (slower edge, from out crossing the target until the driving output device carries less than 1% of its peak current), through and supply charge, ring-down |
 | tran.sp, cut | the step with the output PMOS alone cut tenfold (cut = 10), the replicas keeping wp | cut_settle_us, cut_overshoot_mv |
-| deadzone.sp | out held by a source at the level, in swept by 30 mV either side in 0.1 mV steps, also at the two fade levels | lower_device_mv and upper_device_mv (where the output NMOS falls below and the output PMOS rises above 100 nA), window_mv, the trip points of the summed current (lower_mv, upper_mv), gate rest |
+| deadzone.sp | out held by a source at the level, in swept by 30 mV either side in 0.1 mV steps, also at the two fade levels | lower_device_mv and upper_device_mv (where the output NMOS falls below and the output PMOS rises above 100 nA, referred to fb), window_mv, the trip points of the summed current at out (lower_mv, upper_mv), gate rest |
 | fade.sp | out tied to in, in swept from 0.05 to 3.25 V in 5 mV steps | level_v (input at which a half's first-pair current has fallen to half its value at 1.65 V), fade_start_v (the same at 0.9) |
 | budget.sp | operating point at 0.1, 1.65 and 3.2 V with out held at the input, no load | isupply_ua, one line a branch, vds_p_mv and vds_n_mv (least drain-source voltage of each first pair), vds_mv (that of the working pair) |
 | zero.sp | ac from 1 kHz to 100 MHz at 0.1, 1.65 and 3.2 V with out held at the input, each Miller branch read as gate voltage over branch current | r_mohm, c_pf (at 10 kHz), zero_khz, branch_khz (branch phase at -45 degrees) |
+
+With inchop = 1 each loop bench runs in both chop phases (runs named with _phase1 for phase 1),
+and pm_deg is the least margin over the levels, the load signs and the phases. With the split the
+loop runs on fbloop.sp alone, because the bench at out leaves the small stage's path through fb
+closed. Where a case runs both benches, the summary row adds the least margin of each (pm_out_deg,
+pm_fb_deg) and their gap (loop_gap_deg). Without the split both benches cut the same single loop, so
+their margins must agree.
 
 The probe sources carry no DC. The lags of the lines (v(la) - v(lb) over v(out)) and of the gate
 (the conducting gate node over the lines) are read on the PMOS-input half at 0.1 and 1.65 V, and do
@@ -276,15 +328,23 @@ The figures that the two-stage preamp adds are read as follows.
   that the ladder keeps (rising edge only) and less the standing current before the first edge. They
   give the through charge from the supply side and bound it from above.
 - ioff_na is the larger output-device current at the end of the holds without load and of the
-  quiescent runs.
+  quiescent runs. Each output current is the sum of both stages, and so are the through charge and
+  the turn-off.
+- inet_na is the net current of both stages into the line at the end of those runs (PMOS less NMOS,
+  positive when sourced), judged by its largest magnitude. With the split, small_na is the small
+  stage's net current and rc_mv the drop across R_c (fb less out) at the same instant, which is
+  small_na times R_c.
+- The device window is referred to fb. The sweep holds out and raises in, and each side is read at
+  the input offset where the device passes 100 nA, less the drop across R_c at that point (drop in
+  deadzone.dat). Without the split the drop is zero.
 - window_mv is the least device window and side_mv the largest side in magnitude over 0.1, 1.65 and
   3.2 V and the two fade levels. The dead-zone sweep at a fade level runs around level_v, which
   fade.sp finds in the same folder at each condition.
 - vds_mv is judged at 0.1 V and 3.2 V only, where one half works alone.
 - The budget assigns each MOS device with a terminal on vdd to a branch by its instance path
   (BRANCHES in run.py). The lines are `bias input`, `references`, `first pairs`, `second pairs`,
-  `copies, links and rectifiers`, `clamps and replicas`, `gate return` and `output devices` (the
-  output PMOS). They must add up to the supply current within 1% and 1 nA, or the run fails.
+  `copies, links and rectifiers`, `clamps and replicas`, `gate return`, `split stage` (the limiter's
+  reference and the triode pair's replica feed) and `output devices` (the output PMOS of both stages). They must add up to the supply current within 1% and 1 nA, or the run fails.
 - The gate rest, from the dead-zone sweep, gives gp at zero offset (gate_p_v), the gate voltage at
   which the output PMOS passes 100 nA (gate_p_100n_v), how far the gate rests short of it
   (short_p_mv, positive when off) and the device current at zero offset (rest_p_na), and the same
@@ -316,7 +376,8 @@ margin, at each level.
 The summary row of a two-stage case judges these figures. The misses column names each figure past
 its limit, and any run that did not finish. The limits are those of the architecture, section Loop
 structure, except the 3.5 uA at tt (section Budgets), the compact ladder's figures (section
-Specification) and vds_mv (section Headroom at the ends of the range).
+Specification), vds_mv (section Headroom at the ends of the range) and loop_gap_deg, the agreement
+that the two loop benches must reach on one circuit.
 
 | Figure | Value judged | Limit |
 |---|---|---|
@@ -328,10 +389,13 @@ Specification) and vds_mv (section Headroom at the ends of the range).
 | turnoff_us | slower edge of the full-range step | at most 0.6 us |
 | through_pc | larger edge of the full-range step | at most 15 pC |
 | ioff_na | largest output-device current at the end of the holds without load and the quiescent runs | at most 50 nA |
+| inet_na | largest net current of both stages into the line at the end of the same runs, in magnitude | at most 25 nA, 12.5 nA on the compact ladder |
+| rc_mv | largest drop across R_c at the end of the same runs, in magnitude (split only) | at most 0.1 mV |
 | window_mv | least device window over the five levels | above 0 |
 | side_mv | largest device-window side in magnitude over the five levels | at most 1.8 mV |
 | far_error_mv | largest magnitude at the end of the holds without load | at most 1.8 mV |
 | vds_mv | least first-pair drain-source voltage of the working half at 0.1 V and 3.2 V | at least 150 mV |
+| loop_gap_deg | least margin of fbloop.sp less that of loop.sp, where both run | at most 1 degree in magnitude |
 
 run.limits_for picks the set. A condition on the compact ladder (prefix compact_) takes the limits
 of the main ladder with settle_us and iq_ua of the compact specification, tt takes the lower iq_ua
