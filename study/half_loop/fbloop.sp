@@ -16,8 +16,12 @@ xl out far ladder rsec={rsec} csec={csec}
 set num_threads=1
 op
 let iq = -i(vdd)
+let ibigp = i(v.xb.xo.vsensep)
+let ibign = i(v.xb.xo.vsensen)
+let ismallp = i(v.xb.xo.vsmallp)
+let ismalln = i(v.xb.xo.vsmalln)
 print v(out) v(fb) v(xb.gp) v(xb.gn) iq
-wrdata op.dat v(out) v(xb.gp) v(xb.gn) iq
+wrdata op.dat v(out) v(xb.gp) v(xb.gn) iq ibigp ibign ismallp ismalln
 
 * run 1 injects voltage, run 2 injects current, both on the wire from fb to the halves
 ac dec 40 10 1g

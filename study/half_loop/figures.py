@@ -75,6 +75,17 @@ def loop_agreement(out_margins, fb_margins):
     return {"pm_out_deg": margins["out"], "pm_fb_deg": margins["fb"], "loop_gap_deg": margins["fb"] - margins["out"]}
 
 
+def small_share(big, small):
+    # the small stage's part of the conducting type's current, which for devices of one finger width and one
+    # length at one gate voltage is also its part of the transconductance
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in (big, small)):
+        raise FigureError("share: a current is not a finite number")
+    big, small = abs(big), abs(small)
+    if big + small <= 0.0:
+        raise FigureError("share: neither stage conducts")
+    return small / (big + small)
+
+
 def lag_at(frequency, values, at):
     phase = np.degrees(np.unwrap(np.angle(values)))
     return float(phase[0] - np.interp(at, frequency, phase))

@@ -701,9 +701,14 @@ def measure(folder, deck, name, extra, sample=None):
             result["gate_lag_deg"] = figures.lag_at(frequency, gate / lines, ugf)
         if deck == "loop":
             result["ladder_deg"] = figures.angle_at(frequency, zout, ugf)
-        op = figures.read_table(folder / "op.dat", 8, "operating point")
+        op = figures.read_table(folder / "op.dat", 8 if deck == "loop" else 16, "operating point")
         result["out_v"], result["gp_v"], result["gn_v"], result["isupply_ua"] = (
             op[0, 1], op[0, 3], op[0, 5], op[0, 7] * 1e6)
+        if deck == "fbloop" and extra.get("split"):
+            # the conducting type's small-stage share of the current, and r_s = r_c times that share
+            big, small = (op[0, 11], op[0, 15]) if extra["iload"] > 0 else (op[0, 9], op[0, 13])
+            result["small_share"] = figures.small_share(big, small)
+            result["rs_kohm"] = extra["rc"] * result["small_share"] / 1e3
         return result
     if deck == "tran":
         data = figures.read_table(folder / "tran.dat", 2 * TRAN_VECTORS, "transient")

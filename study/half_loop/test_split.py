@@ -159,6 +159,34 @@ class ReferredWindowTest(unittest.TestCase):
             figures.device_window(offset, pmos, nmos, drop=drop)
 
 
+class ShareTest(unittest.TestCase):
+    def test_share_of_the_small_stage(self):
+        self.assertAlmostEqual(figures.small_share(-0.75e-6, -0.25e-6), 0.25)
+        self.assertAlmostEqual(figures.small_share(0.25e-6, 0.75e-6), 0.75)
+
+    def test_no_current_or_garbled_current_fails(self):
+        for big, small in ((0.0, 0.0), (math.nan, 1e-6), (1e-6, float("inf")), ("1e-6", 1e-6)):
+            with self.assertRaises(figures.FigureError):
+                figures.small_share(big, small)
+
+    def test_fb_loop_reads_the_share_of_the_conducting_type(self):
+        frequency = np.logspace(1, 9, 321)
+        gain = 1e5 / (1j * frequency / 10.0) / (1 + 1j * frequency / 3e6)
+        # the gain, then lines and gates at unity, each vector written as frequency, real and imaginary part
+        text = "".join(" ".join(f"{x:.9g}" for x in (f, g.real, g.imag, f, 1, 0, f, 1, 0, f, 1, 0)) + "\n"
+                       for f, g in zip(frequency, gain))
+        # pmos big and small, then nmos big and small, as op.dat writes them
+        op = "0 1.65 0 2.9 0 0.4 0 3e-6 0 1e-6 0 3e-6 0 1e-7 0 1e-6\n"
+        for load, share in ((1e-6, 0.25), (-1e-6, 1 / 11)):
+            with tempfile.TemporaryDirectory() as folder:
+                (Path(folder) / "fbloop.dat").write_text(text)
+                (Path(folder) / "op.dat").write_text(op)
+                result = run.measure(Path(folder), "fbloop", "fbloop_1.65_x",
+                                     {"vin": 1.65, "iload": load, "split": 3, "rc": 20e3})
+            self.assertAlmostEqual(result["small_share"], share)
+            self.assertAlmostEqual(result["rs_kohm"], 20.0 * share)
+
+
 class RecordTest(unittest.TestCase):
     def measure(self, name, text, deck, run_name, extra):
         with tempfile.TemporaryDirectory() as folder:

@@ -4,8 +4,8 @@ This study simulates the loop of column_buffer with the IHP SG13G2 kit models (s
 sg13_hv_pmos, cap_cmim, rhigh and rppd). The buffer is the class-B buffer of Driver Circuits Design
 for TFT-LCD Display, section 3.3. A preamp of two halves compares the input with the output, two
 current-mirror comparators turn its currents into the gate voltages of the output PMOS and NMOS, and
-the mirror ratio m holds both gates off at balance. The choppers are left out, so the chop phase is
-fixed.
+the mirror ratio m holds both gates off at balance. The chop phase is fixed in each run, and the
+input chopper is drawn only where the loop bench runs in both phases.
 
 The preamp is the two-stage preamp of the architecture, sections The buffer and Loop structure. In
 each half the input pair works into two diode line loads in strong inversion, and a second pair in
@@ -20,8 +20,11 @@ structure. The window follows section Dead zone and error and is read from the c
 output devices. No point of the two-stage preamp meets the structure table at every condition and
 under mismatch with kit elements only. The chosen point is the chopped point at m = 0.8 of
 `make ratio_1`, the point of the project document Loop structure and the reference for the
-structures built on it. The two-stage points without a split output stage and the gate-RC family of
-the first plan are closed, and their cells and make targets stay in the study.
+structures built on it. The output stage of that point is now split as in the architecture, sections
+The buffer and Study result and the split output stage: a small stage of whole fingers of each output
+device drives fb, and R_c runs from fb to out. Section The split output stage gives its benches'
+check and its named points. The two-stage points without a split output stage and the gate-RC family
+of the first plan are closed, and their cells and make targets stay in the study.
 
 ## Circuit
 
