@@ -421,7 +421,7 @@ xrc sdrv drv vss rppd w=1u l={(rc-70)/256.9*1u}
 
 * the triode pair: each device is gated by a 20 nA replica diode hung from drv, so its overdrive follows
 * drv; the replica currents cancel where both conduct, and near a rail one device and its replica drop out;
-* each device alone is 2 rc at tt (the nmos at 0.1 V, the pmos at 3.2 V), so the pair is about rc at mid-range
+* each device alone is about 2 rc at tt (the nmos at 0.1 V, the pmos at 3.2 V), and the pair 0.8 rc at 1.65 V
 .if (rckind == 3)
 xrepn gtn gtn drv vss sg13_hv_nmos w=0.5u l=20u ng=1
 xfeedn gtn bias vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
