@@ -306,3 +306,73 @@ of every move.
        1.46 mV (``make raw``).
      - ``make raw``, with the agreement and garbled-record cases in test_hand2.py; the engine's
        offset prediction (step 2b, build:engine) against the chop bench (step 7).
+
+Review of the split output stage
+--------------------------------
+
+The fifth review read the architecture after the output stage was split into a small stage that
+drives fb and a big stage that drives out, with R_c from fb to out. The structure study in
+``study/half_loop`` draws the split stage, the input chopper and the loop bench on the fb wire, and
+runs the named points of the split below at the five corners and both design cases. No split point
+meets the structure table, and the split points have not been run under mismatch, so
+build:loop_structure stays in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - At N = 10 the small NMOS is 0.32 um wide, and the mismatch of the two stages' currents
+       moves R_s by 40 to 50 % at one sigma.
+     - high
+     - The small stage is one finger of each output device's finger width and length (split = N,
+       with N of 2 to 4 to start). Drawn so, the loop bench reads R_s within 1 % of R_c / (N + 1)
+       on the N = 10 points (3.97 to 4 kOhm for 4 kOhm), where a big stage in one finger reads
+       2.4 to 5.91 kOhm without mismatch (``make split_1``, ``make split_onefinger``). The
+       mismatch samples of the split are not run yet.
+     - rs_kohm of every loop run of ``make split``, with the share cases in test_split.py; the
+       40-sample runs of the split point (step 2a part 6), build:loop_structure.
+   * - P2
+     - During a full-range step fb leads out by the small stage's current times R_s, so R_s paces
+       the whole approach to the target.
+     - high
+     - The small stage's current is limited by a series device whose reference is a copy of the
+       bias (ilimit). At N = 3 with a 2 uA limit the point settles in 2.3 to 2.62 us at the six
+       conditions of the main ladder with R_c ideal, and in 2.3 to 2.63 and 2.45 to 2.62 us with
+       R_c in rhigh and in rppd (``make split_4`` to ``split_6``), against 2.54 to 2.92 us on the
+       N = 10 points without a limit.
+     - settle_us of ``make split`` at seven conditions; the engine's settling model (step 2b
+       part 2), build:engine.
+   * - P3
+     - A net rest current of 50 nA drifts the ladder by 2 mV over the 2 us of ripple_mv, and the
+       small stage's share drops across R_c.
+     - high
+     - The holds judge the net current of both stages into the line (inet_na, 25 nA, 12.5 nA on
+       the compact ladder) and the drop across R_c (rc_mv, 0.1 mV) at the end of every hold
+       without load. Every split point misses both at two to six conditions (up to -91.7 nA and
+       -0.489 mV), and its holds ripple by 0.73 to 4.9 mV.
+     - inet_na and rc_mv of ``make split``, with the just-past, both-sense and both-order cases
+       in test_split.py; the loop at tens of nanoamperes and the attempts at the ripple (step 2a
+       part 6), build:loop_structure.
+   * - P4
+     - A voltage alone injected on the fb wire reads the margin high, and the deadzone bench reads
+       the window at out instead of fb.
+     - medium
+     - fbloop.sp injects voltage and current on the wire from fb to both halves, in both chop
+       phases with the input chopper drawn. On the chosen point without the split it agrees with
+       the bench at out to 1e-7 degrees at the six conditions of the main ladder (``make
+       loop_check``). The device window is referred to fb by the drop across R_c at each edge.
+     - ``make loop_check``, with the one-point comparison of both benches, the phase-order and
+       referred-window cases in test_split.py; the loop bench at step 3, build:benches.
+   * - P5
+     - A small stage derived from a PMOS cut tenfold falls below the kit's least width.
+     - medium
+     - The cut bench narrows the big PMOS's fingers alone and keeps the small stage and R_c. At
+       N = 3 the cut point settles in 2.87 to 2.98 us at two or three conditions (``make
+       split_4`` to ``split_6``), so the width fault would not fail the settling row there.
+     - cut_settle_us of ``make split``; the fault at step 7, build:fault:pmos_width.

@@ -6,7 +6,7 @@ RUN := python3 run.py --jobs $(JOBS)
 
 .PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp zero kit \
 	return return1 return2 return3 two_stage prototype headroom compact combined joined \
-	two_stage_mismatch loop_check split split_reference
+	two_stage_mismatch loop_check split split_reference split_onefinger
 
 all: test run study
 
@@ -179,3 +179,7 @@ $(SPLIT): %:
 # the four points of the architecture's table without the input chopper, the loop bench alone
 split_reference:
 	$(RUN) split_reference --corners corners,ff_cold_rwcs --benches fbloop --table split_reference
+
+# the same with the big stage in one finger instead of split fingers
+split_onefinger:
+	$(RUN) split_onefinger --corners corners,ff_cold_rwcs --benches fbloop --table split_onefinger

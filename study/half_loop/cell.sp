@@ -374,7 +374,7 @@ xcapn rn vss cap_cmim w=13u l=13u
 .ends
 
 * vsensep and vsensen read the currents of the output devices, vsmallp and vsmalln those of the small stage
-.subckt outstage gp gn drv sdrv vdd vss bias params: wp=2.5u wn=1u lo=0.5u cut=1 split=0 ilimit=0
+.subckt outstage gp gn drv sdrv vdd vss bias params: wp=2.5u wn=1u lo=0.5u cut=1 split=0 ilimit=0 fingers=1
 vsensep vdd sp 0
 vsensen sn vss 0
 vsmallp vdd ssp 0
@@ -384,9 +384,9 @@ xoutp drv gp sp vdd sg13_hv_pmos w={wp/cut} l={lo} ng=1
 xoutn drv gn sn vss sg13_hv_nmos w={wn} l={lo} ng=1
 .else
 
-* big stage of split fingers, each wp/split wide, which cut narrows alone
-xoutp drv gp sp vdd sg13_hv_pmos w={wp/cut} l={lo} ng={split}
-xoutn drv gn sn vss sg13_hv_nmos w={wn} l={lo} ng={split}
+* big stage of split fingers, each wp/split wide, which cut narrows alone; fingers=0 draws it as one finger
+xoutp drv gp sp vdd sg13_hv_pmos w={wp/cut} l={lo} ng={fingers == 1 ? split : 1}
+xoutn drv gn sn vss sg13_hv_nmos w={wn} l={lo} ng={fingers == 1 ? split : 1}
 
 * small stage, one finger of each on the same gates, draining into sdrv
 .if (ilimit == 0)
@@ -536,7 +536,7 @@ xdiodenn nsensen nsensen vss vss sg13_hv_nmos w=1u l=1u ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb sdrv drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1 onecopy=0 split=0 rc=4k rckind=0 ilimit=0 inchop=0
+.subckt buffer in fb sdrv drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1 onecopy=0 split=0 rc=4k rckind=0 ilimit=0 inchop=0 fingers=1
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * the chop phase of the study is fixed, so its two logic inputs are held at the rails
@@ -596,7 +596,7 @@ xp in fb gp gn vdd vss bias phalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl
 xn in fb gp gn vdd vss bias nhalf kx={kx} kc={kc} mr={mr} rs={rs} cs={cs} cl={cl} fl={fl} wd={wd} ld={ld}
 .endif
 .endif
-xo gp gn drv sdrv vdd vss bias outstage wp={wp} wn={wn} lo={lo} cut={cut} split={split} ilimit={ilimit}
+xo gp gn drv sdrv vdd vss bias outstage wp={wp} wn={wn} lo={lo} cut={cut} split={split} ilimit={ilimit} fingers={fingers}
 
 * without the split the small stage's drain is the output itself
 .if (split == 0)

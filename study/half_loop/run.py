@@ -43,7 +43,7 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "ret": 0, "retcopy": 4, "rethold": 2,
         "retsense": 10e-6, "retlevel": 0.35, "scaled": 0, "cut": 1, "wleast": 0,
         "stages": 2, "tailm": 1, "wmp": 0.5e-6, "wmn": 0.5e-6, "lm": 10e-6, "w3p": 4e-6, "w3n": 8e-6, "gatechop": 0,
-        "phase": 0, "base": 1, "onecopy": 0, "split": 0, "rc": 4e3, "rckind": 0, "ilimit": 0, "inchop": 0}
+        "phase": 0, "base": 1, "onecopy": 0, "split": 0, "rc": 4e3, "rckind": 0, "ilimit": 0, "inchop": 0, "fingers": 1, "limitfixed": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -334,7 +334,7 @@ JOINED_KEYS = (("ret", "ret", 1), ("retcopy", "copy", 1), ("wln", "wln", 1e6), (
                ("gatechop", "chop", 1), ("wcp", "wcp", 1e6), ("lcp", "lcp", 1e6), ("wcn", "wcn", 1e6),
                ("lcn", "lcn", 1e6), ("base", "base", 1), ("onecopy", "one", 1), ("w2n", "w2n", 1e6),
                ("inchop", "inchop", 1), ("split", "split", 1), ("rc", "rc", 1e-3), ("rckind", "rckind", 1),
-               ("ilimit", "limit", 1e6))
+               ("ilimit", "limit", 1e6), ("fingers", "fingers", 1), ("limitfixed", "fixed", 1))
 
 
 def joined(group, **change):
@@ -427,9 +427,14 @@ moved("split_5", SPLIT_START, split=3, rc=20e3, ilimit=2e-6, rckind=1, **SPLIT_M
 moved("split_6", SPLIT_START, split=3, rc=20e3, ilimit=2e-6, rckind=2, **SPLIT_MILLER)
 SPLIT_GROUPS = ("split_1", "split_2", "split_3", "split_4", "split_5", "split_6")
 
-# the named points without the input chopper, for their margins against the architecture's table
+# the named points without the input chopper, for their margins against the architecture's table, and the same
+# with the big stage drawn as one finger, as the runs behind that table drew it
 for group in SPLIT_GROUPS[:4]:
     moved("split_reference", GROUPS_OF_CASES[group][0], inchop=0)
+    moved("split_onefinger", GROUPS_OF_CASES[group][0], inchop=0, fingers=0)
+
+# and the n = 3 point with its limit held at 2 uA at every condition, as the ideal reference of those runs held it
+moved("split_onefinger", GROUPS_OF_CASES["split_4"][0], inchop=0, fingers=0, limitfixed=1)
 
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [
@@ -620,6 +625,9 @@ def prepare(corner, case, params, deck, name, extra, sample=None):
     setting = condition(corner)
     values = {**params, "rsec": setting["rsec"], "csec": setting["csec"], "ibias": bias_current(setting, params),
               **extra}
+    # the limiter's reference is a copy of the bias, so an ideal reference of the same limit is the bias scale undone
+    if params.get("limitfixed"):
+        values["ilimit"] = params["ilimit"] * BIAS_A / bias_current(setting, params)
     (folder / "corner.sp").write_text(corner_deck(setting, None if sample is None else seed_of(sample)))
     return folder, values
 

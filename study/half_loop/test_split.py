@@ -263,6 +263,27 @@ class CaseTest(unittest.TestCase):
         for group, name in zip(run.SPLIT_GROUPS, references):
             self.assertEqual(run.CASES[name], dict(run.CASES[run.GROUPS_OF_CASES[group][0]], inchop=0))
 
+    def test_one_finger_points_differ_only_in_the_big_stage(self):
+        references, points = run.GROUPS_OF_CASES["split_reference"], run.GROUPS_OF_CASES["split_onefinger"]
+        self.assertEqual(len(points), 5)
+        for reference, name in zip(references, points):
+            self.assertEqual(run.CASES[name], dict(run.CASES[reference], fingers=0))
+        self.assertEqual(run.CASES[points[4]], dict(run.CASES[points[3]], limitfixed=1))
+        self.assertEqual(run.BASE["fingers"], 1)
+
+    def test_fixed_limit_undoes_the_bias_scale(self):
+        params = {**run.BASE, **run.CASES[run.GROUPS_OF_CASES["split_onefinger"][4]]}
+        build = run.BUILD
+        self.addCleanup(setattr, run, "BUILD", build)
+        with tempfile.TemporaryDirectory() as folder:
+            run.BUILD = Path(folder)
+            for corner, scale in (("fs_cold", 0.784), ("ss_hot", 1.182)):
+                _, values = run.prepare(corner, "fixed", params, "fbloop", "fbloop_0.1_sink", {})
+                self.assertAlmostEqual(values["ilimit"] * values["ibias"] / run.BIAS_A, 2e-6)
+                self.assertAlmostEqual(values["ilimit"], 2e-6 / scale)
+            _, values = run.prepare("fs_cold", "scaled", {**params, "limitfixed": 0}, "fbloop", "fbloop_0.1_sink", {})
+            self.assertEqual(values["ilimit"], 2e-6)
+
     def test_loop_check_is_the_chosen_point_with_the_input_chopper(self):
         self.assertEqual(run.CASES[run.SPLIT_START], dict(run.CASES[run.CHOSEN], inchop=1))
 
@@ -277,8 +298,8 @@ class CellTest(unittest.TestCase):
         lines = self.outstage()
         for name in ("xsmallp", "xsmalln"):
             self.assertIn(f"w={{w{name[-1]}/split}} l={{lo}} ng=1", lines[name])
-        self.assertIn("w={wp/cut} l={lo} ng={split}", lines["xoutp"])
-        self.assertIn("w={wn} l={lo} ng={split}", lines["xoutn"])
+        self.assertIn("w={wp/cut} l={lo} ng={fingers == 1 ? split : 1}", lines["xoutp"])
+        self.assertIn("w={wn} l={lo} ng={fingers == 1 ? split : 1}", lines["xoutn"])
 
     def test_benches_count_both_stages(self):
         for deck in ("tran.sp", "deadzone.sp"):

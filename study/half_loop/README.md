@@ -265,6 +265,8 @@ run.py over BASE).
 | rc | R_c from the small stage's drain to out | 4 kOhm (unused) |
 | rckind | element of R_c (0 ideal, 1 rhigh, 2 rppd, 3 triode pair) | 0 |
 | ilimit | current limit of each small-stage device at the bias of 0.2 uA (0 for no limiter) | 0 |
+| fingers | 1 draws the big stage as N fingers, 0 as one finger of wp and wn (a reference case) | 1 |
+| limitfixed | 1 holds ilimit at every condition instead of the bias scale (a reference case) | 0 |
 
 ## Bias model
 
@@ -437,6 +439,128 @@ compact ladder of 5 kOhm and 25 pF at tt. The prefix compact_ puts the compact l
 and keeps that corner's bias scale. The six conditions other than compact_tt form the main ladder.
 An unknown name stops run.py before any run.
 
+## The split output stage
+
+The split points are the chosen point with the input chopper drawn (inchop = 1) and the output stage
+split. Each is a named case of its own group in run.py and a make target of the same name, run with
+JOBS=8 on the tree of this manual at all seven conditions with the benches fbloop, hold, step, cut,
+deadzone and budget. The loop runs in both chop phases, and the figures of each run are in
+TABLE.json under its case folder.
+
+| target | change on the chosen point |
+|---|---|
+| `make split_1` | N = 10, R_c = 44 kOhm ideal (R_s = 4 kOhm), Miller elements of 0.6 pF and 0.3 MOhm |
+| `make split_2` | N = 10, R_c = 33 kOhm ideal (3 kOhm), 0.6 pF and 0.3 MOhm, gates resting further (shifts of 1.5 and 1 um) |
+| `make split_3` | N = 10, R_c = 44 kOhm ideal (4 kOhm), 0.5 pF and 0.3 MOhm, gates resting further |
+| `make split_4` | N = 3, R_c = 20 kOhm ideal (5 kOhm), limit of 2 uA, 0.6 pF and 0.3 MOhm |
+| `make split_5` | split_4 with R_c in rhigh |
+| `make split_6` | split_4 with R_c in rppd |
+
+split_1 to split_3 are the three double-injection rows of the architecture's split table (section
+Study result and the split output stage). The architecture does not give the Miller elements of the
+point of N = 3, so split_4 takes those of its split rows. `make split_reference` runs the loop bench
+alone on the points of split_1 to split_4 without the input chopper, and `make split_onefinger` the
+same with the big stage drawn as one finger (fingers = 0), with a fifth case that holds the limit
+of the N = 3 point at 2 uA at every condition (limitfixed = 1), both at the six conditions of the
+main ladder.
+
+### Check of the loop bench
+
+`make loop_check` runs loop.sp and fbloop.sp on the chosen point with the input chopper (case
+loop_check) at the six conditions of the main ladder, in both chop phases.
+
+| corner | pm_out_deg | pm_fb_deg | loop_gap_deg |
+|---|---|---|---|
+| tt | 44.3 | 44.3 | -4.09e-08 |
+| ss_hot | 38.4 | 38.4 | 0 |
+| ff_cold | 32 | 32 | -2.18e-08 |
+| sf_hot | 31 | 31 | -9.99e-08 |
+| fs_cold | 30.2 | 30.2 | 0 |
+| ff_cold_rwcs | 24.4 | 24.4 | -2.21e-08 |
+
+Without the split both benches cut the same single loop, so the double injection gives the same loop
+gain at both points and the least margins agree to 1e-7 degrees. Both phases read the same margin
+at every level, load and condition. The input chopper costs the chosen point 0.4 to 0.8 degrees
+against the architecture's row of the chosen point without the split (45.1, 38.8, 32.7, 31.4, 30.9
+and 25 degrees), and 0.3 to 0.9 degrees on the split points below.
+
+### Margins of the split points
+
+The least pm_deg of each condition, over the three levels, both load signs and both phases, and
+rs_kohm over the loop runs of the six conditions of the main ladder (section Benches).
+
+| target | point | tt | ss_hot | ff_cold | sf_hot | fs_cold | ff_cold_rwcs | compact_tt | rs_kohm |
+|---|---|---|---|---|---|---|---|---|---|
+| `make split_1` | split_1 | 54.9 | 47.4 | 39.1 | 42.1 | 40.3 | 35.8 | 37.7 | 3.97 to 4 |
+| `make split_2` | split_2 | 52.9 | 43.3 | 41.8 | 38.1 | 44.1 | 39.7 | 33.2 | 2.98 to 3 |
+| `make split_3` | split_3 | 48.5 | 45.9 | 33.5 | 40.6 | 36.5 | 32.6 | 34 | 3.97 to 4 |
+| `make split_4` | split_4 | 55.1 | 46.2 | 44.9 | 41.4 | 47.4 | 43.2 | 36.4 | 4.03 to 4.39 |
+| `make split_5` | split_5 | 55.1 | 46.1 | 45.6 | 37.7 | 45.5 | 37.9 | 36.4 | 4.03 to 4.39 |
+| `make split_6` | split_6 | 55.1 | 48.4 | 45.5 | 41.8 | 47.4 | 42.1 | 36.4 | 4.03 to 4.39 |
+| `make split_reference` | split_1 | 55.7 | 47.8 | 39.9 | 42.5 | 41.2 | 36.7 | not run | 3.97 to 4 |
+| `make split_reference` | split_2 | 53.2 | 43.7 | 42.5 | 38.4 | 44.8 | 40.4 | not run | 2.98 to 3 |
+| `make split_reference` | split_3 | 49.4 | 46.4 | 34.3 | 41 | 37.4 | 33.5 | not run | 3.97 to 4 |
+| `make split_reference` | split_4 | 55.4 | 46.6 | 45.6 | 41.8 | 48.1 | 43.9 | not run | 4.03 to 4.39 |
+| `make split_onefinger` | split_1 | 57.5 | 50.8 | 43.3 | 47.8 | 46.6 | 40.9 | not run | 2.4 to 5.91 |
+| `make split_onefinger` | split_2 | 53.8 | 46.3 | 45.4 | 42.6 | 49.5 | 44.4 | not run | 1.8 to 4.43 |
+| `make split_onefinger` | split_3 | 51 | 50.1 | 37.2 | 45.9 | 42.1 | 37.4 | not run | 2.4 to 5.91 |
+| `make split_onefinger` | split_4 | 56.4 | 47.3 | 46 | 42.6 | 48.5 | 44.1 | not run | 4.16 to 4.8 |
+| `make split_onefinger` | split_4, limit held | 56.4 | 46.4 | 45.6 | 41.2 | 47.3 | 42.4 | not run | 4.25 to 4.98 |
+
+### Other figures of the split points
+
+Each figure is the range over the six conditions of the main ladder, misses counts the figures past
+their limits there, and the last column those on the compact ladder, which runs the main ladder's
+currents.
+
+| target | misses | settle_us | overshoot_mv | ripple_mv | iq_ua | ioff_na | inet_na | rc_mv | side_mv | far_error_mv | turnoff_us | cut_settle_us | compact misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `make split_1` | 30 | 2.66 to 2.92 | 1.74 to 5.84 | 1.19 to 4.89 | 2.4 to 4.35 | 38.2 to 101 | -91.7 to -21.6 | -0.353 to -0.0836 | -2.41 to -1.38 | 1.55 to 3.11 | 0 to 0.16 | 3.66 to never | 9 |
+| `make split_2` | 35 | 2.54 to 2.75 | 2.11 to 6.54 | 1.28 to 4.27 | 2.44 to 4.31 | 47.6 to 77.5 | -61.3 to -33.8 | -0.177 to -0.0977 | -2.33 to -1.37 | 1.99 to 3.6 | 0 to 0.455 | 3.31 to 4.87 | 10 |
+| `make split_3` | 20 | 2.65 to 2.86 | 1.58 to 4.73 | 0.726 to 2.49 | 2.36 to 4.3 | 38.5 to 68.4 | -40.5 to -12.7 | -0.155 to -0.0493 | -2.33 to -1.37 | 1.37 to 2.38 | 0 to 0.095 | 3.54 to never | 10 |
+| `make split_4` | 23 | 2.3 to 2.62 | 2.47 to 7.51 | 0.753 to 4.05 | 2.4 to 4.44 | 34.3 to 101 | -89.5 to 14.2 | -0.432 to 0.0699 | -2.46 to -1.33 | 1.17 to 2.26 | 0.24 to 0.355 | 2.94 to 3.58 | 9 |
+| `make split_5` | 21 | 2.3 to 2.63 | 2.41 to 7.53 | 0.94 to 4.08 | 2.39 to 4.47 | 35.6 to 101 | -89.4 to 11.9 | -0.429 to 0.0852 | -2.45 to -1.33 | 1.26 to 2.74 | 0.24 to 0.485 | 2.87 to 4.17 | 9 |
+| `make split_6` | 22 | 2.45 to 2.62 | 2.8 to 7.1 | 0.884 to 3.39 | 2.39 to 4.44 | 34.6 to 100 | -90.2 to 14.1 | -0.489 to 0.0756 | -2.46 to -1.33 | 1.24 to 2.53 | 0.24 to 0.48 | 2.89 to 3.59 | 9 |
+
+### Against the architecture's split table
+
+In whole fingers the rows of split_1 to split_3 read 0.9 to 6.3 degrees less than the
+architecture's double-injection table, and 0.6 to 5.5 degrees less without the input chopper
+(`make split_reference`). With the big stage in one finger (`make split_onefinger`) the rows of
+split_1 and split_2 give the architecture's figures to the printed digit, so the runs behind that
+table drew the big stage as one finger. There the small devices of 0.8 and 0.32 um pass another
+share of the current than fingers of that width inside the big device, and R_s reads 2.4 to 5.91
+kOhm where 4 kOhm was drawn, against 3.97 to 4 kOhm in whole fingers. The study's whole-finger
+figures stand. In one finger the row of split_3 stays 0.9 degrees under the architecture's at
+ss_hot (50.1 against 51) and 0.6 degrees at sf_hot (45.9 against 46.5), and no run here shows why.
+
+In one finger and without the input chopper, the point of N = 3 reads within 0.5 degrees of the
+architecture's figures (56.8, 47.6, 45.5, 42.6, 47.5 and 42.9 degrees) at tt, ss_hot, ff_cold and
+sf_hot with the limit following the bias scale, and at tt, ff_cold, fs_cold and ff_cold_rwcs with
+the limit held at 2 uA. Between the two its margin moves by 0.9 to 1.7 degrees at four conditions,
+because the limiter works in triode at a 1 uA load and degenerates the small stage. The
+architecture's limiter was mirrored from an ideal reference of a size that it does not give.
+
+### Findings
+
+- No split point meets the structure table. split_3 misses the fewest figures (20), split_4 and
+  split_6 keep the most margin (at least 41.4 and 41.8 degrees), and split_5 and split_6 meet every
+  row at ff_cold.
+- With its limit, split_4 settles in 2.3 to 2.62 us, against 2.54 to 2.92 us on the N = 10 points.
+  R_c in rhigh costs 3.7 and 5.3 degrees at sf_hot and ff_cold_rwcs against the ideal resistor, and
+  rppd at most 1.1 degrees.
+- The holds ripple by 0.73 to 4.9 mV, and at ss_hot each point carries 68.4 to 101 nA in an output
+  device at the end of a hold. The net current into the line reaches -40.5 to -91.7 nA, mostly sunk,
+  and the drop across R_c -0.155 to -0.489 mV, so both rows (finding P3 of the design review) miss
+  at two to six conditions on every point.
+- The sides referred to fb reach -2.33 to -2.46 mV at the hot corners, and the far-end error 2.26
+  to 3.6 mV.
+- With the big PMOS cut tenfold, split_4 to split_6 settle in 2.87 to 2.98 us at two or three
+  conditions, so the width fault would not fail the settling row there. The N = 10 points take 3.31
+  us or more, or never settle.
+- On the compact ladder, with the main ladder's currents, the holds of every point ripple by 15.1
+  to 23 mV with 0.53 to 0.94 uA in an output device.
+
 ## The chosen point of the two-stage preamp
 
 The chosen point is joined_ret2_wln3p5_cm0p4_rm600_kit1_m0p8_sp2_sn1p5_wleast0p3_rect0p75_chop1
@@ -578,31 +702,25 @@ comparator's standing current. The best figures, each from the table named with 
   3.5 mV and it draws 5.19 to 5.27 uA under mismatch.
 
 The start for the engine and the rules taken from the family are in the project document Loop
-structure. The targets were not run again after the two-stage preamp was added, and the parameters
-cut and wleast and the Gear integration leave their decks as they were. Each target writes its table
-to build/study/half_loop.
-
-| Target | Cases and conditions | Table |
-|---|---|---|
-| run | first_study at tt | first_cut.md |
-| short | first_cut_half, first_cut and final at tt | short.md |
-| plan | the seven rows of the first plan's loop-structure table at tt | plan.md |
-| floor | plan_k0p01_m0p95, start and the floor points at tt, with the recovery bench | floor.md |
-| map | map_k, map_cz, map_wp and map_load, 173 points at tt | map.md |
-| corners | corner_rz, corner_gain, rppd and the candidates at all conditions | corners.md |
-| idle | the idle group, holds and recovery at all conditions | idle.md |
-| stage | the four attempts of the second stage at all conditions | fallback_stage.md |
-| mismatch | six points, 40 samples at tt, ss_hot and ff_cold | mismatch.md |
-| aid | the three attempts of the turn-off aid and their points without it, all conditions | fallback_aid.md |
-| aidtrials | the trials between the aid attempts at six conditions | fallback_aid_trials.md |
-| both | the aid on the second-stage points of 32, 48 and 80 um | fallback_both.md |
-| hand | hand estimate at 0.1 and 3.2 V and the factor of each side and level | hand_*.md, factors_*.md |
+structure. The targets were not run again after the two-stage preamp was added. They are run
+(first_cut.md), short, plan, floor, map, corners, idle, stage (fallback_stage.md), mismatch, aid
+(fallback_aid.md), aidtrials (fallback_aid_trials.md), both (fallback_both.md) and hand (hand_*.md
+and factors_*.md), and each writes its table, named after the target unless given here, to
+build/study/half_loop.
 
 ## Known limits of the benches
 
-- The input chopper is not drawn, and the output chopper of gatechop = 1 runs in phase 0 only, so
-  the chop bench and the error row are not run. The mismatch runs leave the devices between the
-  choppers without mismatch instead, and raw.sp alone reads their raw offset.
+- The input chopper is drawn only with inchop = 1, and phase 1 runs on the loop benches alone. The
+  holds, steps and dead zones run in phase 0, so the chop bench and the error row are not run. The
+  mismatch runs leave the devices between the choppers without mismatch instead, and raw.sp alone
+  reads their raw offset.
+- The loop benches run at 1 uA of load. No bench here reads the loop at tens of nanoamperes, where
+  the architecture, section Study result and the split output stage, traces the ripple of the holds.
+- With the split, turnoff_us reads 0 where the driving devices are off before out reaches the
+  target, because fb leads out by the small stage's current times R_c.
+- small_share is the small stage's part of the conducting type's current at the loop bench's
+  operating point, and rs_kohm is rc times it. With a limiter in series the small stage's
+  transconductance is lower than its current share, so rs_kohm reads R_s high there.
 - ripple_mv reads a slow final approach as ripple, and reads a slow swing of a hold without load
   over the last 2 us only, so a hold that ends at a quiet phase can read low. far_error_mv and
   ioff_na see the phase.
@@ -625,8 +743,10 @@ to build/study/half_loop.
 - 40 mismatch samples of balance_1 and of the shared and copies attempts, and the screens of
   shared_1, shared_2 and copies_2.
 - The window-gain attempts under mismatch.
-- The input chopper, the output chopper in phase 1, and the chop, quiescent and deadzone benches
+- The holds, steps and dead zones in chop phase 1, and the chop, quiescent and deadzone benches
   with choppers and the error row.
+- The split points under mismatch, the loop bench at a load of tens of nanoamperes, and R_c as the
+  triode pair on any named point.
 - The nodes bench on the two-stage preamp.
 - The compact ladder with currents of its own. The compact cases run the currents of the main
   ladder.
@@ -646,6 +766,9 @@ From the project root, with PDK_ROOT set:
     make -C study/half_loop two_stage_mismatch # 40 samples of the start point
     make -C study/half_loop plot               # the worst side against the least margin, into doc/
     make -C study/half_loop study              # the gate-RC family
+    make -C study/half_loop loop_check         # the loop bench on fb against the bench at out
+    make -C study/half_loop split              # split_1 to split_6 at all conditions
+    make -C study/half_loop split_reference    # the split points without the input chopper
 
 A move NAME runs under mismatch with `make NAME_mismatch` and `make NAME_screen`.
 `make hand_two_stage` reads the record of `make ratio_1_mismatch`, which must run first. `make`
