@@ -226,11 +226,15 @@ class RecoveryTest(unittest.TestCase):
         self.assertAlmostEqual(runs[0][2]["tstop"], 41e-6)
 
 
+def measure_record(name, text, deck, run_name, extra):
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / name).write_text(text)
+        return run.measure(Path(folder), deck, run_name, extra)
+
+
 class ReadTest(unittest.TestCase):
     def measure(self, name, text, deck, run_name, extra):
-        with tempfile.TemporaryDirectory() as folder:
-            (Path(folder) / name).write_text(text)
-            return run.measure(Path(folder), deck, run_name, extra)
+        return measure_record(name, text, deck, run_name, extra)
 
     def test_short_transient_record_fails(self):
         row = " ".join(["0"] * 16)

@@ -7,6 +7,7 @@ import numpy as np
 
 import figures
 import run
+from test_run import measure_record
 from test_two_stage import simulate
 
 
@@ -22,29 +23,18 @@ OUT, PMOS, NMOS, FB, SMALLP, SMALLN = 1, 6, 7, 12, 13, 14
 
 
 class LimitTest(unittest.TestCase):
-    def test_net_current_just_past_its_limit_in_both_senses(self):
+    def test_just_past_each_new_limit_in_both_senses(self):
         limits = figures.TWO_STAGE_LIMITS
-        for value in (25.01, -25.01):
-            self.assertFalse(figures.judge("inet_na", [value], limits)[1], value)
-        self.assertTrue(figures.judge("inet_na", [24.99, -24.99], limits)[1])
+        for figure, limit in (("inet_na", 25.0), ("rc_mv", 0.1), ("loop_gap_deg", 1.0)):
+            for sign in (1.0, -1.0):
+                self.assertFalse(figures.judge(figure, [sign * limit * 1.004], limits)[1], (figure, sign))
+                self.assertTrue(figures.judge(figure, [sign * limit * 0.996], limits)[1], (figure, sign))
 
     def test_compact_ladder_halves_the_net_current(self):
         limits = run.limits_for(run.GROUPS_OF_CASES["split_4"][0], "compact_tt")
         self.assertFalse(figures.judge("inet_na", [12.51], limits)[1])
         self.assertTrue(figures.judge("inet_na", [-12.49], limits)[1])
         self.assertEqual(run.limits_for(run.GROUPS_OF_CASES["split_4"][0], "tt")["inet_na"], ("magnitude", 25.0))
-
-    def test_drop_across_r_c_just_past_its_limit(self):
-        limits = figures.TWO_STAGE_LIMITS
-        for value in (0.101, -0.101):
-            self.assertFalse(figures.judge("rc_mv", [value], limits)[1], value)
-        self.assertTrue(figures.judge("rc_mv", [0.099, -0.099], limits)[1])
-
-    def test_loop_gap_just_past_a_degree(self):
-        limits = figures.TWO_STAGE_LIMITS
-        for value in (1.01, -1.01):
-            self.assertFalse(figures.judge("loop_gap_deg", [value], limits)[1], value)
-        self.assertTrue(figures.judge("loop_gap_deg", [0.99, -0.99], limits)[1])
 
 
 class EndOfHoldTest(unittest.TestCase):
@@ -189,9 +179,7 @@ class ShareTest(unittest.TestCase):
 
 class RecordTest(unittest.TestCase):
     def measure(self, name, text, deck, run_name, extra):
-        with tempfile.TemporaryDirectory() as folder:
-            (Path(folder) / name).write_text(text)
-            return run.measure(Path(folder), deck, run_name, extra)
+        return measure_record(name, text, deck, run_name, extra)
 
     def test_transient_without_the_small_stage_fails(self):
         rows = "\n".join(" ".join([f"{t * 1e-6:g}"] + ["1"] * 23) for t in range(12))
