@@ -43,7 +43,8 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "clamp": 0, "lo": 0.5e-6, "rm": 0, "shiftp": 8, "shiftn": 8, "tilt": 0, "ret": 0, "retcopy": 4, "rethold": 2,
         "retsense": 10e-6, "retlevel": 0.35, "scaled": 0, "cut": 1, "wleast": 0,
         "stages": 2, "tailm": 1, "wmp": 0.5e-6, "wmn": 0.5e-6, "lm": 10e-6, "w3p": 4e-6, "w3n": 8e-6, "gatechop": 0,
-        "phase": 0, "base": 1, "onecopy": 0, "split": 0, "rc": 4e3, "rckind": 0, "ilimit": 0, "inchop": 0, "fingers": 1, "limitfixed": 0}
+        "phase": 0, "base": 1, "onecopy": 0, "split": 0, "rc": 4e3, "rckind": 0, "ilimit": 0, "inchop": 0, "fingers": 1,
+        "limitfixed": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -602,8 +603,8 @@ BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copi
 SIGMA_NAMES = ("xlink", "xlinkd", "xupp", "xupn", "xdownp", "xdownn", "xin", "xfb")
 SIGMA_DEVICES = tuple(f"{half}.{name}" for half in ("xp", "xn") for name in SIGMA_NAMES)
 
-MAKERS = {"loop": loop_runs, "fbloop": fbloop_runs, "hold": hold_runs, "idle": idle_runs, "recovery": recovery_runs, "step": step_runs,
-          "cut": cut_runs, "deadzone": deadzone_runs, "nodes": node_runs, "budget": budget_runs}
+MAKERS = {"loop": loop_runs, "fbloop": fbloop_runs, "hold": hold_runs, "idle": idle_runs, "recovery": recovery_runs,
+          "step": step_runs, "cut": cut_runs, "deadzone": deadzone_runs, "nodes": node_runs, "budget": budget_runs}
 
 
 def zero_runs(params):

@@ -88,7 +88,8 @@ class WorstTest(unittest.TestCase):
 
     def test_gap_of_the_two_benches_in_both_orders(self):
         for out, fb in ((47.0, 45.5), (45.5, 47.0)):
-            entries = {"loop_0.1_sink": {"pm_deg": out, "ugf_mhz": 1.0}, "loop_3.2_sink": {"pm_deg": 60.0, "ugf_mhz": 1.0},
+            entries = {"loop_0.1_sink": {"pm_deg": out, "ugf_mhz": 1.0},
+                       "loop_3.2_sink": {"pm_deg": 60.0, "ugf_mhz": 1.0},
                        "fbloop_0.1_sink": {"pm_deg": fb, "ugf_mhz": 1.0},
                        "fbloop_3.2_sink_phase1": {"pm_deg": 61.0, "ugf_mhz": 1.0}}
             row, failed, _ = run.summarize(self.case, "tt", entries)
@@ -242,8 +243,8 @@ class CaseTest(unittest.TestCase):
             self.assertEqual((point["gatechop"], point["inchop"], point["mr"]), (1, 1, 0.8), group)
         self.assertEqual(sorted(rows), sorted(run.SPLIT_GROUPS))
         # r_s = r_c / (n + 1): 4, 3, 4 and 5 kOhm
-        self.assertEqual([run.CASES[run.GROUPS_OF_CASES[g][0]]["rc"] / (run.CASES[run.GROUPS_OF_CASES[g][0]]["split"] + 1)
-                          for g in run.SPLIT_GROUPS[:4]], [4e3, 3e3, 4e3, 5e3])
+        points = [run.CASES[run.GROUPS_OF_CASES[group][0]] for group in run.SPLIT_GROUPS[:4]]
+        self.assertEqual([point["rc"] / (point["split"] + 1) for point in points], [4e3, 3e3, 4e3, 5e3])
 
     def test_reference_points_differ_only_in_the_input_chopper(self):
         references = run.GROUPS_OF_CASES["split_reference"]
