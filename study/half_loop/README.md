@@ -481,8 +481,8 @@ loop_check) at the six conditions of the main ladder, in both chop phases.
 Without the split both benches cut the same single loop, so the double injection gives the same loop
 gain at both points and the least margins agree to 1e-7 degrees. Both phases read the same margin
 at every level, load and condition. The input chopper costs the chosen point 0.4 to 0.8 degrees
-against the architecture's row of the chosen point without the split (45.1, 38.8, 32.7, 31.4, 30.9
-and 25 degrees), and 0.3 to 0.9 degrees on the split points below.
+against its table of `make ratio_1` (45.1, 38.8, 32.7, 31.4, 30.9 and 25 degrees, the architecture's
+row of the chosen point without the split), and 0.3 to 0.9 degrees on the split points below.
 
 ### Margins of the split points
 
