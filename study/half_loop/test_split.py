@@ -355,6 +355,20 @@ class KitTest(unittest.TestCase):
         self.assertLess(abs(margins["fbloop"] - margins["loop"]), 1.0)
         self.assertGreater(margins["loop"], 30.0)
 
+    def test_drop_across_r_c_against_the_small_stage_current(self):
+        # rc_mv is read as fb less out; at balance it is the small stage's net current times r_c, less the
+        # junction currents on fb, which the sources of the small stage do not carry
+        case = run.GROUPS_OF_CASES["split_4"][0]
+        for level in (0.1, 3.2):
+            files = case_files(case, "budget", level=level)
+            files["budget.sp"] = files["budget.sp"].replace(".endc", "let drop = v(fb)-v(out)\n"
+                                                            "let small = i(v.xb.xo.vsmallp)-i(v.xb.xo.vsmalln)\n"
+                                                            "wrdata drop.dat drop small\n.endc")
+            drop, small = simulate(files, "budget.sp", lambda folder: figures.read_table(
+                folder / "drop.dat", 4, "drop across r_c")[0, 1::2])
+            self.assertGreater(abs(drop), 20e-6, level)
+            self.assertAlmostEqual(drop / (small * 20e3), 1.0, delta=0.1, msg=level)
+
     def test_budget_counts_the_small_stage(self):
         case = run.GROUPS_OF_CASES["split_4"][0]
         files = case_files(case, "budget", level=1.65)

@@ -337,8 +337,9 @@ The figures that the two-stage preamp adds are read as follows.
   the turn-off.
 - inet_na is the net current of both stages into the line at the end of those runs (PMOS less NMOS,
   positive when sourced), judged by its largest magnitude. With the split, small_na is the small
-  stage's net current and rc_mv the drop across R_c (fb less out) at the same instant, which is
-  small_na times R_c.
+  stage's net current at its sources and rc_mv the drop across R_c (fb less out) at the same
+  instant. The drop also carries the junction currents on fb, so it differs from small_na times R_c
+  by 0.2 to 0.3 nA times R_c at 0.1 and 3.2 V (split_4 at tt and ss_hot).
 - The device window is referred to fb. The sweep holds out and raises in, and each side is read at
   the input offset where the device passes 100 nA, less the drop across R_c at that point (drop in
   deadzone.dat). Without the split the drop is zero.
