@@ -291,12 +291,16 @@ class CellTest(unittest.TestCase):
         self.assertIn("w={wn} l={lo} ng={fingers == 1 ? split : 1}", lines["xoutn"])
 
     def test_benches_count_both_stages(self):
-        for deck in ("tran.sp", "deadzone.sp"):
-            text = (run.HERE / deck).read_text()
-            self.assertIn("let ioutp = i(v.xb.xo.vsensep)+", text, deck)
-            self.assertIn("i(v.xb.xo.vsmallp)", text.replace("ismallp", "i(v.xb.xo.vsmallp)"), deck)
-            self.assertIn("i(v.xb.xo.vsmalln)", text.replace("ismalln", "i(v.xb.xo.vsmalln)"), deck)
-        self.assertIn("let ioutp = i(v.xb.xo.vsensep)+i(v.xb.xo.vsmallp)", (run.HERE / "budget.sp").read_text())
+        tran = (run.HERE / "tran.sp").read_text().splitlines()
+        for line in ("let ismallp = i(v.xb.xo.vsmallp)", "let ismalln = i(v.xb.xo.vsmalln)",
+                     "let ioutp = i(v.xb.xo.vsensep)+ismallp", "let ioutn = i(v.xb.xo.vsensen)+ismalln"):
+            self.assertIn(line, tran)
+        deadzone = (run.HERE / "deadzone.sp").read_text().splitlines()
+        for line in ("let ioutp = i(v.xb.xo.vsensep)+i(v.xb.xo.vsmallp)",
+                     "let ioutn = i(v.xb.xo.vsensen)+i(v.xb.xo.vsmalln)"):
+            self.assertIn(line, deadzone)
+        self.assertIn("let ioutp = i(v.xb.xo.vsensep)+i(v.xb.xo.vsmallp)",
+                      (run.HERE / "budget.sp").read_text().splitlines())
 
 
 def compres_resistance(kind, level, rc=20e3):

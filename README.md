@@ -23,7 +23,8 @@ matching coefficients, read by lib/sizer/tables.tcl and lib/sizer/matching.tcl, 
 doc/device_tables.md and doc/matching.md describe them. The structure study in study/half_loop
 fixes the loop structure that the engine will size, and doc/loop_structure.md gives its chosen
 point and the rules for the engine. The study also draws the output stage split into a small stage
-that drives the feedback node and a big stage that drives the line, with its own loop bench. Everything still missing is listed in signoff/pending.
+that drives the feedback node and a big stage that drives the line, with its own loop bench.
+Everything still missing is listed in signoff/pending.
 
 ## Tools
 

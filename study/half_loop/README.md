@@ -137,8 +137,8 @@ With gatechop = 1 each half draws the output chopper at the gates of its copies.
 line ca, and the link and the second rectifier copy from the line cb. Four transmission gates of
 0.5 / 0.5 um devices (xs1n to xs4p) connect ca to da and cb to db in phase 0, and ca to db and cb to
 da in phase 1. The diode devices xda and xdb then lie between the choppers and are drawn with
-mm_ok = 0. The buffer holds chop and chopb at the rails by two sources set by phase, and the input
-chopper is not drawn, so only phase 0 closes the loop with the right sense. With gatechop = 0 both
+mm_ok = 0. The buffer holds chop and chopb at the rails by two sources set by phase. Without the
+input chopper (inchop = 0) only phase 0 closes the loop with the right sense. With gatechop = 0 both
 lines are tied to the diode nodes by 0 V sources.
 
 Two options serve closed cases only. With stages = 3 the second pair drives diode loads in strong
