@@ -1,0 +1,13 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[spec]]
+name = "quiescent_current"
+figure = "quiescent.iq_ua"
+unit = "uA"
