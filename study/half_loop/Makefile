@@ -147,7 +147,7 @@ zero:
 kit: zero
 	$(RUN) prototype two_stage_kit --corners all --benches loop,hold,step,cut,deadzone --table two_stage_kit
 
-.PHONY: raw hand_two_stage
+.PHONY: raw hand_two_stage deadzone_reference crossing_check
 
 # the chosen point, the chopped point at m = 0.8
 CHOSEN := joined_ret2_wln3p5_cm0p4_rm600_kit1_m0p8_sp2_sn1p5_wleast0p3_rect0p75_chop1
@@ -160,6 +160,15 @@ raw:
 hand_two_stage:
 	python3 hand2.py $(CHOSEN) --level 0.1 --samples 40 --record ../../build/study/half_loop/tt/$(CHOSEN)/ratio_1_mismatch.json
 	python3 hand2.py $(CHOSEN) --level 3.2 --samples 40 --record ../../build/study/half_loop/tt/$(CHOSEN)/ratio_1_mismatch.json
+
+# the dead zone of the chosen point at the six conditions of the main ladder, the engine's side factors
+deadzone_reference:
+	$(RUN) $(CHOSEN) --corners corners,ff_cold_rwcs --benches deadzone --table deadzone_reference
+	python3 deadzone_reference.py $(CHOSEN) ../../tables/deadzone.csv
+
+# the crossing of the chosen point at its least margin on both ladders, which the engine's diode nodes must stay above
+crossing_check:
+	$(RUN) $(CHOSEN) --corners compact_tt,ff_cold_rwcs --benches loop --table crossing_check
 
 # the loop bench on the fb wire against the bench at out, on the chosen point with the input chopper drawn, at the six
 # conditions of the main ladder
