@@ -53,7 +53,7 @@ build/gds/%.gds: layout/pair.tcl lib/sizer/sizes.tcl $(SIZES) | kit
 
 # every table is made anew from the kit, one ngspice run and run folder each
 tables: | kit
-	$(MAKE) -B -j$(JOBS) $(DEVICE_TABLES) tables/matching.csv
+	$(MAKE) -B -j$(JOBS) $(DEVICE_TABLES) tables/matching.csv tables/width.csv.gz
 
 tables/sg13_hv_nmos_%.csv.gz: | kit
 	tclsh characterize/tables.tcl sg13_hv_nmos $* $@ build/characterize/sg13_hv_nmos_$*
@@ -63,6 +63,9 @@ tables/sg13_hv_pmos_%.csv.gz: | kit
 
 tables/matching.csv: | kit
 	tclsh characterize/matching.tcl $@
+
+tables/width.csv.gz: | kit
+	tclsh characterize/width.tcl $@
 
 table-accuracy: | kit
 	tclsh characterize/accuracy.tcl doc/table_accuracy.md

@@ -134,9 +134,19 @@ Both plots are made by `make table-plots` from the committed tables.
 
 ## Making the tables
 
-`make tables` makes all 14 tables and the matching table anew, one ngspice run and run folder for
-each, with JOBS runs at once (2 by default). It took 26 s of wall time and 32 s of CPU time with
-JOBS=4 on the build machine, most of it in the matching runs, which go one after the other.
+`make tables` makes all 14 tables, the matching table and the width table anew, one ngspice run and
+run folder for each, with JOBS runs at once (2 by default). It took 26 s of wall time and 32 s of
+CPU time with JOBS=4 on the build machine before the width table was added, most of it in the
+matching runs, which go one after the other. The width table alone takes 8 s.
+
+## Narrow fingers
+
+tables/width.csv.gz, which characterize/width.tcl writes, holds the gate voltage that a finger of
+0.3, 0.35, 0.4, 0.5, 0.7, 1 and 2 um needs against the 5 um finger of the tables for the same
+current density, at every length and corner of the tables, at three densities a decade from
+1 nA/um to 10 uA/um, with VSB = 0 and |VDS| = 1.1 V. The engine reads a narrow device through it
+(Sizing engine document, Device tables and narrow fingers).
 
 The tables do not hold junction capacitances, noise or the gate current, and the interpolation
-error was measured at tt only. The width effect was measured at L = 1 um and VDS = 1.1 V only.
+error was measured at tt only. The width effect of Accuracy of the device tables was measured at
+L = 1 um and VDS = 1.1 V only, and the width table holds VSB = 0 alone.
