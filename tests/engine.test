@@ -65,10 +65,12 @@ test engine-density-unreached {a density that the device cannot carry fails with
     set message
 } -match glob -result {device: sg13_hv_pmos at L=1 VSB=2.200 VDS=0.150 carries at most * A/um at tt, not 0.001}
 
-test engine-diode {a diode's drain sits at its gate} -body {
-    set vgs [device::diode sg13_hv_pmos tt 3.5 10 0.3e-6]
-    within [expr {3.5 * [dict get [device::at sg13_hv_pmos tt 10 0 $vgs $vgs] ID/W]}] 0.3e-6 1e-5
-} -result ok
+test engine-diode {a diode's drain sits at its gate, a 5 um finger on the table itself and a narrow one shifted} -body {
+    set wide [device::diode sg13_hv_pmos tt 5 10 0.3e-6]
+    set narrow [device::diode sg13_hv_pmos tt 3.5 10 0.3e-6]
+    list [within [expr {5 * [dict get [device::at sg13_hv_pmos tt 10 0 $wide $wide] ID/W]}] 0.3e-6 1e-5] \
+        [within [expr {3.5 * [dict get [device::point {device sg13_hv_pmos w 3.5 l 10 nf 1} tt 0 $narrow $narrow 0.3e-6] ID/W]}] 0.3e-6 1e-5]
+} -result {ok ok}
 
 # hand check: the drain-source voltage of the NMOS-input pair at 3.2 V against
 # vds_mv of make ratio_1 (study/half_loop, the chosen point's table in the
@@ -287,6 +289,48 @@ test engine-copy-devices {the chosen point's copies come out at the study's size
     list [dict get $p xdownp] [dict get $p xr1n] [dict get $p xboost1] [dict get $n xupn] [dict get $n xupp] [dict get $n xr1p] [dict size $n]
 } -result {{device sg13_hv_nmos w 0.32 l 10.0 nf 1} {device sg13_hv_nmos w 0.3 l 10.0 nf 1} {device sg13_hv_nmos w 0.48 l 10.0 nf 1} {device sg13_hv_pmos w 0.64 l 5.0 nf 1} {device sg13_hv_pmos w 1.0 l 5.0 nf 1} {device sg13_hv_pmos w 0.6 l 5.0 nf 1} 18}
 
+test engine-copy-ratio-unit {a one-to-one copy with its drain at its diode carries the unit's current} -body {
+    set vgs [device::diode sg13_hv_nmos tt 0.4 10 0.1e-6]
+    format %.4f [copies::current_ratio $chosen sg13_hv_nmos $tt 0.1e-6 1.0 $vgs 0.3]
+} -result 1.0000
+
+# second simulation: a 1/m PMOS copy of a 0.3 / 5 unit with its drain at a
+# resting gate, and an m NMOS copy of a 0.3 / 10 unit drawn longer, at m = 0.859
+# and 0.1 uA (tests/cases/engine/copy.sp), against the engine's current ratio
+# within 2 %; the drawn ratio alone is 5 % off for both
+test engine-copy-ratio-ngspice {the currents of narrow copies against a direct operating point} -setup {
+    set run [file join $work copy]
+    file mkdir $run
+    file copy -force [file join $root tests cases engine copy.sp] $run
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    set start [pwd]
+    cd $run
+    exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b copy.sp > copy.txt 2>@1
+    cd $start
+} -body {
+    set channel [open [file join $run copy.txt]]
+    set text [read $channel]
+    close $channel
+    regexp {i\(vgp\) = (\S+)} $text - pmos
+    regexp {i\(vgn\) = (\S+)} $text - nmos
+    set sizes [dict merge $chosen {m 0.859 copy_pmos {device sg13_hv_pmos w 0.3 l 5 nf 1} copy_nmos {device sg13_hv_nmos w 0.3 l 10 nf 1}}]
+    set p [copies::current_ratio $sizes sg13_hv_pmos $tt 0.1e-6 [expr {1 / 0.859}] [expr {3.3 - 2.83}] 0.3]
+    set n [copies::current_ratio $sizes sg13_hv_nmos $tt 0.1e-6 0.859 0.45 0.3]
+    set simulated_p [expr {abs($pmos) / (0.1e-6 / 0.859)}]
+    set simulated_n [expr {abs($nmos) / (0.1e-6 * 0.859)}]
+    list [within $p $simulated_p 0.02] [within $n $simulated_n 0.02] [expr {abs($simulated_p - 1) > 0.03}] [expr {abs($simulated_n - 1) > 0.03}]
+} -result {ok ok 1 1}
+
+test engine-ratio-correction {a side whose copies carry less than drawn asks for a higher m} -body {
+    set plain [lindex [window::ratio $toy_gains $toy_factors 1.8e-3] 0]
+    set gains $toy_gains
+    dict set gains b low k {lower 1.0 upper 0.95}
+    lassign [window::ratio $gains $toy_factors 1.8e-3] m worst
+    set at [window::sides $gains $toy_factors $m]
+    set below [window::sides $gains $toy_factors [expr {$m - 0.001}]]
+    list [expr {$m > $plain}] $worst [expr {[dict get $at b low upper] <= 1.8e-3}] [expr {[dict get $below b low upper] > 1.8e-3}]
+} -result {1 {b low upper} 1 1}
+
 test engine-copy-scaled {a copy below the least width grows in length instead} -body {
     list [copies::scaled {w 0.4 l 10} 0.8 0.3] [copies::scaled {w 0.3 l 10} 0.8 0.3] [copies::scaled {w 0.4 l 10} 1.25 0.3]
 } -result {{w 0.32000000000000006 l 10} {w 0.3 l 12.5} {w 0.5 l 10}}
@@ -411,6 +455,59 @@ test engine-size-file {the written sizes read back with every prediction} -body 
     list [expr {[dict get $back half_n load w] == [dict get $sizes half_n load w]}] [dict get $back m] \
         [expr {[llength [dict get $back predictions]] == [llength [report::rows $result]]}]
 } -result [list 1 [dict get $sizes m] 1]
+
+# the study's decks on the engine's own sizes (make engine_check in study/half_loop,
+# the case ENGINE of run.py): the sizes that run drew, then its drain-source
+# voltages (vds_p_mv at 0.1 V and vds_n_mv at 3.2 V), its device-window sides and
+# its raw offsets of 40 samples at tt
+set study_sizes {w1p 31.8 w1n 26.52 wlp 0.34 wln 2.64 w2p 2.39 w2n 6.52 wcp 0.3 wcn 0.3 mr 0.859}
+set study_headroom {tt {330 183} ss_hot {231 152} ff_cold {381 205} sf_hot {150 195} fs_cold {456 158} ff_cold_rwcs {411 225}}
+set study_sides {
+    tt {low {0.701 0.776} high {0.912 0.0412}} ss_hot {low {0.824 0.882} high {1.52 0.105}}
+    ff_cold {low {0.602 0.7} high {0.702 0.0514}} sf_hot {low {0.903 0.825} high {1.52 0.154}}
+    fs_cold {low {0.603 0.717} high {0.689 0.05}} ff_cold_rwcs {low {0.607 0.715} high {0.744 0.121}}
+}
+
+test engine-study-sizes {the engine's sizes are those that make engine_check drew} -body {
+    set drawn [list w1p [dict get $sizes half_p pair w] w1n [dict get $sizes half_n pair w] \
+        wlp [dict get $sizes half_p load w] wln [dict get $sizes half_n load w] \
+        w2p [dict get $sizes half_p second w] w2n [dict get $sizes half_n second w] \
+        wcp [dict get $sizes copy_pmos w] wcn [dict get $sizes copy_nmos w] mr [dict get $sizes m]]
+    lmap {key value} $drawn {expr {abs($value - [dict get $study_sizes $key]) < 1e-6 ? "ok" : "$key $value"}}
+} -result {ok ok ok ok ok ok ok ok ok}
+
+test engine-study-headroom {the engine's headroom against the decks on its sizes, to 10 mV} -body {
+    set result_list {}
+    dict for {condition pair} $study_headroom {
+        lassign $pair p n
+        set classes [dict get $result predictions gains $condition]
+        foreach figure [list [dict get $classes low p headroom] [dict get $classes high n headroom]] study [list $p $n] {
+            if {abs(1e3 * $figure - $study) > 10} {
+                lappend result_list "$condition [format %.0f [expr {1e3 * $figure}]] against $study"
+            }
+        }
+    }
+    set result_list
+} -result {}
+
+test engine-study-raw {the raw offsets of the engine's sizes against the decks' 40 samples at tt} -body {
+    list [within [dict get $result predictions raw tt p total] 1.58e-3 0.3] [within [dict get $result predictions raw tt n total] 1.5e-3 0.3]
+} -result {ok ok}
+
+foreach class {low high} {
+    test engine-study-sides-$class "the predicted sides where a half works alone ($class) against the decks on the engine's sizes, within 30 %" -body {
+        set misses {}
+        dict for {condition entry} $study_sides {
+            foreach side {lower upper} study [dict get $entry $class] {
+                set figure [expr {1e3 * [dict get $result predictions sides $condition $class $side]}]
+                if {[within $figure $study 0.3] ne "ok"} {
+                    lappend misses "$condition $side [format %.3g $figure] against $study"
+                }
+            }
+        }
+        set misses
+    } -result {}
+}
 
 test engine-garbled-table {a garbled device table stops the engine} -setup {
     set directory $tables::directory

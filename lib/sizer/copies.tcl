@@ -47,14 +47,80 @@ proc copies::scaled {unit ratio least} {
 # operating point of a unit as a diode at its branch current
 proc copies::unit_point {sizes type condition current} {
     set unit [dict get $sizes [unit_of $type]]
-    set vgs [device::diode $type [dict get $condition corner] [dict get $unit w] [dict get $unit l] $current]
-    return [front::point $type [dict get $condition corner] [dict get $unit w] [dict get $unit l] 0.0 $vgs $vgs $current]
+    set vgs [device::diode $type [dict get $condition corner] [dict get $unit w] [dict get $unit l] $current 0.0 [dict get $unit nf]]
+    return [device::point $unit [dict get $condition corner] 0.0 $vgs $vgs $current]
 }
 
 proc copies::device_sigma {point ratio least} {
     set unit [dict create w [dict get $point W] l [dict get $point L]]
     set copy [scaled $unit $ratio $least]
     return [device::current_sigma [dict get $point device] [dict get $copy w] [dict get $copy l] [dict get $point gm/ID]]
+}
+
+# the current of a copy of r times a unit against r times the unit's own, both
+# at the unit's diode voltage, the copy's drain at vds: narrow fingers and the
+# drain voltage move it off the drawn ratio
+proc copies::current_ratio {sizes type condition current ratio vds least} {
+    set corner [dict get $condition corner]
+    set unit [dict get $sizes [unit_of $type]]
+    set vgs [device::diode $type $corner [dict get $unit w] [dict get $unit l] $current 0.0 [dict get $unit nf]]
+    set copy [scaled $unit $ratio $least]
+    set drawn [expr {$ratio * $current}]
+    set flowing $drawn
+    for {set i 0} {$i < 12} {incr i} {
+        set shift [lindex [width::shift $type $corner [dict get $copy l] [front::finger $copy] [expr {$flowing / [dict get $copy w]}]] 0]
+        set next [expr {[dict get $copy w] * [dict get [device::at $type $corner [dict get $copy l] 0.0 $vds [expr {$vgs - $shift}]] ID/W]}]
+        if {abs($next - $flowing) < 1e-6 * $flowing} {
+            break
+        }
+        set flowing $next
+    }
+    return [expr {$flowing / $drawn}]
+}
+
+# k of each side of a half: its copies' currents against the drawn ratio m, with
+# the comparator copies' drains at the gates' rest and the link's at its diode
+proc copies::effective {sizes half condition current least} {
+    set supply [dict get $sizes supply]
+    set m [dict get $sizes m]
+    set type [front::input $half]
+    set other [device::other $type]
+    set n_rest [rest_headroom $sizes sg13_hv_nmos $condition]
+    set p_rest [rest_headroom $sizes sg13_hv_pmos $condition]
+    set unit [dict get $sizes [unit_of $other]]
+    set diode [device::diode $other [dict get $condition corner] [dict get $unit w] [dict get $unit l] $current 0.0 [dict get $unit nf]]
+    set link [current_ratio $sizes $type $condition $current 1.0 [expr {$supply - $diode}] $least]
+    if {$half eq "p"} {
+        set up_p [current_ratio $sizes $type $condition $current 1.0 $p_rest $least]
+        set up_n [current_ratio $sizes $type $condition $current 1.0 [expr {$supply - $n_rest}] $least]
+        set down_p [current_ratio $sizes $other $condition $current $m [expr {$supply - $p_rest}] $least]
+        set down_n [current_ratio $sizes $other $condition $current [expr {1.0 / $m}] $n_rest $least]
+        return [dict create upper [expr {$link * $down_p / $up_p}] lower [expr {$up_n / ($link * $down_n)}]]
+    }
+    set down_p [current_ratio $sizes $type $condition $current 1.0 [expr {$supply - $p_rest}] $least]
+    set down_n [current_ratio $sizes $type $condition $current 1.0 $n_rest $least]
+    set up_p [current_ratio $sizes $other $condition $current [expr {1.0 / $m}] $p_rest $least]
+    set up_n [current_ratio $sizes $other $condition $current $m [expr {$supply - $n_rest}] $least]
+    return [dict create upper [expr {$down_p / ($link * $up_p)}] lower [expr {$link * $up_n / $down_n}]]
+}
+
+# the gains with k of each side at every condition and level, the mean of both halves in the middle
+proc copies::corrections {sizes conditions currents gains least} {
+    foreach condition $conditions {
+        set name [dict get $condition name]
+        dict for {class entry} [dict get $gains $name] {
+            set halves [window::deciding $class]
+            set sums {lower 0.0 upper 0.0}
+            foreach half $halves {
+                set k [effective $sizes $half $condition [dict get $currents $name $half copy] $least]
+                foreach side {lower upper} {
+                    dict set sums $side [expr {[dict get $sums $side] + [dict get $k $side] / [llength $halves]}]
+                }
+            }
+            dict set gains $name $class k $sums
+        }
+    }
+    return $gains
 }
 
 # side sigma, window sigma and closure margin of one half at one condition and level
@@ -196,20 +262,23 @@ proc copies::asked {sizes conditions currents gains sides rules} {
         set low [lindex $lengths 0]
         set high [lindex $lengths end]
         set current [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents $nominal $half copy}]]
-        set holds [list apply {{sizes type conditions currents target length} {
+        # the pole does not depend on the width at a fixed density, so a unit
+        # narrower than the least width is read at the least width and its current grown with it
+        set holds [list apply {{sizes type conditions currents target least length} {
             set key [copies::unit_of $type]
             set density [lindex [copies::floor_density $sizes $type $conditions $currents $length] 0]
             set current [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents [dict get [bias::nominal $conditions] name] $half copy}]]
-            dict set sizes $key w [expr {$current / $density}]
+            set grow [expr {max(1.0, $least * $density / $current)}]
+            dict set sizes $key w [expr {$grow * $current / $density}]
             dict set sizes $key l $length
             foreach condition $conditions {
                 set branch [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents [dict get $condition name] $half copy}]]
-                if {[copies::pole $sizes $type $condition $branch] < $target} {
+                if {[copies::pole $sizes $type $condition [expr {$grow * $branch}]] < $target} {
                     return 0
                 }
             }
             return 1
-        }} $sizes $type $conditions $currents $target]
+        }} $sizes $type $conditions $currents $target [dict get $rules least_width]]
         if {![{*}$holds $low]} {
             lappend units [dict create type $type length {} width {}]
             continue
@@ -229,16 +298,29 @@ proc copies::asked {sizes conditions currents gains sides rules} {
     if {"" in [lmap unit $units {dict get $unit length}]} {
         return [dict create units $units factor {} worst {}]
     }
+    # both units carry the same branch current, so both grow by the larger need of the least width
+    set grow [::tcl::mathfunc::max 1.0 {*}[lmap unit $units {expr {[dict get $rules least_width] / [dict get $unit width]}}]]
     set trial $sizes
     foreach unit $units {
         set key [unit_of [dict get $unit type]]
-        dict set trial $key w [dict get $unit width]
+        dict set trial $key w [expr {$grow * [dict get $unit width]}]
         dict set trial $key l [dict get $unit length]
     }
-    lassign [shortfall [checks $trial $conditions $currents $gains $sides $rules] $rules] factor worst
+    set grown [scaled_currents $currents $grow]
+    lassign [shortfall [checks $trial $conditions $grown $gains $sides $rules] $rules] factor worst
     set factor [expr {max($factor, 1.0)}]
-    set units [lmap unit $units {dict set unit width [expr {[dict get $unit width] * $factor}]}]
-    return [dict create units $units factor $factor worst $worst]
+    set units [lmap unit $units {dict set unit width [expr {[dict get $unit width] * $grow * $factor}]}]
+    return [dict create units $units factor [expr {$grow * $factor}] worst $worst]
+}
+
+# the branch currents with every copy current grown by a factor
+proc copies::scaled_currents {currents factor} {
+    dict for {condition entry} $currents {
+        foreach half {p n} {
+            dict set currents $condition $half copy [expr {$factor * [dict get $entry $half copy]}]
+        }
+    }
+    return $currents
 }
 
 proc copies::with_units {sizes widths} {

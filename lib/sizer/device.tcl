@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] tables.tcl]
 source [file join [file dirname [file normalize [info script]]] matching.tcl]
+source [file join [file dirname [file normalize [info script]]] width.tcl]
 
 namespace eval device {
     variable tolerance 1e-7
@@ -16,8 +17,9 @@ proc device::at {device corner l vsb vds vgs} {
 }
 
 # the gate voltage that carries a current density, by Newton steps on ln(ID)
-# with gm/ID as the slope, kept inside a bracket that halves when a step leaves it
-proc device::gate_for_density {device corner l vsb vds density} {
+# with gm/ID as the slope, kept inside a bracket that halves when a step leaves
+# it, and shifted for a finger narrower than the table's
+proc device::gate_for_density {device corner l vsb vds density {finger 5.0}} {
     variable tolerance
     variable steps
     if {![tables::finite $density] || $density <= 0} {
@@ -43,7 +45,7 @@ proc device::gate_for_density {device corner l vsb vds density} {
             set next [expr {($low + $high) / 2.0}]
         }
         if {abs($next - $vgs) < $tolerance} {
-            return $next
+            return [expr {$next + [lindex [width::shift $device $corner $l $finger $density] 0]}]
         }
         set vgs $next
     }
@@ -51,12 +53,12 @@ proc device::gate_for_density {device corner l vsb vds density} {
 }
 
 # a diode-connected device from its rail: VDS equals VGS
-proc device::diode {device corner w l current {vsb 0.0}} {
+proc device::diode {device corner w l current {vsb 0.0} {nf 1}} {
     variable tolerance
     variable steps
     set vgs 0.8
     for {set i 0} {$i < $steps} {incr i} {
-        set next [gate_for_density $device $corner $l $vsb $vgs [expr {$current / $w}]]
+        set next [gate_for_density $device $corner $l $vsb $vgs [expr {$current / $w}] [expr {double($w) / $nf}]]
         if {abs($next - $vgs) < $tolerance} {
             return $next
         }
@@ -69,17 +71,18 @@ proc device::diode {device corner w l current {vsb 0.0}} {
 # and the body bias and drain voltage move with it, given as procedures of VGS.
 # The current rises with VGS, so the root is bracketed and found by the Illinois
 # form of regula falsi on ln(ID).
-proc device::follower {device corner l density body drain} {
+proc device::follower {device corner l density body drain {finger 5.0}} {
     variable tolerance
     variable steps
     set table [tables::table $device $corner]
     set least [lindex [dict get $table VDS] 0]
-    set error [list apply {{table l least density body drain vgs} {
+    set shift [lindex [width::shift $device $corner $l $finger $density] 0]
+    set error [list apply {{table l least density body drain shift vgs} {
         set vsb [expr {max([{*}$body $vgs], 0.0)}]
         set vds [expr {max([{*}$drain $vgs], $least)}]
-        set vgs [expr {min($vgs, $tables::supply - $vsb)}]
+        set vgs [expr {min($vgs - $shift, $tables::supply - $vsb)}]
         expr {log([lindex [tables::interpolate $table $l $vsb $vds $vgs] 0] / $density)}
-    }} $table $l $least $density $body $drain]
+    }} $table $l $least $density $body $drain $shift]
     set deepest [lindex [dict get $table VSB] end]
     set feasible {}
     foreach vgs [lrange [dict get $table VGS] 1 end] {
@@ -133,6 +136,24 @@ proc device::follower {device corner l density body drain} {
         }
     }
     fail "$device follower at $corner does not settle within $steps steps"
+}
+
+# the operating point of a device of the sizes at a bias and current: the
+# table read where the 5 um finger carries the same density, and gm/ID through
+# the slope of the shift along ln(ID/W)
+proc device::point {entry corner vsb vds vgs current} {
+    set device [dict get $entry device]
+    set w [dict get $entry w]
+    set l [dict get $entry l]
+    set finger [expr {double($w) / [dict get $entry nf]}]
+    lassign [width::shift $device $corner $l $finger [expr {$current / $w}]] shift slope
+    set result [at $device $corner $l $vsb $vds [expr {$vgs - $shift}]]
+    dict set result VGS $vgs
+    dict set result gm/ID [expr {1.0 / (1.0 / [dict get $result gm/ID] + $slope)}]
+    dict set result device $device
+    dict set result W $w
+    dict set result ID $current
+    return $result
 }
 
 # the width at which a device reaches a gm/ID at its bias

@@ -116,16 +116,19 @@ proc engine::ratios {sizes} {
 proc engine::factors {conditions levels} {
     variable reference
     variable deadzone
+    variable rules
     set sizes [read_sizes $reference]
     set currents [bias::branches [dict get $sizes bias] [ratios $sizes] $conditions]
-    set gains [window::gains $sizes $conditions $currents $levels]
+    set gains [copies::corrections $sizes $conditions $currents [window::gains $sizes $conditions $currents $levels] \
+        [dict get $rules least_width]]
     return [dict create sizes $sizes currents $currents gains $gains \
         factors [window::factors $gains [window::read_deadzone $deadzone] [dict get $sizes m]]]
 }
 
 # every figure of the preamp at its sizes
 proc engine::predict {sizes conditions currents levels factors spec rules} {
-    set gains [window::gains $sizes $conditions $currents $levels]
+    set gains [copies::corrections $sizes $conditions $currents [window::gains $sizes $conditions $currents $levels] \
+        [dict get $rules least_width]]
     set m [dict get $sizes m]
     set sides [window::sides $gains $factors $m]
     set checks [copies::checks $sizes $conditions $currents $gains $sides $rules]
@@ -164,7 +167,8 @@ proc engine::size {spec} {
             dict set sizes half_$half [front::size_half $sizes $half $conditions $currents $rules]
             dict set sizes half_$half second [window::size_second $sizes $half $conditions $currents $rules]
         }
-        set gains [window::gains $sizes $conditions $currents $levels]
+        set gains [copies::corrections $sizes $conditions $currents [window::gains $sizes $conditions $currents $levels] \
+            [dict get $rules least_width]]
         lassign [window::ratio $gains [dict get $reference factors] [dict get $rules side]] m ratio_worst
         dict set sizes m $m
         set sides [window::sides $gains [dict get $reference factors] $m]

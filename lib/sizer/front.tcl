@@ -28,20 +28,17 @@ proc front::level {half supply u} {
     return [expr {[input $half] eq "sg13_hv_nmos" ? $u : $supply - $u}]
 }
 
-proc front::point {device corner w l vsb vds vgs current} {
-    set result [device::at $device $corner $l $vsb $vds $vgs]
-    dict set result device $device
-    dict set result W $w
-    dict set result ID $current
-    return $result
+# a device's own finger width, which sets its shift from the tables
+proc front::finger {entry} {
+    return [expr {double([dict get $entry w]) / [dict get $entry nf]}]
 }
 
 # the pair's source sits VGS below the input, with the bulk at the rail, and its
 # drain on the line
-proc front::pair_gate {device corner l density u line} {
-    return [device::follower $device $corner $l $density \
+proc front::pair_gate {entry corner current u line} {
+    return [device::follower [dict get $entry device] $corner [dict get $entry l] [expr {$current / [dict get $entry w]}] \
         [list apply {{u vgs} {expr {$u - $vgs}}} $u] \
-        [list apply {{u line vgs} {expr {$line - $u + $vgs}}} $u $line]]
+        [list apply {{u line vgs} {expr {$line - $u + $vgs}}} $u $line] [finger $entry]]
 }
 
 # the operating point of one half at a level: both pairs, the line loads and the
@@ -57,27 +54,27 @@ proc front::operate {sizes half condition currents level} {
     set u [own $half $supply $level]
 
     dict with entry {}
-    set vload [device::diode $other $corner [dict get $load w] [dict get $load l] $i1]
+    set vload [device::diode $other $corner [dict get $load w] [dict get $load l] $i1 0.0 [dict get $load nf]]
     set line [expr {$supply - $vload}]
-    if {[catch {pair_gate $type $corner [dict get $pair l] [expr {$i1 / [dict get $pair w]}] $u $line} solved]} {
+    if {[catch {pair_gate $pair $corner $i1 $u $line} solved]} {
         fail "the [string toupper $half]MOS-input pair has no operating point at [format %.3g $level] V at [dict get $condition name] ($solved)"
     }
     lassign $solved vgs1 vsb1 vds1
 
     set unit [dict get $sizes copy_[string range $type end-3 end]]
-    set vdiode [device::diode $type $corner [dict get $unit w] [dict get $unit l] $i2]
+    set vdiode [device::diode $type $corner [dict get $unit w] [dict get $unit l] $i2 0.0 [dict get $unit nf]]
     if {[catch {device::follower $other $corner [dict get $second l] [expr {$i2 / [dict get $second w]}] \
             [list apply {{line supply vgs} {expr {$supply - $line - $vgs}}} $line $supply] \
-            [list apply {{line diode vgs} {expr {$line + $vgs - $diode}}} $line $vdiode]} solved]} {
+            [list apply {{line diode vgs} {expr {$line + $vgs - $diode}}} $line $vdiode] [finger $second]} solved]} {
         fail "the second pair of the [string toupper $half]MOS-input half has no operating point at [format %.3g $level] V at [dict get $condition name] ($solved)"
     }
     lassign $solved vgs2 vsb2 vds2
 
     set points [dict create \
-        pair [point $type $corner [dict get $pair w] [dict get $pair l] $vsb1 $vds1 $vgs1 $i1] \
-        load [point $other $corner [dict get $load w] [dict get $load l] 0.0 $vload $vload $i1] \
-        second [point $other $corner [dict get $second w] [dict get $second l] $vsb2 $vds2 $vgs2 $i2] \
-        diode [point $type $corner [dict get $unit w] [dict get $unit l] 0.0 $vdiode $vdiode $i2]]
+        pair [device::point $pair $corner $vsb1 $vds1 $vgs1 $i1] \
+        load [device::point $load $corner 0.0 $vload $vload $i1] \
+        second [device::point $second $corner $vsb2 $vds2 $vgs2 $i2] \
+        diode [device::point $unit $corner 0.0 $vdiode $vdiode $i2]]
     set gain [expr {[dict get $points pair gm/ID] * [dict get $points second gm/ID] / [dict get $points load gm/ID]}]
     return [dict create level $level condition [dict get $condition name] points $points gain $gain \
         headroom $vds1 line [level $half $supply $line] source [level $half $supply [expr {$u - $vgs1}]]]
@@ -113,18 +110,18 @@ proc front::fade {sizes half condition currents} {
     set entry [dict get $sizes half_$half]
     set tail [dict get $entry tail]
     set i1 [dict get $currents [dict get $condition name] $half pair]
-    set vgs [device::diode $type $corner [dict get $tail w] [dict get $tail l] [expr {2.0 * $i1}]]
+    set vgs [device::diode $type $corner [dict get $tail w] [dict get $tail l] [expr {2.0 * $i1}] 0.0 [dict get $tail nf]]
     set saturation 0.1
+    set least [lindex [dict get [tables::table $type $corner] VDS] 0]
     for {set i 0} {$i < 8} {incr i} {
-        set least [lindex [dict get [tables::table $type $corner] VDS] 0]
-        set saturation [dict get [device::at $type $corner [dict get $tail l] 0.0 [expr {max($saturation, $least)}] $vgs] VDSsat]
+        set saturation [dict get [device::point $tail $corner 0.0 [expr {max($saturation, $least)}] $vgs [expr {2.0 * $i1}]] VDSsat]
     }
     set other [device::other $type]
     set load [dict get $entry load]
     set pair [dict get $entry pair]
-    set line [expr {$supply - [device::diode $other $corner [dict get $load w] [dict get $load l] $i1]}]
+    set line [expr {$supply - [device::diode $other $corner [dict get $load w] [dict get $load l] $i1 0.0 [dict get $load nf]]}]
     set vds [expr {$line - $saturation}]
-    set vgs1 [device::gate_for_density $type $corner [dict get $pair l] $saturation $vds [expr {$i1 / [dict get $pair w]}]]
+    set vgs1 [device::gate_for_density $type $corner [dict get $pair l] $saturation $vds [expr {$i1 / [dict get $pair w]}] [finger $pair]]
     return [dict create level [level $half $supply [expr {$saturation + $vgs1}]] saturation $saturation]
 }
 
@@ -169,10 +166,20 @@ proc front::size_half {sizes half conditions currents rules} {
         set corner [dict get $condition corner]
         set current [dict get $currents [dict get $condition name] $half pair]
         lassign [device::follower $type $corner $l1 [expr {$current / [dict get $pair w]}] \
-            [list apply {{u vgs} {expr {$u - $vgs}}} $u] [list apply {{h vgs} {set h}} $headroom]] vgs1
+            [list apply {{u vgs} {expr {$u - $vgs}}} $u] [list apply {{h vgs} {set h}} $headroom] [finger $pair]] vgs1
         set vload [expr {$supply - $u + $vgs1 - $headroom}]
-        set density [dict get [device::at $other $corner [dict get $load l] 0.0 $vload $vload] ID/W]
-        set width [expr {$current / $density}]
+
+        # a narrow load needs more gate voltage than the table's finger, and its shift moves with its width
+        set shift 0.0
+        for {set i 0} {$i < 8} {incr i} {
+            set density [dict get [device::at $other $corner [dict get $load l] 0.0 $vload [expr {$vload - $shift}]] ID/W]
+            set width [expr {$current / $density}]
+            set next [lindex [width::shift $other $corner [dict get $load l] [expr {max($width, [dict get $rules least_width])}] $density] 0]
+            if {abs($next - $shift) < 1e-5} {
+                break
+            }
+            set shift $next
+        }
         if {$width > $widest} {
             set widest $width
             set worst [dict get $condition name]

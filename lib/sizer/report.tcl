@@ -101,7 +101,7 @@ proc report::table {header lines} {
 
 proc report::device_text {entry} {
     set nf [dict get $entry nf]
-    set text "[dict get $entry device] [number [dict get $entry w]] / [number [dict get $entry l]]"
+    set text "[dict get $entry device] [format %.4g [dict get $entry w]] / [format %.4g [dict get $entry l]]"
     if {$nf > 1} {
         append text ", $nf fingers"
     }
@@ -276,7 +276,7 @@ proc report::rule {result half part} {
             if {$rule eq "headroom"} {
                 return "lowest gm/ID that leaves the pair 0.15 V at $condition"
             }
-            return "held at the least width; the headroom rule asks for less"
+            return "held at the least width; the headroom would allow a narrower one"
         }
         m {return "widest window whose largest side stays within the side share"}
         copy_pmos - copy_nmos {

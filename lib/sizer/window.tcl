@@ -113,8 +113,18 @@ proc window::one_sided {m gain} {
     return [expr {2.0 * (1.0 - $m) / ((1.0 + $m) * $gain)}]
 }
 
-# the factor of each side against 2 (1 - m) / ((1 + m) G), from the reference
-# point's simulated dead zone and the engine's own gain of that point
+# each side's comparator holds the ratio m between its copies, made up by the
+# copies' own currents into k, which the engine reads from the copies' widths,
+# lengths and drain voltages (1 where a gain entry holds none)
+proc window::correction {entry side} {
+    if {[dict exists $entry k $side]} {
+        return [dict get $entry k $side]
+    }
+    return 1.0
+}
+
+# the factor of each side against 2 (1 - m k) / ((1 + m k) G), from the reference
+# point's simulated dead zone and the engine's own gain and k of that point
 proc window::factors {reference_gains deadzone m} {
     set result [dict create]
     dict for {condition classes} $reference_gains {
@@ -125,8 +135,8 @@ proc window::factors {reference_gains deadzone m} {
             if {![dict exists $deadzone $condition $class]} {
                 fail "the reference dead zone has no level $class at $condition"
             }
-            set unit [one_sided $m [dict get $entry gain]]
             foreach side {lower upper} {
+                set unit [one_sided [expr {$m * [correction $entry $side]}] [dict get $entry gain]]
                 dict set result $condition $class $side [expr {[dict get $deadzone $condition $class $side] / $unit}]
             }
         }
@@ -138,8 +148,8 @@ proc window::sides {gains factors m} {
     set result [dict create]
     dict for {condition classes} $gains {
         dict for {class entry} $classes {
-            set unit [one_sided $m [dict get $entry gain]]
             foreach side {lower upper} {
+                set unit [one_sided [expr {$m * [correction $entry $side]}] [dict get $entry gain]]
                 dict set result $condition $class $side [expr {[dict get $factors $condition $class $side] * $unit}]
             }
         }
@@ -156,7 +166,7 @@ proc window::ratio {gains factors budget} {
         dict for {class entry} $classes {
             foreach side {lower upper} {
                 set x [expr {$budget * [dict get $entry gain] / (2.0 * [dict get $factors $condition $class $side])}]
-                set least [expr {(1.0 - $x) / (1.0 + $x)}]
+                set least [expr {(1.0 - $x) / ((1.0 + $x) * [correction $entry $side])}]
                 if {$least > $m} {
                     set m $least
                     set worst [list $condition $class $side]
