@@ -11,7 +11,7 @@ RUN := python3 run.py --jobs $(JOBS)
 all: test run study
 
 test:
-	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot test_two_stage test_hand2 test_split
+	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot test_two_stage test_hand2 test_split test_deadzone_reference
 
 # the study of the first cut, at tt
 run:
@@ -147,7 +147,7 @@ zero:
 kit: zero
 	$(RUN) prototype two_stage_kit --corners all --benches loop,hold,step,cut,deadzone --table two_stage_kit
 
-.PHONY: raw hand_two_stage deadzone_reference crossing_check
+.PHONY: raw hand_two_stage deadzone_reference crossing_check engine_check
 
 # the chosen point, the chopped point at m = 0.8
 CHOSEN := joined_ret2_wln3p5_cm0p4_rm600_kit1_m0p8_sp2_sn1p5_wleast0p3_rect0p75_chop1
@@ -169,6 +169,14 @@ deadzone_reference:
 # the crossing of the chosen point at its least margin on both ladders, which the engine's diode nodes must stay above
 crossing_check:
 	$(RUN) $(CHOSEN) --corners compact_tt,ff_cold_rwcs --benches loop --table crossing_check
+
+# the preamp that the engine sizes for column_buffer on the chosen point's clamps, gate return and output stage:
+# headroom and dead zone at the six conditions of the main ladder, and the raw offset of each half at tt
+ENGINE := joined_ret2_wln2p64_cm0p4_rm600_kit1_m0p859_sp2_sn1p5_wleast0p3_rect0p75_wlp0p34_chop1_wcp0p3_wcn0p3_w2n6p52_w2p2p39_w1p31p8_w1n26p52
+
+engine_check:
+	$(RUN) engine_check --corners corners,ff_cold_rwcs --benches deadzone,budget --table engine_check
+	python3 raw.py $(ENGINE) --samples 40 --jobs $(JOBS)
 
 # the loop bench on the fb wire against the bench at out, on the chosen point with the input chopper drawn, at the six
 # conditions of the main ladder

@@ -121,10 +121,10 @@ xfloorb lb nref vss vss sg13_hv_nmos w={fl*5u} l=20u ng=1 mm_ok=0
 
 * pmos-input half of the two-stage preamp: diode line loads in strong inversion, a second pair in weak
 * inversion with an adaptive tail, and the comparator copies on its diode nodes da and db
-.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb da db u1 u2 params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0 base=1
+.subckt ptwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb da db u1 u2 params: wl=0.5u ll=10u w2=4u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0 base=1 w1=24u
 xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3
-xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
-xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4 mm_ok=0
+xin la in tail vdd sg13_hv_pmos w={w1} l=1u ng=4 mm_ok=0
+xfb lb fb tail vdd sg13_hv_pmos w={w1} l=1u ng=4 mm_ok=0
 xloada la la vss vss sg13_hv_nmos w={wl} l={ll} ng=1 mm_ok=0
 xloadb lb lb vss vss sg13_hv_nmos w={wl} l={ll} ng=1 mm_ok=0
 .if (stages == 2)
@@ -177,7 +177,7 @@ xs4p cb chopb da vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 * link from db and the down copies, m to gp and 1/m to gn
 xlink dn cb vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
 xdn dn dn vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
-xdownp gp dn vss vss sg13_hv_nmos w={mr*wcn} l={lcn} ng=1
+xdownp gp dn vss vss sg13_hv_nmos w={mr*wcn < wleast ? wcn : mr*wcn} l={mr*wcn < wleast ? lcn/mr : lcn} ng=1
 xdownn gn dn vss vss sg13_hv_nmos w={wcn/mr} l={lcn} ng=1
 
 * rectifiers: u1 carries the excess of da over db, u2 that of db over da, both copied into the tail
@@ -209,10 +209,10 @@ xhold hold nref vss vss sg13_hv_nmos w={rethold*0.25u} l=1u ng=1
 .ends
 
 * nmos-input half of the two-stage preamp, the mirror image of ptwo
-.subckt ntwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0 base=1
+.subckt ntwo in fb gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb params: wl=2.5u ll=10u w2=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u mr=0.85 rect=0.5 boost=1.2 tail2=0 share=0 ret=0 rethold=2 wleast=0 stages=2 tailm=1 wm=0.5u lm=10u w3=4u gatechop=0 base=1 w1=28u
 xtail tail nref vss vss sg13_hv_nmos w=3u l=4u ng=3
-xin la in tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
-xfb lb fb tail vss sg13_hv_nmos w=28u l=2u ng=4 mm_ok=0
+xin la in tail vss sg13_hv_nmos w={w1} l=2u ng=4 mm_ok=0
+xfb lb fb tail vss sg13_hv_nmos w={w1} l=2u ng=4 mm_ok=0
 xloada la la vdd vdd sg13_hv_pmos w={wl} l={ll} ng=1 mm_ok=0
 xloadb lb lb vdd vdd sg13_hv_pmos w={wl} l={ll} ng=1 mm_ok=0
 .if (stages == 2)
@@ -263,7 +263,7 @@ xs4p cb chopb da vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 * link from db and the up copies, m to gn and 1/m to gp
 xlink dp cb vss vss sg13_hv_nmos w={wcn} l={lcn} ng=1
 xdp dp dp vdd vdd sg13_hv_pmos w={wcp} l={lcp} ng=1
-xupn gn dp vdd vdd sg13_hv_pmos w={mr*wcp} l={lcp} ng=1
+xupn gn dp vdd vdd sg13_hv_pmos w={mr*wcp < wleast ? wcp : mr*wcp} l={mr*wcp < wleast ? lcp/mr : lcp} ng=1
 xupp gp dp vdd vdd sg13_hv_pmos w={wcp/mr} l={lcp} ng=1
 
 * rectifiers
@@ -536,7 +536,7 @@ xdiodenn nsensen nsensen vss vss sg13_hv_nmos w=1u l=1u ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb sdrv drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1 onecopy=0 split=0 rc=4k rckind=0 ilimit=0 inchop=0 fingers=1
+.subckt buffer in fb sdrv drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1 onecopy=0 split=0 rc=4k rckind=0 ilimit=0 inchop=0 fingers=1 w1p=24u w1n=28u
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * the chop phase of the study is fixed, so its two logic inputs are held at the rails
@@ -567,9 +567,9 @@ xi3p ia chopb fb vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 xi4n ib chop in vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 xi4p ib chopb in vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 .endif
-xp ia ib gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb sda sdb su1 su2 ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} stages={stages} tailm={tailm} wm={wmp} lm={lm} w3={w3p} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+xp ia ib gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb sda sdb su1 su2 ptwo wl={wlp} ll={ll} w2={w2p} l2={l2} stages={stages} tailm={tailm} wm={wmp} lm={lm} w3={w3p} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast} w1={w1p}
 .if (onecopy == 0)
-xn ia ib gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ntwo wl={wln} ll={ll} w2={w2n} l2={l2} stages={stages} tailm={tailm} wm={wmn} lm={lm} w3={w3n} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast}
+xn ia ib gp gn vdd vss bias nref rup rdn psense psensep nsense nsensen chop chopb ntwo wl={wln} ll={ll} w2={w2n} l2={l2} stages={stages} tailm={tailm} wm={wmn} lm={lm} w3={w3n} gatechop={gatechop} base={base} wcp={wcp} lcp={lcp} wcn={wcn} lcn={lcn} mr={mr} rect={rect} boost={boost} tail2={tail2} share={share} ret={ret} rethold={rethold} wleast={wleast} w1={w1n}
 .else
 xn ia ib sda sdb su1 su2 vdd vss bias nref psense nsensen nshared wl={wln} ll={ll} w2={w2n} l2={l2} wcn={wcn} lcn={lcn} boost={boost} tail2={tail2} ret={ret} rethold={rethold}
 .endif

@@ -24,8 +24,8 @@ vdb db 0 {vdb}
 
 .if (level < 1.65)
 xtail tail bias vdd vdd sg13_hv_pmos w=6u l=4u ng=3 mm_ok=0
-xin la in tail vdd sg13_hv_pmos w=24u l=1u ng=4
-xfb lb fb tail vdd sg13_hv_pmos w=24u l=1u ng=4
+xin la in tail vdd sg13_hv_pmos w={w1p} l=1u ng=4
+xfb lb fb tail vdd sg13_hv_pmos w={w1p} l=1u ng=4
 xloada la la 0 0 sg13_hv_nmos w={wlp} l={ll} ng=1
 xloadb lb lb 0 0 sg13_hv_nmos w={wlp} l={ll} ng=1
 xsa da la t2 0 sg13_hv_nmos w={w2p} l={l2} ng=1
@@ -38,8 +38,8 @@ xtail2b t2 lb 0 0 sg13_hv_nmos w={tail2*wlp < wleast ? wlp : tail2*wlp} l={tail2
 .endif
 .else
 xtail tail nref 0 0 sg13_hv_nmos w=3u l=4u ng=3 mm_ok=0
-xin la in tail 0 sg13_hv_nmos w=28u l=2u ng=4
-xfb lb fb tail 0 sg13_hv_nmos w=28u l=2u ng=4
+xin la in tail 0 sg13_hv_nmos w={w1n} l=2u ng=4
+xfb lb fb tail 0 sg13_hv_nmos w={w1n} l=2u ng=4
 xloada la la vdd vdd sg13_hv_pmos w={wln} l={ll} ng=1
 xloadb lb lb vdd vdd sg13_hv_pmos w={wln} l={ll} ng=1
 xsa da la t2 vdd sg13_hv_pmos w={w2n} l={l2} ng=1

@@ -44,7 +44,7 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "retsense": 10e-6, "retlevel": 0.35, "scaled": 0, "cut": 1, "wleast": 0,
         "stages": 2, "tailm": 1, "wmp": 0.5e-6, "wmn": 0.5e-6, "lm": 10e-6, "w3p": 4e-6, "w3n": 8e-6, "gatechop": 0,
         "phase": 0, "base": 1, "onecopy": 0, "split": 0, "rc": 4e3, "rckind": 0, "ilimit": 0, "inchop": 0, "fingers": 1,
-        "limitfixed": 0}
+        "limitfixed": 0, "w1p": 24e-6, "w1n": 28e-6}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -335,7 +335,8 @@ JOINED_KEYS = (("ret", "ret", 1), ("retcopy", "copy", 1), ("wln", "wln", 1e6), (
                ("gatechop", "chop", 1), ("wcp", "wcp", 1e6), ("lcp", "lcp", 1e6), ("wcn", "wcn", 1e6),
                ("lcn", "lcn", 1e6), ("base", "base", 1), ("onecopy", "one", 1), ("w2n", "w2n", 1e6),
                ("inchop", "inchop", 1), ("split", "split", 1), ("rc", "rc", 1e-3), ("rckind", "rckind", 1),
-               ("ilimit", "limit", 1e6), ("fingers", "fingers", 1), ("limitfixed", "fixed", 1))
+               ("ilimit", "limit", 1e6), ("fingers", "fingers", 1), ("limitfixed", "fixed", 1), ("w2p", "w2p", 1e6),
+               ("w1p", "w1p", 1e6), ("w1n", "w1n", 1e6))
 
 
 def joined(group, **change):
@@ -436,6 +437,11 @@ for group in SPLIT_GROUPS[:4]:
 
 # and the n = 3 point with its limit held at 2 uA at every condition, as the ideal reference of those runs held it
 moved("split_onefinger", GROUPS_OF_CASES["split_4"][0], inchop=0, fingers=0, limitfixed=1)
+
+# the preamp that the engine sizes for column_buffer (bin/aracbs size specs/column_buffer.tcl) on the chosen point's
+# clamps, gate return and output stage, for the engine's headroom, window and raw offset against the decks
+ENGINE = moved("engine_check", CHOSEN, w1p=31.8e-6, w1n=26.52e-6, wlp=0.34e-6, wln=2.64e-6, w2p=2.39e-6, w2n=6.52e-6,
+               wcp=0.3e-6, wcn=0.3e-6, mr=0.859)
 
 # the points of the structure study run under mismatch
 GROUPS_OF_CASES["mismatch"] = [

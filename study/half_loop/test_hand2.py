@@ -174,7 +174,7 @@ class RawDeckTest(unittest.TestCase):
             lines = cell_lines(cell, subckt)
             for name in (*raw.FRONT, "xtail", "xtail2", "xtail2a", "xtail2b"):
                 line = lines[name]
-                expected = re.sub(r"\b(wl|w2)\b", rf"\g<1>{suffix}", line.replace(" vss", " 0"))
+                expected = re.sub(r"\b(wl|w2|w1)\b", rf"\g<1>{suffix}", line.replace(" vss", " 0"))
                 if name in raw.FRONT:
                     self.assertEqual(drawn[name], expected.replace(" mm_ok=0", ""), name)
                 else:

@@ -68,14 +68,15 @@ The first pair, the line loads and the second pair have mm_ok = 0, because in th
 between the choppers, which cancel their offset. So do the diode devices with gatechop = 1 and the
 middle loads and third pair with stages = 3. The other devices keep the kit's mismatch.
 
-The prototype draws the rectifier copies xr1n and xr2n (0.2 um), xrup and xcopyu2 (0.1 um) of
-ptwo, xdiodeu2 and xrup (0.2 um) of ntwo, xsensen of holdsense (0.16 um) and xsink and xsource of
-clamps (0.1 and 0.2 um) below the kit's least width of 0.3 um (nmosHV_minW, pmosHV_minW). With
-wleast = 0.3 um the copies below that width take the width and length of the diode they copy, and
-the hold-sense replica takes 0.3 um with its level current scaled to match. With rect = 0.75 the
-rectifier copies are 0.6 / 5 against 0.3 / 10. test_two_stage.py lists the devices narrower than
-0.3 um in the netlists of the prototype and of the start point of the moves, and expects none in
-the start point.
+The prototype draws the rectifier copies xr1n and xr2n (0.2 um), xrup and xcopyu2 (0.1 um) of ptwo,
+xdiodeu2 and xrup (0.2 um) of ntwo, xsensen of holdsense (0.16 um) and xsink and xsource of clamps
+(0.1 and 0.2 um) below the kit's least width of 0.3 um (nmosHV_minW, pmosHV_minW). With wleast = 0.3
+um the rectifier copies below that width, and the copies at m (xdownp of ptwo, xupn of ntwo), which
+only the engine's sizes take below it, take the width of the diode they copy and its length over
+their ratio. The other copies below it take the diode's own width and length, and the hold-sense
+replica takes 0.3 um with its level current scaled to match. With rect = 0.75 the rectifier copies
+are 0.6 / 5 against 0.3 / 10. test_two_stage.py lists the devices narrower than 0.3 um in the
+netlists of the prototype and of the start point of the moves, and expects none in the start point.
 
 The NMOS-input half is the mirror image of ptwo, with each device type swapped. Its tail is 3 / 4
 with 3 fingers on nref, its pair 28 / 2 with 4 fingers (bulk at vss), its line loads 2.5 / 10 and
@@ -252,6 +253,7 @@ run.py over BASE).
 | scaled | 1 scales the bias source with the condition (next section) | 1 |
 | mr | ratio m of the comparator copies, m to gp and 1/m to gn in the PMOS-input half and the reverse in the NMOS-input half | 0.85 |
 | wp, wn | widths of the output PMOS and NMOS, which also size the clamp replicas and the hold-sense replicas | 8 um, 3.2 um |
+| w1p, w1n | total widths of the first pairs of the PMOS-input and NMOS-input halves | 24 um, 28 um |
 | cut | the output PMOS alone is drawn wp / cut wide (10 in the cut bench) | 1 |
 | wleast | least device width of the rectifier, return and hold-sense copies, and of the tail2 copies of the PMOS-input half (0 keeps the drawn sizes) | 0 |
 | base | width of the base tail xtail2 against its drawn 1 um (NMOS) or 2 um (PMOS), so the base current in multiples of the bias | 1 |
@@ -634,9 +636,11 @@ G is 143 /V at both trips at 0.1 V and 96.6 and 96.7 /V at 3.2 V, where the NMOS
 near its headroom and its copies are NMOS of 4 um2. The lower side belongs to comparator N and the
 upper side to comparator P at both levels. The agreement limit is a factor of 1.5 either way, past
 which hand2.py returns a failure. The closure margin uses the nominal window, where the samples give
-their mean window. The same script read 0.86 to 1.15 on the chopped point at m = 0.85 against
-`make chop_1_mismatch`, and 0.83 to 1.28 on the start point (diode devices counted outside the
-choppers) against `make two_stage_mismatch`.
+their mean window. Rerun on the present cell, the tt samples of `make ratio_1_mismatch` read 0.337
+and 0.342 mV at 0.1 V, 0.56 and 0.588 mV at 3.2 V and a closure margin of 9.12 and 4.83. They
+differ from the run tabled here, and the cause was not traced. The same script read 0.86 to 1.15
+on the chopped point at m = 0.85 against `make chop_1_mismatch`, and 0.83 to 1.28 on the start
+point (diode devices counted outside the choppers) against `make two_stage_mismatch`.
 
 ## The two-stage points without the split (closed)
 
@@ -770,6 +774,9 @@ From the project root, with PDK_ROOT set:
     make -C study/half_loop loop_check         # the loop bench on fb against the bench at out
     make -C study/half_loop split              # split_1 to split_6 at all conditions
     make -C study/half_loop split_reference    # the split points without the input chopper
+    make -C study/half_loop deadzone_reference # the chosen point's dead zone into tables/deadzone.csv
+    make -C study/half_loop crossing_check     # its crossing at its least margin on both ladders
+    make -C study/half_loop engine_check       # the engine's column_buffer preamp: dead zone, headroom, raw
 
 A move NAME runs under mismatch with `make NAME_mismatch` and `make NAME_screen`.
 `make hand_two_stage` reads the record of `make ratio_1_mismatch`, which must run first. `make`
