@@ -126,7 +126,7 @@ test spec-no-commands {the specification cannot run a command} -setup {
 } -match glob -result {*key 'file' takes one value, not 2* 1}
 
 test spec-nokit {a specification for a kit without tables is refused} -body {
-    message {spec::read_file [file join $cases nokit.tcl]}
+    message {spec::read_file [variant nokit {^kit .*$} {kit nokit}]}
 } -match glob -result {*kit 'nokit' has no device tables here (known: ihp-sg13g2)}
 
 test spec-missing-file {a missing specification names itself} -body {

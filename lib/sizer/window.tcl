@@ -14,40 +14,12 @@ proc window::fail {message} {
 proc window::read_deadzone {path} {
     variable classes
     variable header
-    if {![file readable $path] || [file isdirectory $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
     set result [dict create]
-    set seen 0
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {!$seen} {
-            if {$line ne $header} {
-                fail "$path line $number: header must be '$header'"
-            }
-            set seen 1
-            continue
-        }
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            fail "$path line $number has [llength $fields] fields, not 5"
-        }
+    foreach row [tables::rows $path $header {2 3 4}] {
+        lassign $row number fields
         lassign $fields condition class level lower upper
         if {$class ni $classes} {
             fail "$path line $number: unknown level class '$class'"
-        }
-        foreach name {level_v lower_mv upper_mv} value [list $level $lower $upper] {
-            if {![tables::finite $value]} {
-                fail "$path line $number: $name '$value' is not a number"
-            }
         }
         if {$lower >= 0 || $upper <= 0} {
             fail "$path line $number: the lower side must be below zero and the upper side above"
@@ -56,9 +28,6 @@ proc window::read_deadzone {path} {
             fail "$path line $number repeats $condition $class"
         }
         dict set result $condition $class [dict create level $level lower [expr {-$lower * 1e-3}] upper [expr {$upper * 1e-3}]]
-    }
-    if {!$seen} {
-        fail "$path has no header line"
     }
     return $result
 }
