@@ -25,6 +25,21 @@ proc copies::unit_of {type} {
     return copy_[string range $type end-3 end]
 }
 
+# the larger copy current of the two halves at a condition, which each unit carries
+proc copies::branch {currents name} {
+    return [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents $name $half copy}]]
+}
+
+# whether a unit's diode node holds a pole at every condition, its current grown by a factor
+proc copies::pole_holds {sizes type conditions currents target {grow 1.0}} {
+    foreach condition $conditions {
+        if {[pole $sizes $type $condition [expr {$grow * [branch $currents [dict get $condition name]]}]] < $target} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc copies::ratio {text m} {
     switch -- $text {
         1 {return 1.0}
@@ -238,8 +253,8 @@ proc copies::floor_density {sizes type conditions currents length} {
     set least {}
     foreach condition $conditions {
         set headroom [rest_headroom $sizes $type $condition]
-        set current [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents [dict get $condition name] $half copy}]]
-        set nominal [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents [dict get [bias::nominal $conditions] name] $half copy}]]
+        set current [branch $currents [dict get $condition name]]
+        set nominal [branch $currents [dict get [bias::nominal $conditions] name]]
         # densities are compared at the structure's 27 C current
         set density [expr {[densest $type $condition $length $headroom] * $nominal / $current}]
         if {$least eq "" || $density < [lindex $least 0]} {
@@ -261,23 +276,17 @@ proc copies::asked {sizes conditions currents gains sides rules} {
         set lengths [dict get $table L]
         set low [lindex $lengths 0]
         set high [lindex $lengths end]
-        set current [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents $nominal $half copy}]]
+        set current [branch $currents $nominal]
         # the pole does not depend on the width at a fixed density, so a unit
         # narrower than the least width is read at the least width and its current grown with it
         set holds [list apply {{sizes type conditions currents target least length} {
             set key [copies::unit_of $type]
             set density [lindex [copies::floor_density $sizes $type $conditions $currents $length] 0]
-            set current [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents [dict get [bias::nominal $conditions] name] $half copy}]]
+            set current [copies::branch $currents [dict get [bias::nominal $conditions] name]]
             set grow [expr {max(1.0, $least * $density / $current)}]
             dict set sizes $key w [expr {$grow * $current / $density}]
             dict set sizes $key l $length
-            foreach condition $conditions {
-                set branch [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents [dict get $condition name] $half copy}]]
-                if {[copies::pole $sizes $type $condition [expr {$grow * $branch}]] < $target} {
-                    return 0
-                }
-            }
-            return 1
+            copies::pole_holds $sizes $type $conditions $currents $target $grow
         }} $sizes $type $conditions $currents $target [dict get $rules least_width]]
         if {![{*}$holds $low]} {
             lappend units [dict create type $type length {} width {}]
@@ -337,13 +346,7 @@ proc copies::widest_for_pole {sizes type conditions currents target least} {
     set high 100.0
     set pass [list apply {{sizes key type conditions currents target width} {
         dict set sizes $key w $width
-        foreach condition $conditions {
-            set current [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents [dict get $condition name] $half copy}]]
-            if {[copies::pole $sizes $type $condition $current] < $target} {
-                return 0
-            }
-        }
-        return 1
+        copies::pole_holds $sizes $type $conditions $currents $target
     }} $sizes $key $type $conditions $currents $target]
     if {![{*}$pass $low]} {
         return {}
@@ -372,7 +375,7 @@ proc copies::size {sizes conditions currents gains sides rules} {
         foreach condition $conditions {
             set headroom [rest_headroom $sizes $type $condition]
             dict set rests $type [dict get $condition name] $headroom
-            set current [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents [dict get $condition name] $half copy}]]
+            set current [branch $currents [dict get $condition name]]
             set widest [expr {max($widest, $current / [densest $type $condition $length $headroom])}]
         }
         lappend floors $widest

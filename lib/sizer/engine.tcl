@@ -126,7 +126,7 @@ proc engine::factors {conditions levels} {
 }
 
 # every figure of the preamp at its sizes
-proc engine::predict {sizes conditions currents levels factors spec rules} {
+proc engine::predict {sizes conditions currents levels factors rules} {
     set gains [copies::corrections $sizes $conditions $currents [window::gains $sizes $conditions $currents $levels] \
         [dict get $rules least_width]]
     set m [dict get $sizes m]
@@ -140,7 +140,7 @@ proc engine::predict {sizes conditions currents levels factors spec rules} {
             dict set raw $name $half [front::raw_offset [dict get $gains $name $class $half]]
         }
         foreach type {sg13_hv_pmos sg13_hv_nmos} {
-            set current [::tcl::mathfunc::max {*}[lmap half {p n} {dict get $currents $name $half copy}]]
+            set current [copies::branch $currents $name]
             dict set poles $name $type [copies::pole $sizes $type $condition $current]
         }
     }
@@ -148,8 +148,8 @@ proc engine::predict {sizes conditions currents levels factors spec rules} {
 }
 
 proc engine::size {spec} {
-    variable rules
-    set rules [dict merge $rules [dict create crossing [dict get $spec crossing] \
+    # the engine's own rules with this specification's, kept apart from the namespace's
+    set rules [dict merge $engine::rules [dict create crossing [dict get $spec crossing] \
         side [dict get $spec error_budget side] mismatch [dict get $spec error_budget mismatch]]]
     set levels [dict get $spec levels]
     dict set rules alone [dict create p [lindex $levels 0] n [lindex $levels end]]
@@ -175,9 +175,7 @@ proc engine::size {spec} {
         set step4 [copies::size $sizes $conditions $currents $gains $sides $rules]
         set sizes [dict get $step4 sizes]
     }
-    set predictions [predict $sizes $conditions $currents $levels [dict get $reference factors] $spec $rules]
-    set at_reference [predict [dict get $reference sizes] $conditions [dict get $reference currents] $levels \
-        [dict get $reference factors] $spec $rules]
+    set predictions [predict $sizes $conditions $currents $levels [dict get $reference factors] $rules]
     return [dict create spec $spec rules $rules conditions $conditions currents $currents sizes $sizes \
-        ratio_worst $ratio_worst copies $step4 predictions $predictions reference $reference at_reference $at_reference]
+        ratio_worst $ratio_worst copies $step4 predictions $predictions reference $reference]
 }
