@@ -6,12 +6,14 @@ RUN := python3 run.py --jobs $(JOBS)
 
 .PHONY: all test run short plan floor map corners idle stage aid aidtrials both mismatch hand plot study clamp zero kit \
 	return return1 return2 return3 two_stage prototype headroom compact combined joined \
-	two_stage_mismatch loop_check split split_reference split_onefinger
+	two_stage_mismatch loop_check split split_reference split_onefinger split_attempts split_mismatch \
+	hand_split plot_split
 
 all: test run study
 
 test:
-	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot test_two_stage test_hand2 test_split test_deadzone_reference
+	python3 -m unittest test_figures test_probe test_run test_mismatch test_plot test_two_stage test_hand2 test_split test_deadzone_reference \
+		test_hand_split
 
 # the study of the first cut, at tt
 run:
@@ -151,6 +153,8 @@ kit: zero
 
 # the chosen point, the chopped point at m = 0.8
 CHOSEN := joined_ret2_wln3p5_cm0p4_rm600_kit1_m0p8_sp2_sn1p5_wleast0p3_rect0p75_chop1
+# the chosen split point, holds_2
+CHOSEN_SPLIT := joined_ret2_wln3p5_cm0p7_rm300_kit2_m0p8_sp2_sn1p5_wleast0p3_rect0p75_chop1_inchop1_split3_rc200_rckind4_limit2_track3
 
 # raw offset of the front end of each half between the choppers, 40 fixed-seed samples at tt
 raw:
@@ -200,3 +204,35 @@ split_reference:
 # the same with the big stage in one finger instead of split fingers
 split_onefinger:
 	$(RUN) split_onefinger --corners corners,ff_cold_rwcs --benches fbloop --table split_onefinger
+
+# step 2a part 6: three attempts at each miss of the split points (the margin, the holds, the settling), one target
+# an attempt at every condition, with every bench and the loop bench at 30 nA, and the settling attempts with the
+# benches that read the loop, the holds and the step
+FULL_ATTEMPTS := margin_1 margin_2 margin_3 holds_1 holds_2 holds_3
+SETTLING_ATTEMPTS := settling_1 settling_2 settling_3
+SPLIT_ATTEMPTS := $(FULL_ATTEMPTS) $(SETTLING_ATTEMPTS)
+.PHONY: $(SPLIT_ATTEMPTS)
+
+split_attempts: $(SPLIT_ATTEMPTS)
+
+$(FULL_ATTEMPTS): %:
+	$(RUN) $* --corners all --benches fbloop,fbslow,hold,step,cut,deadzone,budget --table $*
+
+$(SETTLING_ATTEMPTS): %:
+	$(RUN) $* --corners all --benches fbloop,fbslow,hold,step,cut --table $*
+
+# the chosen split point (holds_2) under mismatch: 40 fixed-seed samples at tt, ss_hot and ff_cold, and 20 at
+# ff_cold_rwcs, where the table judges the margin, the settling and the ripple alone
+split_mismatch:
+	$(RUN) split_mismatch $(SAMPLES) --table split_mismatch
+	$(RUN) split_mismatch --corners ff_cold_rwcs --samples 20 --benches fbloop,idle,step --table split_mismatch_rwcs
+
+# the split family, the worst side against the least margin of every split point and attempt, drawn into doc/
+plot_split:
+	python3 plot.py $(SPLIT) $(SPLIT_ATTEMPTS) --out ../../doc/loop_structure_split.png
+
+# the hand estimate of r_s at 3 sigma against the spread of the margin in those samples
+hand_split:
+	python3 hand_split.py $(CHOSEN_SPLIT) --corner tt --record split_mismatch
+	python3 hand_split.py $(CHOSEN_SPLIT) --corner ss_hot --record split_mismatch
+	python3 hand_split.py $(CHOSEN_SPLIT) --corner ff_cold --record split_mismatch

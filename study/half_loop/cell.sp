@@ -408,7 +408,7 @@ xlimitd nlimit nlimit vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 * r_c from the small stage's drain sdrv to drv: ideal (rckind 0), rhigh (1), rppd (2), or a triode pair (3)
 * each kit resistor is 1 um wide, its length from the typical resistance at 27 C, 1478 ohm/um of rhigh and
 * 256.9 ohm/um of rppd, less both heads (160 and 70 ohm)
-.subckt compres sdrv drv vdd vss bias params: rc=4k rckind=0
+.subckt compres sdrv drv gp gn vdd vss bias params: rc=4k rckind=0 track=0 wp=2.5u wn=1u split=1 lo=0.5u
 .if (rckind == 0)
 rc sdrv drv {rc}
 .endif
@@ -431,6 +431,26 @@ xdrainp gtp ntri vss vss sg13_hv_nmos w=0.5u l=10u ng=1
 xtriref ntri bias vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xtrid ntri ntri vss vss sg13_hv_nmos w=0.5u l=10u ng=1
 xrcp sdrv gtp drv vdd sg13_hv_pmos w=1u l={rc*28.2p} ng=1
+.endif
+
+* the tracking pair: rc in rhigh sets r_c at rest, and two switches in parallel conduct in proportion to the
+* current of both output devices, so that r_s falls as their transconductance rises. Each switch is gated by a
+* diode hung from drv and fed by copies on gp and gn. The nmos diode is fed from vdd and the pmos diode drains
+* towards vss, so their currents into drv cancel where both conduct.
+.if (rckind == 4)
+xrc sdrv drv vss rhigh w=1u l={(rc-160)/1478*1u}
+xtsn sdrv tgn drv vss sg13_hv_nmos w={track*1u} l=1u ng=1
+xtdn tgn tgn drv vss sg13_hv_nmos w=0.5u l=1u ng=1
+xtpn tgn gp vdd vdd sg13_hv_pmos w={wp/split/3} l={lo} ng=1
+xtnn tmn gn vss vss sg13_hv_nmos w={wn/split/3} l={lo} ng=1
+xtmn tmn tmn vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+xtmn2 tgn tmn vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+xtsp sdrv tgp drv vdd sg13_hv_pmos w={track*1u} l=1u ng=1
+xtdp tgp tgp drv vdd sg13_hv_pmos w=0.5u l=1u ng=1
+xtnp tgp gn vss vss sg13_hv_nmos w={wn/split/3} l={lo} ng=1
+xtpp tmp gp vdd vdd sg13_hv_pmos w={wp/split/3} l={lo} ng=1
+xtmp tmp tmp vss vss sg13_hv_nmos w=1u l=1u ng=1
+xtmp2 tgp tmp vss vss sg13_hv_nmos w=1u l=1u ng=1
 .endif
 .ends
 
@@ -536,7 +556,7 @@ xdiodenn nsensen nsensen vss vss sg13_hv_nmos w=1u l=1u ng=1
 .ends
 
 * whole buffer, with the nmos-input half left out when halves=1 and the link-mirror halves when form=1
-.subckt buffer in fb sdrv drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1 onecopy=0 split=0 rc=4k rckind=0 ilimit=0 inchop=0 fingers=1 w1p=24u w1n=28u
+.subckt buffer in fb sdrv drv vdd vss bias params: halves=2 kx=0.8 kc=1 mr=0.8 rz=0 cz=0 cm=0 wp=2.5u wn=1u rs=0 cs=0 kit=0 cl=4.5u fl=0 wd=5u ld=4.5u form=0 kl=1 cw=5.5u mw=3u ml=4u aid=0 aidratio=4 aidsense=1u aidswitch=1u aidreset=0.5u aidclamp=0 aidkick=30f wlp=0.5u wln=2.5u ll=10u w2p=4u w2n=8u l2=1u wcp=0.8u lcp=5u wcn=0.4u lcn=10u rect=0.5 boost=1.2 tail2=0 share=0 clamp=0 lo=0.5u rm=0 shiftp=8 shiftn=8 tilt=0 ret=0 retcopy=4 rethold=2 retsense=10u retlevel=0.35 cut=1 wleast=0 stages=2 tailm=1 wmp=0.5u wmn=0.5u lm=10u w3p=4u w3n=8u gatechop=0 phase=0 base=1 onecopy=0 split=0 rc=4k rckind=0 ilimit=0 inchop=0 fingers=1 w1p=24u w1n=28u track=0
 .if (form == 2)
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * the chop phase of the study is fixed, so its two logic inputs are held at the rails
@@ -602,7 +622,7 @@ xo gp gn drv sdrv vdd vss bias outstage wp={wp} wn={wn} lo={lo} cut={cut} split=
 .if (split == 0)
 vsplit sdrv drv 0
 .else
-xrc sdrv drv vdd vss bias compres rc={rc} rckind={rckind}
+xrc sdrv drv gp gn vdd vss bias compres rc={rc} rckind={rckind} track={track} wp={wp} wn={wn} split={split} lo={lo}
 .endif
 .if (rz > 0 && kit == 0)
 rzn gn zn {rz}

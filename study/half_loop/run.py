@@ -3,6 +3,7 @@ import argparse
 import concurrent.futures
 import itertools
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -44,7 +45,7 @@ BASE = {"halves": 2, "kx": 0.8, "kc": 1, "mr": 0.8, "cl": 4.5e-6, "wp": 2.5e-6, 
         "retsense": 10e-6, "retlevel": 0.35, "scaled": 0, "cut": 1, "wleast": 0,
         "stages": 2, "tailm": 1, "wmp": 0.5e-6, "wmn": 0.5e-6, "lm": 10e-6, "w3p": 4e-6, "w3n": 8e-6, "gatechop": 0,
         "phase": 0, "base": 1, "onecopy": 0, "split": 0, "rc": 4e3, "rckind": 0, "ilimit": 0, "inchop": 0, "fingers": 1,
-        "limitfixed": 0, "w1p": 24e-6, "w1n": 28e-6}
+        "limitfixed": 0, "w1p": 24e-6, "w1n": 28e-6, "track": 0}
 
 CASES = {
     "first_cut_half": dict(halves=1),
@@ -336,7 +337,7 @@ JOINED_KEYS = (("ret", "ret", 1), ("retcopy", "copy", 1), ("wln", "wln", 1e6), (
                ("lcn", "lcn", 1e6), ("base", "base", 1), ("onecopy", "one", 1), ("w2n", "w2n", 1e6),
                ("inchop", "inchop", 1), ("split", "split", 1), ("rc", "rc", 1e-3), ("rckind", "rckind", 1),
                ("ilimit", "limit", 1e6), ("fingers", "fingers", 1), ("limitfixed", "fixed", 1), ("w2p", "w2p", 1e6),
-               ("w1p", "w1p", 1e6), ("w1n", "w1n", 1e6))
+               ("w1p", "w1p", 1e6), ("w1n", "w1n", 1e6), ("track", "track", 1))
 
 
 def joined(group, **change):
@@ -438,6 +439,31 @@ for group in SPLIT_GROUPS[:4]:
 # and the n = 3 point with its limit held at 2 uA at every condition, as the ideal reference of those runs held it
 moved("split_onefinger", GROUPS_OF_CASES["split_4"][0], inchop=0, fingers=0, limitfixed=1)
 
+# step 2a part 6: three attempts at each miss of the split points, each on the n = 3 point with r_c in rppd
+# (split_6). The margin at 1 uA: the nulling resistors in rppd, then with a larger miller capacitor, then the same
+# with n = 2
+SPLIT_KIT = GROUPS_OF_CASES["split_6"][0]
+moved("margin_1", SPLIT_KIT, kit=2)
+MARGIN = moved("margin_2", SPLIT_KIT, kit=2, cm=0.7e-12)
+moved("margin_3", SPLIT_KIT, kit=2, cm=0.7e-12, split=2, rc=15e3)
+
+# the holds: r_c as the tracking pair (rckind 4), whose switches conduct in proportion to the output current, so
+# that r_s is large near rest and falls as the output devices' transconductance rises, at three switch widths
+moved("holds_1", MARGIN, rckind=4, rc=200e3, track=8)
+CHOSEN_SPLIT = moved("holds_2", MARGIN, rckind=4, rc=200e3, track=3)
+moved("holds_3", MARGIN, rckind=4, rc=200e3, track=2)
+
+# the settling with r_s acting only near balance, on the chosen split point: the tracking pair without the limiter,
+# so that it alone bypasses r_c during a step, then the limit at 4 uA and at 1 uA
+moved("settling_1", CHOSEN_SPLIT, ilimit=0)
+moved("settling_2", CHOSEN_SPLIT, ilimit=4e-6)
+moved("settling_3", CHOSEN_SPLIT, ilimit=1e-6)
+SPLIT_ATTEMPTS = ("margin_1", "margin_2", "margin_3", "holds_1", "holds_2", "holds_3", "settling_1", "settling_2",
+                  "settling_3")
+
+# the chosen split point under mismatch
+GROUPS_OF_CASES["split_mismatch"] = [CHOSEN_SPLIT]
+
 # the preamp that the engine sizes for column_buffer (bin/aracbs size specs/column_buffer.tcl) on the chosen point's
 # clamps, gate return and output stage, for the engine's headroom, window and raw offset against the decks
 ENGINE = moved("engine_check", CHOSEN, w1p=31.8e-6, w1n=26.52e-6, wlp=0.34e-6, wln=2.64e-6, w2p=2.39e-6, w2n=6.52e-6,
@@ -507,6 +533,16 @@ def loop_runs(params, deck="loop"):
 
 def fbloop_runs(params):
     return loop_runs(params, "fbloop")
+
+
+# the load of the loop bench at tens of nanoamperes, where the holds of the split points cycle
+SLOW_LOAD = 30e-9
+
+
+def fbslow_runs(params):
+    # the loop bench on the fb wire with a 30 nA load, named fbslow_ so that its margin is not the 1 uA row
+    return [("fbloop", "fbslow" + name[len("fbloop"):], dict(extra, iload=math.copysign(SLOW_LOAD, extra["iload"])))
+            for _, name, extra in loop_runs(params, "fbloop")]
 
 
 def approaches(level):
@@ -601,7 +637,8 @@ BRANCHES = {"xbias": "bias input", "xref": "references", "xrefd": "references",
                 ("xp", ("xdiodeu2", "xrdn")), ("xn", ("xrdn", "xcopyu2", "xhold")),
                 ("xret", ("xdiodeup", "xlevelup", "xreturnp")),
                 ("xsense", ("xsensep", "xdiodepp", "xleveln", "xdioden", "xcopyn"))) for name in names},
-            "xo.xlimitref": "split stage", "xrc.xfeedn": "split stage", "xrc.xtriref": "split stage"}
+            "xo.xlimitref": "split stage", "xrc.xfeedn": "split stage", "xrc.xtriref": "split stage",
+            **{f"xrc.{name}": "split stage" for name in ("xtpn", "xtmn", "xtmn2", "xtpp")}}
 BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copies, links and rectifiers",
                 "clamps and replicas", "gate return", "split stage", "output devices")
 
@@ -609,7 +646,7 @@ BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copi
 SIGMA_NAMES = ("xlink", "xlinkd", "xupp", "xupn", "xdownp", "xdownn", "xin", "xfb")
 SIGMA_DEVICES = tuple(f"{half}.{name}" for half in ("xp", "xn") for name in SIGMA_NAMES)
 
-MAKERS = {"loop": loop_runs, "fbloop": fbloop_runs, "hold": hold_runs, "idle": idle_runs, "recovery": recovery_runs,
+MAKERS = {"loop": loop_runs, "fbloop": fbloop_runs, "fbslow": fbslow_runs, "hold": hold_runs, "idle": idle_runs, "recovery": recovery_runs,
           "step": step_runs, "cut": cut_runs, "deadzone": deadzone_runs, "nodes": node_runs, "budget": budget_runs}
 
 
@@ -688,6 +725,9 @@ def ngspice(folder, deck):
 # fb, and the small stage's pmos and nmos currents
 TRAN_VECTORS = 15
 
+# the figures of the loop bench at 30 nA, apart from those at 1 uA
+SLOW_NAMES = {"pm_deg": "pm30_deg", "ugf_mhz": "ugf30_mhz"}
+
 
 def end_of_record(data, split=0):
     # gate nodes, output currents of both stages and the load lines of both halves; the net currents are
@@ -716,7 +756,7 @@ def measure(folder, deck, name, extra, sample=None):
             result["gate_lag_deg"] = figures.lag_at(frequency, gate / lines, ugf)
         if deck == "loop":
             result["ladder_deg"] = figures.angle_at(frequency, zout, ugf)
-        op = figures.read_table(folder / "op.dat", 8 if deck == "loop" else 16, "operating point")
+        op = figures.read_table(folder / "op.dat", 8 if deck == "loop" else 18, "operating point")
         result["out_v"], result["gp_v"], result["gn_v"], result["isupply_ua"] = (
             op[0, 1], op[0, 3], op[0, 5], op[0, 7] * 1e6)
         if deck == "fbloop" and extra.get("split"):
@@ -724,6 +764,10 @@ def measure(folder, deck, name, extra, sample=None):
             big, small = (op[0, 11], op[0, 15]) if extra["iload"] > 0 else (op[0, 9], op[0, 13])
             result["small_share"] = figures.small_share(big, small)
             result["rs_kohm"] = extra["rc"] * result["small_share"] / 1e3
+            # fb less out, the small stage's current times the r_c that it meets, whatever its element
+            result["drop_mv"] = (op[0, 17] - op[0, 1]) * 1e3
+        if name.startswith("fbslow_"):
+            result = {SLOW_NAMES.get(key, f"{key}_30n"): value for key, value in result.items()}
         return result
     if deck == "tran":
         data = figures.read_table(folder / "tran.dat", 2 * TRAN_VECTORS, "transient")
@@ -837,7 +881,7 @@ COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "ripple_mv", "settle_us", "ove
 JUDGED = ("pm_deg", "ripple_mv", "settle_us", "overshoot_mv", "iq_ua", "trip_mv", "far_error_mv")
 TWO_STAGE_JUDGED = ("pm_deg", "ripple_mv", "settle_us", "overshoot_mv", "iq_ua", "turnoff_us", "through_pc",
                     "ioff_na", "inet_na", "rc_mv", "window_mv", "side_mv", "far_error_mv", "vds_mv", "loop_gap_deg")
-TWO_STAGE_COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "ripple_mv", "settle_us", "overshoot_mv", "turnoff_us",
+TWO_STAGE_COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "pm30_deg", "ugf30_mhz", "ripple_mv", "settle_us", "overshoot_mv", "turnoff_us",
                      "through_pc", "iq_ua", "ioff_na", "inet_na", "rc_mv", "window_mv", "side_mv", "far_error_mv",
                      "vds_mv", "cut_settle_us", "misses")
 
@@ -888,6 +932,11 @@ def summarize(case, corner, entries):
     loops = [e for e in entries.values() if "pm_deg" in e]
     if loops:
         row["ugf_mhz"] = min(loops, key=lambda e: e["pm_deg"])["ugf_mhz"]
+    # the margin at 30 nA is reported beside the row at 1 uA, and judged by the ripple of the holds
+    slow = [e for e in entries.values() if "pm30_deg" in e]
+    if slow:
+        least = min(slow, key=lambda e: e["pm30_deg"])
+        row["pm30_deg"], row["ugf30_mhz"] = least["pm30_deg"], least["ugf30_mhz"]
     for figure in ("turnoff_us", "cut_settle_us", "recovery_us", "iq_end_ua"):
         values = [e[figure] for e in entries.values() if figure in e]
         if values:
@@ -916,14 +965,28 @@ def summarize(case, corner, entries):
 
 MISMATCH_BENCHES = ("hold", "deadzone")
 TWO_STAGE_MISMATCH_BENCHES = ("idle", "deadzone")
+# the split output stage is also read for its margin at 1 uA, its settling and the ripple of its holds without load
+SPLIT_MISMATCH_BENCHES = ("fbloop", "idle", "step", "deadzone")
+# the figures of the split's samples judged sample by sample, each with the worst sample named
+SPLIT_SAMPLE_FIGURES = ("pm_deg", "settle_us", "ripple_mv")
+
+
+def split(case):
+    return bool(CASES.get(case, {}).get("split"))
 
 
 def mismatch_benches(case):
+    if split(case):
+        return SPLIT_MISMATCH_BENCHES
     return TWO_STAGE_MISMATCH_BENCHES if two_stage(case) else MISMATCH_BENCHES
 
 
 MISMATCH_COLUMNS = ("case", "corner", "samples", "side_3sigma_mv", "side_at", "closure_sigma", "closure_at",
                     "iq_ua", "iq_sample", "ioff_na", "ioff_sample", "ripple_mv", "far_error_mv", "misses")
+SPLIT_MISMATCH_COLUMNS = ("case", "corner", "samples", "side_3sigma_mv", "side_at", "closure_sigma", "closure_at",
+                          "iq_ua", "iq_sample", "ioff_na", "ioff_sample", "pm_deg", "pm_deg_sample", "settle_us",
+                          "settle_us_sample", "ripple_mv", "ripple_mv_sample", "inet_na", "rc_mv",
+                          "far_error_mv", "misses")
 LEVEL_COLUMNS = ("case", "corner", "level", "lower_mean_mv", "lower_sigma_mv", "lower_3sigma_mv", "upper_mean_mv",
                  "upper_sigma_mv", "upper_3sigma_mv", "window_mean_mv", "window_sigma_mv", "closure_sigma")
 
@@ -941,12 +1004,17 @@ def summarize_mismatch(case, corner, samples, names, count):
     # the output-device currents at the end of every hold without load are judged on the two-stage preamp
     judged = ("side_3sigma_mv", "closure_sigma", "iq_ua", "ioff_na") if two_stage(case) else (
         "side_3sigma_mv", "closure_sigma", "iq_ua")
+    # a split case may run without its dead zones, as at ff_cold_rwcs, where the window rows are not judged
+    zones = [name for name in names if name.startswith("deadzone_")]
+    if not zones:
+        if not split(case):
+            raise figures.FigureError(f"mismatch: {case} has no dead-zone run")
+        judged = tuple(figure for figure in judged if figure not in ("side_3sigma_mv", "closure_sigma"))
     for sample in expected:
         entries = samples.get(sample, {})
         if any(name not in entries or "error" in entries[name] for name in names):
             broken.append(sample)
             continue
-        zones = [name for name in names if name.startswith("deadzone_")]
         windows[sample] = {window_level(name): (entries[name]["lower_device_mv"], entries[name]["upper_device_mv"])
                            for name in zones}
         currents[sample] = [e["iq_ua"] for e in entries.values() if "iq_ua" in e]
@@ -956,21 +1024,33 @@ def summarize_mismatch(case, corner, samples, names, count):
     row["samples"] = count - len(broken)
     if broken:
         return row, failed, [f"s{s:02d}" for s in broken], []
-    statistics = figures.mismatch_statistics(windows, expected)
+    statistics = figures.mismatch_statistics(windows, expected) if zones else {"levels": {}}
+    if zones:
+        row.update(side_3sigma_mv=statistics["side_3sigma_mv"], side_at=statistics["side_at"],
+                   closure_sigma=statistics["closure_sigma"], closure_at=statistics["closure_at"])
     greatest = max(expected, key=lambda s: max(currents[s]))
-    row.update(side_3sigma_mv=statistics["side_3sigma_mv"], side_at=statistics["side_at"],
-               closure_sigma=statistics["closure_sigma"], closure_at=statistics["closure_at"],
-               iq_ua=max(currents[greatest]), iq_sample=f"s{greatest:02d}")
+    row.update(iq_ua=max(currents[greatest]), iq_sample=f"s{greatest:02d}")
     if "ioff_na" in judged:
         leakiest = max(expected, key=lambda s: max(offs[s]))
         row.update(ioff_na=max(offs[leakiest]), ioff_sample=f"s{leakiest:02d}")
     for figure in judged:
         if not figures.judge(figure, [row[figure]], figures.MISMATCH_LIMITS)[1]:
             failed.append(figure)
-    for figure in ("ripple_mv", "far_error_mv"):
+    reported = ("ripple_mv", "far_error_mv")
+    if split(case):
+        # each sample's worst of each figure, then the worst sample, judged by the rows of the nominal runs
+        limits = limits_for(case, corner)
+        for figure in SPLIT_SAMPLE_FIGURES:
+            worst = {s: figures.judge(figure, values_of(figure, samples[s]), limits)[0] for s in expected}
+            value, passed = figures.judge(figure, list(worst.values()), limits)
+            row[figure], row[f"{figure}_sample"] = value, f"s{next(s for s in expected if worst[s] == value):02d}"
+            if not passed:
+                failed.append(figure)
+        reported = ("far_error_mv", "inet_na", "rc_mv")
+    for figure in reported:
         values = [e[figure] for s in expected for e in samples[s].values() if figure in e]
         if values:
-            row[figure] = figures.judge(figure, values)[0]
+            row[figure] = figures.judge(figure, values, limits_for(case, corner))[0]
     levels = [{"case": case, "corner": corner, "level": level, **values}
               for level, values in statistics["levels"].items()]
     return row, failed, [], levels
@@ -1010,9 +1090,13 @@ def main():
         sys.exit(f"error: {error}")
     if arguments.samples < 0:
         sys.exit("error: the number of samples must not be negative")
-    if arguments.samples and arguments.benches:
-        sys.exit(f"error: mismatch samples run the benches {','.join(MISMATCH_BENCHES)} only, or "
-                 f"{','.join(TWO_STAGE_MISMATCH_BENCHES)} on the two-stage preamp")
+    # the split's samples may run part of their benches, the others run theirs in full
+    chosen = arguments.benches.split(",") if arguments.benches else []
+    if arguments.samples and chosen and not (all(split(case) for case in arguments.cases)
+                                             and set(chosen) <= set(SPLIT_MISMATCH_BENCHES)):
+        sys.exit(f"error: mismatch samples run the benches {','.join(MISMATCH_BENCHES)} only, "
+                 f"{','.join(TWO_STAGE_MISMATCH_BENCHES)} on the two-stage preamp, or "
+                 f"{','.join(SPLIT_MISMATCH_BENCHES)} or part of them on the split output stage")
     benches = (arguments.benches or "loop,nodes,hold,step,deadzone").split(",")
     samples = list(range(1, arguments.samples + 1)) or [None]
     for bench in benches:
@@ -1021,7 +1105,7 @@ def main():
     jobs = []
     for corner, case in itertools.product(corners, arguments.cases):
         params = {**BASE, **CASES[case]}
-        for bench in mismatch_benches(case) if arguments.samples else benches:
+        for bench in (chosen or mismatch_benches(case)) if arguments.samples else benches:
             if bench in ("hold", "idle", "recovery", "step", "cut") and params["halves"] != 2:
                 continue
             for deck, name, extra in MAKERS[bench](params):
@@ -1109,7 +1193,8 @@ def report_mismatch(arguments, corners, jobs, results):
         levels += rows_of_levels
         record = {f"s{s:02d}": samples[s] for s in sorted(samples)}
         broken |= close_row(arguments, case, corner, row, failed, missing, record)
-    text = table(rows, MISMATCH_COLUMNS) + "\n" + table(levels, LEVEL_COLUMNS)
+    columns = SPLIT_MISMATCH_COLUMNS if all(split(case) for case in arguments.cases) else MISMATCH_COLUMNS
+    text = table(rows, columns) + "\n" + table(levels, LEVEL_COLUMNS)
     (BUILD / f"{arguments.table}.md").write_text(text)
     print(text)
     return 1 if broken else 0

@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -417,6 +420,81 @@ class HandTest(unittest.TestCase):
         estimate = {"lower_sigma_mv": 1.0, "upper_sigma_mv": 1.0, "window_sigma_mv": 1.0, "closure_sigma": 1.0}
         with self.assertRaises(figures.FigureError):
             hand.compare(estimate, {"lower_sigma_mv": 1.0})
+
+
+def split_entries(window, margin, settle, ripple):
+    result = two_stage_entries(window, 3.0, 0.01)
+    result["fbloop_0.1_sink"] = {"pm_deg": 60.0}
+    result["fbloop_1.65_source_phase1"] = {"pm_deg": margin}
+    result["step"] = {"settle_us": settle}
+    result["hold_1.65_small_up_+1u"] = {"ripple_mv": ripple}
+    result["hold_0.1_small_up_+0u"].update(inet_na=-3.0, rc_mv=0.02)
+    return result
+
+
+SPLIT_NAMES = TWO_STAGE_NAMES + ["fbloop_0.1_sink", "fbloop_1.65_source_phase1", "step", "hold_1.65_small_up_+1u"]
+SPLIT_CASE = run.GROUPS_OF_CASES["split_6"][0]
+
+
+class SplitSummaryTest(unittest.TestCase):
+    def samples(self, margins, settles=(2.0, 2.0, 2.0), ripples=(0.2, 0.2, 0.2)):
+        rng = np.random.default_rng(7)
+        return {s: split_entries((-1.0 + 0.1 * rng.standard_normal(), 1.0 + 0.1 * rng.standard_normal()), *values)
+                for s, values in enumerate(zip(margins, settles, ripples), start=1)}
+
+    def summary(self, samples, corner="ss_hot"):
+        return run.summarize_mismatch(SPLIT_CASE, corner, samples, SPLIT_NAMES, 3)
+
+    def test_least_margin_in_both_orders(self):
+        for margins in ([50.0, 44.9, 47.0], [44.9, 50.0, 47.0]):
+            row, failed, missing, _ = self.summary(self.samples(margins))
+            self.assertEqual((row["pm_deg"], row["pm_deg_sample"]), (44.9, f"s{margins.index(44.9) + 1:02d}"))
+            self.assertEqual((failed, missing), (["pm_deg"], []))
+
+    def test_slowest_settling_and_largest_ripple_in_both_orders(self):
+        for settles, ripples in (((2.0, 3.01, 2.5), (1.01, 0.2, 0.3)), ((3.01, 2.0, 2.5), (0.2, 0.3, 1.01))):
+            row, failed, _, _ = self.summary(self.samples([50.0] * 3, settles, ripples))
+            self.assertEqual((row["settle_us"], row["settle_us_sample"]), (3.01, f"s{settles.index(3.01) + 1:02d}"))
+            self.assertEqual((row["ripple_mv"], row["ripple_mv_sample"]), (1.01, f"s{ripples.index(1.01) + 1:02d}"))
+            self.assertEqual(failed, ["settle_us", "ripple_mv"])
+
+    def test_just_inside_every_sample_row(self):
+        row, failed, missing, _ = self.summary(self.samples([45.1, 50.0, 50.0], (2.99, 2.0, 2.0), (0.99, 0.2, 0.2)))
+        self.assertEqual((failed, missing), ([], []))
+        self.assertEqual((row["inet_na"], row["rc_mv"]), (-3.0, 0.02))
+
+    def test_sample_without_a_margin_or_a_step_fails(self):
+        for name in ("fbloop", "step"):
+            samples = self.samples([50.0] * 3)
+            for key in [key for key in samples[2] if key.startswith(name)]:
+                samples[2][key] = {}
+            with self.assertRaises(figures.FigureError):
+                self.summary(samples)
+
+    def test_split_samples_without_dead_zones_judge_no_window(self):
+        samples = self.samples([50.0] * 3)
+        for entries in samples.values():
+            for name in [name for name in entries if name.startswith("deadzone_")]:
+                del entries[name]
+        names = [name for name in SPLIT_NAMES if not name.startswith("deadzone_")]
+        row, failed, missing, levels = run.summarize_mismatch(SPLIT_CASE, "ff_cold_rwcs", samples, names, 3)
+        self.assertEqual((failed, missing, levels), ([], [], []))
+        self.assertNotIn("side_3sigma_mv", row)
+        self.assertEqual(row["pm_deg"], 50.0)
+        with self.assertRaises(figures.FigureError):
+            run.summarize_mismatch(run.BEST_TWO_STAGE, "tt", samples, names, 3)
+
+    def test_part_of_the_benches_only_on_the_split(self):
+        environment = {**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/nonexistent")}
+        for case, benches in ((SPLIT_CASE, "fbloop,loop"), (run.BEST_TWO_STAGE, "idle"), (SPLIT_CASE, "cut")):
+            done = subprocess.run([sys.executable, "run.py", case, "--samples", "2", "--benches", benches,
+                                   "--corners", "tt"], cwd=run.HERE, env=environment, capture_output=True, text=True)
+            self.assertNotEqual(done.returncode, 0, (case, benches))
+            self.assertIn("mismatch samples run the benches", done.stderr)
+
+    def test_split_benches_under_mismatch(self):
+        self.assertEqual(run.mismatch_benches(SPLIT_CASE), ("fbloop", "idle", "step", "deadzone"))
+        self.assertEqual(run.mismatch_benches(run.BEST_TWO_STAGE), ("idle", "deadzone"))
 
 
 if __name__ == "__main__":

@@ -166,8 +166,8 @@ class ShareTest(unittest.TestCase):
         # the gain, then lines and gates at unity, each vector written as frequency, real and imaginary part
         text = "".join(" ".join(f"{x:.9g}" for x in (f, g.real, g.imag, f, 1, 0, f, 1, 0, f, 1, 0)) + "\n"
                        for f, g in zip(frequency, gain))
-        # pmos big and small, then nmos big and small, as op.dat writes them
-        op = "0 1.65 0 2.9 0 0.4 0 3e-6 0 1e-6 0 3e-6 0 1e-7 0 1e-6\n"
+        # pmos big and small, then nmos big and small, as op.dat writes them, and fb 5 mV above out
+        op = "0 1.65 0 2.9 0 0.4 0 3e-6 0 1e-6 0 3e-6 0 1e-7 0 1e-6 0 1.655\n"
         for load, share in ((1e-6, 0.25), (-1e-6, 1 / 11)):
             with tempfile.TemporaryDirectory() as folder:
                 (Path(folder) / "fbloop.dat").write_text(text)
@@ -176,6 +176,29 @@ class ShareTest(unittest.TestCase):
                                      {"vin": 1.65, "iload": load, "split": 3, "rc": 20e3})
             self.assertAlmostEqual(result["small_share"], share)
             self.assertAlmostEqual(result["rs_kohm"], 20.0 * share)
+            self.assertAlmostEqual(result["drop_mv"], 5.0)
+        # the same bench at 30 nA keeps its figures apart from the row at 1 uA
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "fbloop.dat").write_text(text)
+            (Path(folder) / "op.dat").write_text(op)
+            result = run.measure(Path(folder), "fbloop", "fbslow_1.65_source",
+                                 {"vin": 1.65, "iload": 30e-9, "split": 3, "rc": 20e3})
+        self.assertNotIn("pm_deg", result)
+        self.assertIn("pm30_deg", result)
+        self.assertIn("ugf30_mhz", result)
+        self.assertAlmostEqual(result["drop_mv_30n"], 5.0)
+
+    def test_fb_loop_without_fb_in_the_operating_point_fails(self):
+        frequency = np.logspace(1, 9, 321)
+        gain = 1e5 / (1j * frequency / 10.0) / (1 + 1j * frequency / 3e6)
+        text = "".join(" ".join(f"{x:.9g}" for x in (f, g.real, g.imag, f, 1, 0, f, 1, 0, f, 1, 0)) + "\n"
+                       for f, g in zip(frequency, gain))
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "fbloop.dat").write_text(text)
+            (Path(folder) / "op.dat").write_text("0 1.65 0 2.9 0 0.4 0 3e-6 0 1e-6 0 3e-6 0 1e-7 0 1e-6\n")
+            with self.assertRaises(figures.FigureError):
+                run.measure(Path(folder), "fbloop", "fbloop_1.65_source",
+                            {"vin": 1.65, "iload": 1e-6, "split": 3, "rc": 20e3})
 
 
 class RecordTest(unittest.TestCase):
@@ -222,6 +245,28 @@ class RunsTest(unittest.TestCase):
         self.assertEqual(sorted({extra["phase"] for _, _, extra in runs}), [0, 1])
         for _, name, extra in runs:
             self.assertEqual(name.endswith("_phase1"), extra["phase"] == 1, name)
+
+    def test_slow_bench_at_30_na_of_both_signs(self):
+        params = {**run.BASE, **run.CASES[run.GROUPS_OF_CASES["split_4"][0]]}
+        fast, slow = run.fbloop_runs(params), run.fbslow_runs(params)
+        self.assertEqual(len(slow), 12)
+        for (_, name, extra), (deck, slow_name, slow_extra) in zip(fast, slow):
+            self.assertEqual(deck, "fbloop")
+            self.assertEqual(slow_name, "fbslow" + name[len("fbloop"):])
+            self.assertAlmostEqual(slow_extra["iload"], 30e-9 if extra["iload"] > 0 else -30e-9)
+            self.assertEqual(slow_extra["phase"], extra["phase"])
+
+    def test_least_slow_margin_in_both_orders_and_not_judged_as_the_row(self):
+        case = run.GROUPS_OF_CASES["split_4"][0]
+        for first, second in ((-5.0, 12.0), (12.0, -5.0)):
+            entries = {"fbloop_0.1_sink": {"pm_deg": 50.0, "ugf_mhz": 1.0},
+                       "fbslow_0.1_sink": {"pm30_deg": first, "ugf30_mhz": 0.1},
+                       "fbslow_3.2_source": {"pm30_deg": second, "ugf30_mhz": 0.2}}
+            row, failed, _ = run.summarize(case, "tt", entries)
+            self.assertEqual(row["pm30_deg"], -5.0)
+            self.assertEqual(row["ugf30_mhz"], 0.1 if first < second else 0.2)
+            self.assertEqual(row["pm_deg"], 50.0)
+            self.assertNotIn("pm_deg", failed)
 
     def test_one_phase_without_the_input_chopper(self):
         params = {**run.BASE, **run.CASES[run.CHOSEN]}
@@ -303,7 +348,7 @@ class CellTest(unittest.TestCase):
                       (run.HERE / "budget.sp").read_text().splitlines())
 
 
-def compres_resistance(kind, level, rc=20e3):
+def compres_resistance(kind, level, rc=20e3, gp=3.3, gn=0.0, track=0):
     deck = f"""r_c of the split stage
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -315,7 +360,9 @@ ibias bias 0 0.2u
 xbias bias bias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 vd drv 0 {level}
 vs sdrv 0 {level + 0.01}
-xr sdrv drv vdd 0 bias compres rc={rc:g} rckind={kind}
+vgp gp 0 {gp}
+vgn gn 0 {gn}
+xr sdrv drv gp gn vdd 0 bias compres rc={rc:g} rckind={kind} track={track} wp=8u wn=3.2u split=3 lo=0.5u
 .control
 op
 wrdata r.dat i(vs)
@@ -343,6 +390,14 @@ class KitTest(unittest.TestCase):
     def test_kit_resistors_hold_r_c_at_tt(self):
         for kind in (1, 2):
             self.assertAlmostEqual(compres_resistance(kind, 1.65) / 20e3, 1.0, delta=0.01)
+
+    def test_tracking_pair_is_r_c_at_rest_and_falls_with_the_output_current(self):
+        # output devices off: r_c alone; gates open by 0.2 V past the clamps' rest: the switches take over
+        self.assertAlmostEqual(compres_resistance(4, 1.65, rc=200e3, track=8) / 200e3, 1.0, delta=0.03)
+        for level in (0.1, 1.65):
+            self.assertLess(compres_resistance(4, level, rc=200e3, gp=3.3, gn=0.9, track=8), 100e3, level)
+        for level in (1.65, 3.2):
+            self.assertLess(compres_resistance(4, level, rc=200e3, gp=2.4, gn=0.0, track=8), 100e3, level)
 
     def test_triode_pair_near_twice_r_c_at_the_rails(self):
         for level in (0.1, 3.2):
