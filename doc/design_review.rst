@@ -313,9 +313,10 @@ Review of the split output stage
 The fifth review read the architecture after the output stage was split into a small stage that
 drives fb and a big stage that drives out, with R_c from fb to out. The structure study in
 ``study/half_loop`` draws the split stage, the input chopper and the loop bench on the fb wire, and
-runs the named points of the split below at the five corners and both design cases. No split point
-meets the structure table, and the split points have not been run under mismatch, so
-build:loop_structure stays in signoff/pending.
+runs the named points of the split and three attempts at each of their misses at the five corners
+and both design cases. The chosen split point, holds_2, takes R_c as a tracking pair and was run
+under mismatch. No split point meets the structure table, so build:loop_structure stays in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -333,10 +334,15 @@ build:loop_structure stays in signoff/pending.
      - The small stage is one finger of each output device's finger width and length (split = N,
        with N of 2 to 4 to start). Drawn so, the loop bench reads R_s within 1 % of R_c / (N + 1)
        on the N = 10 points (3.97 to 4 kOhm for 4 kOhm), where a big stage in one finger reads
-       2.4 to 5.91 kOhm without mismatch (``make split_1``, ``make split_onefinger``). The
-       mismatch samples of the split are not run yet.
-     - rs_kohm of every loop run of ``make split``, with the share cases in test_split.py; the
-       40-sample runs of the split point (step 2a part 6), build:loop_structure.
+       2.4 to 5.91 kOhm without mismatch (``make split_1``, ``make split_onefinger``). On the
+       chosen split point at N = 3 the hand sigma of R_s is 17 to 25 % where the NMOS conducts and
+       5 to 8 % where the PMOS does, and 0.43 to 0.81 of the samples' spread (``make hand_split``).
+       Under mismatch the margin holds at tt and ss_hot (49.1 and 53.2 degrees in the worst sample)
+       and falls to 15.4 and 16.8 degrees at ff_cold and ff_cold_rwcs, a collapse that the hand R_s
+       does not explain (``make split_mismatch``).
+     - rs_kohm and drop_mv of every loop run, with the share cases in test_split.py; ``make
+       split_mismatch`` and ``make hand_split`` with the cases of test_hand_split.py,
+       build:loop_structure.
    * - P2
      - During a full-range step fb leads out by the small stage's current times R_s, so R_s paces
        the whole approach to the target.
@@ -345,20 +351,26 @@ build:loop_structure stays in signoff/pending.
        bias (ilimit). At N = 3 with a 2 uA limit the point settles in 2.3 to 2.62 us at the six
        conditions of the main ladder with R_c ideal, and in 2.3 to 2.63 and 2.45 to 2.62 us with
        R_c in rhigh and in rppd (``make split_4`` to ``split_6``), against 2.54 to 2.92 us on the
-       N = 10 points without a limit.
-     - settle_us of ``make split`` at seven conditions; the engine's settling model (step 2b
-       part 2), build:engine.
+       N = 10 points without a limit. The tracking pair of the chosen split point conducts in
+       proportion to the output current, and with the 2 uA limit that point settles in 2.09 to
+       2.37 us at the six conditions (``make holds_2``). Without the limiter the tracking
+       pair alone settles in 3.05 to 3.17 us, and with limits of 1 and 4 uA in up to 3.63 and
+       2.53 us (``make settling_1`` to ``settling_3``).
+     - settle_us of ``make split`` and of the settling attempts at seven conditions; the engine's
+       settling model (step 2b part 2), build:engine.
    * - P3
      - A net rest current of 50 nA drifts the ladder by 2 mV over the 2 us of ripple_mv, and the
        small stage's share drops across R_c.
      - high
      - The holds judge the net current of both stages into the line (inet_na, 25 nA, 12.5 nA on
        the compact ladder) and the drop across R_c (rc_mv, 0.1 mV) at the end of every hold
-       without load. Every split point misses both at two to six conditions (up to -91.7 nA and
-       -0.489 mV), and its holds ripple by 0.73 to 4.9 mV.
-     - inet_na and rc_mv of ``make split``, with the just-past, both-sense and both-order cases
-       in test_split.py; the loop at tens of nanoamperes and the attempts at the ripple (step 2a
-       part 6), build:loop_structure.
+       without load. Every fixed-R_c split point misses both at two to six conditions (up to
+       -91.7 nA and -0.489 mV), and its holds ripple by 0.73 to 4.9 mV, with 0 to 9.2 degrees of
+       margin at a 30 nA load. The tracking pair of the chosen split point keeps 44.2 to 56.7
+       degrees at 30 nA and the net current within 22.7 nA, and its holds ripple by 0.47 to 1.6 mV,
+       but its 200 kOhm at rest takes the drop across R_c to 0.46 to 0.82 mV (``make holds_2``).
+     - inet_na, rc_mv and the loop bench at 30 nA (fbslow), with the just-past, both-sense and
+       both-order cases in test_split.py; ``make holds_1`` to ``holds_3``, build:loop_structure.
    * - P4
      - A voltage alone injected on the fb wire reads the margin high, and the deadzone bench reads
        the window at out instead of fb.
@@ -373,6 +385,8 @@ build:loop_structure stays in signoff/pending.
      - A small stage derived from a PMOS cut tenfold falls below the kit's least width.
      - medium
      - The cut bench narrows the big PMOS's fingers alone and keeps the small stage and R_c. At
-       N = 3 the cut point settles in 2.87 to 2.98 us at two or three conditions (``make
-       split_4`` to ``split_6``), so the width fault would not fail the settling row there.
+       N = 3 with a fixed R_c the cut point settles in 2.87 to 2.98 us at two or three conditions
+       (``make split_4`` to ``split_6``). With the tracking pair of the chosen split point it never
+       settles at any condition (``make holds_2``), so the width fault would fail the settling
+       row.
      - cut_settle_us of ``make split``; the fault at step 7, build:fault:pmos_width.

@@ -227,9 +227,10 @@ split_mismatch:
 	$(RUN) split_mismatch $(SAMPLES) --table split_mismatch
 	$(RUN) split_mismatch --corners ff_cold_rwcs --samples 20 --benches fbloop,idle,step --table split_mismatch_rwcs
 
-# the split family, the worst side against the least margin of every split point and attempt, drawn into doc/
+# the split family, the worst side against the least margin of every split point and attempt with a dead zone,
+# drawn into doc/
 plot_split:
-	python3 plot.py $(SPLIT) $(SPLIT_ATTEMPTS) --out ../../doc/loop_structure_split.png
+	python3 plot.py $(SPLIT) $(FULL_ATTEMPTS) --out ../../doc/loop_structure_split.png
 
 # the hand estimate of r_s at 3 sigma against the spread of the margin in those samples
 hand_split:

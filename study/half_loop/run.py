@@ -542,7 +542,7 @@ SLOW_LOAD = 30e-9
 def fbslow_runs(params):
     # the loop bench on the fb wire with a 30 nA load, named fbslow_ so that its margin is not the 1 uA row
     return [("fbloop", "fbslow" + name[len("fbloop"):], dict(extra, iload=math.copysign(SLOW_LOAD, extra["iload"])))
-            for _, name, extra in loop_runs(params, "fbloop")]
+            for _, name, extra in fbloop_runs(params)]
 
 
 def approaches(level):
@@ -646,8 +646,9 @@ BUDGET_LINES = ("bias input", "references", "first pairs", "second pairs", "copi
 SIGMA_NAMES = ("xlink", "xlinkd", "xupp", "xupn", "xdownp", "xdownn", "xin", "xfb")
 SIGMA_DEVICES = tuple(f"{half}.{name}" for half in ("xp", "xn") for name in SIGMA_NAMES)
 
-MAKERS = {"loop": loop_runs, "fbloop": fbloop_runs, "fbslow": fbslow_runs, "hold": hold_runs, "idle": idle_runs, "recovery": recovery_runs,
-          "step": step_runs, "cut": cut_runs, "deadzone": deadzone_runs, "nodes": node_runs, "budget": budget_runs}
+MAKERS = {"loop": loop_runs, "fbloop": fbloop_runs, "fbslow": fbslow_runs, "hold": hold_runs, "idle": idle_runs,
+          "recovery": recovery_runs, "step": step_runs, "cut": cut_runs, "deadzone": deadzone_runs, "nodes": node_runs,
+          "budget": budget_runs}
 
 
 def zero_runs(params):
@@ -881,9 +882,9 @@ COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "ripple_mv", "settle_us", "ove
 JUDGED = ("pm_deg", "ripple_mv", "settle_us", "overshoot_mv", "iq_ua", "trip_mv", "far_error_mv")
 TWO_STAGE_JUDGED = ("pm_deg", "ripple_mv", "settle_us", "overshoot_mv", "iq_ua", "turnoff_us", "through_pc",
                     "ioff_na", "inet_na", "rc_mv", "window_mv", "side_mv", "far_error_mv", "vds_mv", "loop_gap_deg")
-TWO_STAGE_COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "pm30_deg", "ugf30_mhz", "ripple_mv", "settle_us", "overshoot_mv", "turnoff_us",
-                     "through_pc", "iq_ua", "ioff_na", "inet_na", "rc_mv", "window_mv", "side_mv", "far_error_mv",
-                     "vds_mv", "cut_settle_us", "misses")
+TWO_STAGE_COLUMNS = ("case", "corner", "pm_deg", "ugf_mhz", "pm30_deg", "ugf30_mhz", "ripple_mv", "settle_us",
+                     "overshoot_mv", "turnoff_us", "through_pc", "iq_ua", "ioff_na", "inet_na", "rc_mv", "window_mv",
+                     "side_mv", "far_error_mv", "vds_mv", "cut_settle_us", "misses")
 
 
 def two_stage(case):

@@ -26,7 +26,8 @@ specs/ and predicts its figures at every condition, and the Sizing engine docume
 and its checks against the study. The structure study in study/half_loop fixes the loop structure
 that the engine sizes, and doc/loop_structure.md gives its chosen point and the rules for the
 engine. The study also draws the output stage split into a small stage that drives the feedback node
-and a big stage that drives the line, with its own loop bench. Everything still missing is listed in
+and a big stage that drives the line, with its own loop bench, and the Loop structure document names
+the chosen split point, whose R_c tracks the output current. Everything still missing is listed in
 signoff/pending.
 
 ## Tools

@@ -9,8 +9,8 @@ be read. The targets were run on eight cores with JOBS=8 or fewer.
 
 No point of the two-stage preamp meets the structure table at every condition and under mismatch
 with kit elements only. The point below has the fewest misses over the whole table among the points
-that were run at every condition and under mismatch. Its misses stay open in signoff/pending as
-build:loop_structure.
+that were run at every condition and under mismatch, and the chosen split point splits its output
+stage. Their misses stay open in signoff/pending as build:loop_structure.
 
 ## Chosen point
 
@@ -71,6 +71,60 @@ closure margin (3.71 to 7.1 against 1.75 to 3.79). Its wider window costs the si
 NMOS-input half alone at 3.2 V sets the worst side and the least closure at every corner, with a
 side sigma of 0.49 to 0.58 mV against 0.24 to 0.36 mV at the other levels (the level table of
 ratio_1_mismatch.md).
+
+## Chosen split point
+
+The output stage of the chosen point is split as in the architecture, section The buffer. A small
+stage of one finger of each output device drives fb, the feedback input of both halves, and R_c runs
+from fb to out. The chosen split point is holds_2 of study/half_loop (`make holds_2`):
+
+| Part | Size |
+|---|---|
+| big stage | sg13_hv_pmos 8 / 0.5 and sg13_hv_nmos 3.2 / 0.5, three fingers each (N = 3) |
+| small stage | one more finger of each, 2.67 / 0.5 and 1.07 / 0.5, on the same gates |
+| limiter | a series device in each small-stage source, 20 / 4 (PMOS on the bias) and 10 / 4 (NMOS on a 0.1 uA diode), 2 uA at the bias of 0.2 uA |
+| R_c | the tracking pair: rhigh of 200 kOhm (1 um wide, 135 um long) in parallel with an sg13_hv_nmos and an sg13_hv_pmos switch of 3 / 1, each gated by a 0.5 / 1 diode from out that copies of a third of a small-stage finger on both gates feed |
+| Miller branches | cap_cmim of 0.7 pF and rppd of 0.3 MOhm from each gate to out |
+| input chopper | eight 0.5 / 0.5 switches ahead of both halves |
+
+The rest of the preamp, the clamps and the gate return are those of the chosen point. Figures of
+the study decks at every condition (`make holds_2`, build/study/half_loop/holds_2.md), with the
+margin at a 30 nA load beside the row at 1 uA:
+
+| corner | pm_deg | pm30_deg | ripple_mv | settle_us | overshoot_mv | turnoff_us | iq_ua | ioff_na | inet_na | rc_mv | window_mv | side_mv | far_error_mv | cut_settle_us | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 58.6 | 50.5 | 1.18 | 2.2 | 3.99 | 0.315 | 3.39 | 52.7 | 13.7 | 0.461 | 2 | -1.78 | 1.73 | never | ripple_mv ioff_na rc_mv |
+| ss_hot | 56.6 | 44.2 | 1.6 | 2.22 | 8.69 | 0.34 | 4.04 | 52.7 | -22.7 | -0.818 | 2.81 | -2.39 | 2.5 | never | ripple_mv ioff_na rc_mv side_mv far_error_mv |
+| ff_cold | 52.7 | 53.1 | 0.472 | 2.32 | 0.194 | 0.43 | 2.93 | 50.8 | 16.7 | 0.489 | 1.45 | -1.32 | 1.29 | never | ioff_na rc_mv |
+| sf_hot | 55.6 | 46.2 | 0.9 | 2.09 | 5.57 | 0.345 | 4.44 | 52.1 | -21.4 | -0.627 | 2.75 | -2.47 | 2.16 | never | ioff_na rc_mv side_mv far_error_mv |
+| fs_cold | 57.7 | 55.3 | 0.645 | 2.37 | 1.62 | 0.475 | 2.64 | 45.8 | 12.1 | 0.467 | 1.54 | -1.38 | 1.02 | never | rc_mv |
+| ff_cold_rwcs | 54.3 | 56.7 | 0.654 | 2.34 | 0.706 | 0.485 | 2.41 | 42.3 | 13.8 | 0.63 | 1.67 | -1.41 | 1.27 | never | rc_mv |
+| compact_tt | 40.4 | 16.3 | 2.84 | 2.55 | 69.9 | 0.28 | 3.42 | 52.3 | 25.3 | 1.07 | 2 | -1.78 | 2.38 | never | pm_deg ripple_mv settle_us overshoot_mv iq_ua ioff_na inet_na rc_mv far_error_mv |
+
+It misses 16 of the 72 judged figures of the main ladder. The margin holds at every condition with
+kit elements only, and so does the settling, at 2.09 to 2.37 us. The misses are the ripple at tt and
+ss_hot (1.18 and 1.6 mV), the output-device current at the end of a hold (50.8 to 52.7 nA at four
+conditions), the drop across R_c at every condition (0.46 to 0.82 mV), and the sides and far-end
+error at the hot corners, which the preamp sets as on the chosen point without the split. Under
+mismatch (`make split_mismatch`, split_mismatch.md and split_mismatch_rwcs.md):
+
+| corner | samples | side_3sigma_mv | side_at | closure_sigma | iq_ua | ioff_na | pm_deg | pm_deg_sample | settle_us | ripple_mv | ripple_mv_sample | inet_na | rc_mv | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 40 | 2.89 | lower at 3.2 V | 3.6 | 3.56 | 106 | 49.1 | s38 | 2.29 | 1.47 | s03 | -88.3 | -1.62 | side_3sigma_mv closure_sigma ioff_na ripple_mv |
+| ss_hot | 40 | 4.08 | lower at 3.2 V | 6.07 | 4.2 | 87.2 | 53.2 | s12 | 4.07 | 2.03 | s12 | -72.2 | -1.67 | side_3sigma_mv ioff_na settle_us ripple_mv |
+| ff_cold | 35 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | s02 did not run s03 did not run s07 did not run s22 did not run s39 did not run |
+| ff_cold_rwcs | 20 | not run | not run | not run | 2.55 | 270 | 16.8 | s04 | 2.55 | 1.39 | s16 | -265 | -3.19 | ioff_na pm_deg ripple_mv |
+
+At ff_cold five of the 40 samples' dead-zone sweeps stop with a time step too small, so that row
+judges nothing, and the records of the 40 samples there give a least margin of 15.4 degrees, 2.69 us
+of settling, 1.15 mV of ripple and 260 nA in an output device. Under mismatch the point keeps the
+margin at tt and ss_hot and loses it in the cold, where the margin of the worst samples falls to 15
+to 17 degrees. The hand estimate of R_s at 3 sigma from the two stages' current mismatch (`make
+hand_split`, build/study/half_loop/hand_split_*.md) is 0.71 to 0.81 of the samples' spread where the
+NMOS conducts and 0.43 to 0.6 where the PMOS conducts. At the run of least mean margin it gives 0.577
+of the samples' spread of the margin at tt and ss_hot, outside the factor of 1.5, and 0.741 at
+ff_cold. The cold samples' collapse is not R_s's doing, since at ff_cold and 0.1 V the samples spread
+the margin by 31.3 degrees at 3 sigma where the hand R_s gives 1.47.
 
 ## Rules for the engine
 
@@ -163,6 +217,34 @@ sigma against 1.89 mV by hand (1.31, 0.95 and 0.99 mV for the three parts), and 
 at 3.2 V 1.47 mV against 1.46 mV (1.33, 0.27 and 0.56 mV). The engine predicts the offset of the
 whole half this way.
 
+### Split output stage
+
+- N = 3. The small stage is one finger of each output device's finger width and length, so its
+  share of the current is 1/(N + 1) at every condition (rs_kohm of `make split` in whole fingers).
+  N = 2 with R_c at the same R_s holds the margin as well (47.5 to 55.2 degrees, `make margin_3`)
+  with a small NMOS of 1.6 um against 1.07 um. At N = 3 the hand sigma of R_s is 17 to 25 % where the
+  NMOS conducts and 5 to 8 % where the PMOS does (`make hand_split`). N = 2 was not run under
+  mismatch, and the engine takes N = 3 with the hand rule for the spread of R_s.
+- R_c is the tracking pair, rhigh of 200 kOhm with switches of 3 / 1 um (`make holds_1` to
+  `holds_3`). The switches set R_s at 1 uA and rhigh sets it near rest. Switches of 8 / 1 um keep
+  the ripple under 1.1 mV but take the margin at 1 uA to 40.5 degrees, and those of 2 / 1 um lift
+  the margin at 30 nA to 52.3 degrees at least and lose it at 1 uA at ff_cold_rwcs (44.9 degrees).
+  The R_s that the load meets, fb less out over the load at the loop bench, is 7.1 to 26.3 kOhm at 1
+  uA and 19.4 to 64.3 kOhm at 30 nA. The engine sizes the switch width for the margin at 1 uA and
+  rhigh for the margin at 30 nA.
+- The limit is 2 uA at the bias of 0.2 uA and follows the bias scale. Without the limiter the
+  tracking pair alone settles in 3.05 to 3.17 us (`make settling_1`), a 1 uA limit takes ss_hot to
+  3.63 us (`make settling_3`), and 4 uA settles in 2.19 to 2.53 us with a least margin of 48.4
+  degrees against 52.7 at 2 uA (`make settling_2`).
+- The net rest current into the line at the end of a hold stays within 22.7 nA (`make holds_2`),
+  but the small stage's net rest current meets rhigh's 200 kOhm, so the drop across R_c reaches
+  0.46 to 0.82 mV against the 0.1 mV row. The row asks for a small-stage net current of 0.5 nA at
+  200 kOhm, or a smaller rhigh, which no attempt ran.
+- The Miller elements are cap_cmim of 0.7 pF and rppd of 0.3 MOhm. With the split the nulling
+  resistor in rppd lifts the least margin at 1 uA from 41.8 degrees (rhigh, `make split_6`) to 43.5
+  (`make margin_1`), because rhigh rises in the cold, and 0.7 pF lifts it to 48 (`make margin_2`).
+  This replaces rhigh in the nulling resistor of the point without the split.
+
 ## Window against phase margin
 
 ![Worst side of the device window against the least phase margin](loop_structure_window.png)
@@ -176,6 +258,16 @@ joined_ret2_wln3p5_tail0p2_cm0p7_rm700), and each of them misses 23 or more othe
 elements the least margin is 41.2 degrees at most. The prototype's clamps leave sides of 6 to 10 mV,
 the held clamps bring the worst side to 1.56 to 2.02 mV, and m = 0.8 widens it to 2.71 mV. The margin
 falls with every move that adds a node or area to the diode nodes.
+
+![Worst side of the device window against the least phase margin, split family](loop_structure_split.png)
+
+The second plot draws the split family the same way (`make plot_split`): the fixed-R_c points of
+`make split` and the margin and holds attempts of step 2a part 6, from the tables named in the
+image's description. The settling attempts run no dead-zone bench and are not drawn.
+The tables of the first plot's cases were not on the machine of this run, so the split family has a
+plot of its own. The margin attempts and the tracking pair with switches of 3 / 1 um hold 45 degrees
+at 1 uA at every condition, and every split point keeps the preamp's worst side of 2.33 to 2.47 mV,
+which the split does not move.
 
 ## Moves under mismatch
 
@@ -216,17 +308,17 @@ engine.
 
 ## Open items
 
-- The phase margin of the chosen point at ss_hot, ff_cold, sf_hot, fs_cold and ff_cold_rwcs (25 to
-  38.8 degrees) and on the compact ladder (21 degrees).
-- The ripple at tt, ss_hot and sf_hot (1.24, 2.54 and 1.08 mV), the far-end error at ss_hot and
-  sf_hot (2.07 and 2.12 mV), the sides at tt, ss_hot and sf_hot (1.83 to 2.71 mV) and the turn-off at
-  fs_cold (0.685 us).
-- Under mismatch, each side at mean plus 3 sigma (2.39 to 4.23 mV), the closure margin at tt and
-  ff_cold (4.71 and 3.71) and the output-device current of the worst sample (50.8 to 83.1 nA), all
-  set at 3.2 V but the current.
+- The ripple of the chosen split point at tt and ss_hot (1.18 and 1.6 mV), its output-device
+  current at the end of a hold (50.8 to 52.7 nA at four conditions) and its drop across R_c (0.46
+  to 0.82 mV at every condition).
+- Under mismatch, the split point's margin at the cold conditions (15.4 and 16.8 degrees in the
+  worst sample), its output-device and net currents at the end of a hold (up to 270 and 265 nA), the
+  settling at ss_hot (4.07 us), the ripple, the sides at mean plus 3 sigma (2.89 and 4.08 mV at tt
+  and ss_hot) and the closure margin at tt (3.6), and the five samples at ff_cold whose dead-zone
+  sweeps stop.
+- The sides and far-end error of the preamp at the hot corners (2.39 and 2.47 mV, 2.16 and 2.5 mV).
 - The compact ladder, which needs its own currents for the 3 uA and 2 us rows.
-- The width fault, whose tenfold cut settles within 3 us at tt, ff_cold, fs_cold and ff_cold_rwcs.
 
-These stay in signoff/pending as build:loop_structure and build:fault:pmos_width with the best
-figures and the attempts. The engine (build step 2b) starts from the chosen point and these rules,
-and its report names every figure of the table that the point misses.
+These stay in signoff/pending as build:loop_structure with the best figures and the attempts. The
+engine (build step 2b) starts from the chosen split point and these rules, and its report names
+every figure of the table that the point misses.

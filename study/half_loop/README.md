@@ -16,15 +16,13 @@ each gate short of its output device's threshold, and a gate return brings the g
 being turned off back to rest. The bias source models the generator of the architecture.
 
 The benches judge the preamp against the structure table of the architecture, section Loop
-structure. The window follows section Dead zone and error and is read from the currents of the two
-output devices. No point of the two-stage preamp meets the structure table at every condition and
-under mismatch with kit elements only. The chosen point is the chopped point at m = 0.8 of
-`make ratio_1`, the point of the project document Loop structure and the reference for the
-structures built on it. The output stage of that point is now split as in the architecture, sections
-The buffer and Study result and the split output stage: a small stage of whole fingers of each output
-device drives fb, and R_c runs from fb to out. Section The split output stage gives its benches'
-check and its named points. The two-stage points without a split output stage and the gate-RC family
-of the first plan are closed, and their cells and make targets stay in the study.
+structure, with the window read from the currents of the two output devices. No point meets the
+table at every condition and under mismatch with kit elements only. The chosen point of the preamp
+is the chopped point at m = 0.8 of `make ratio_1`, the point of the project document Loop structure.
+Its output stage is split as in the architecture, section Study result and the split output stage,
+and the chosen split point, holds_2, takes R_c as a tracking pair (section The split output stage).
+The two-stage points without the split, the split points with a fixed R_c and the gate-RC family are
+closed, and their cells and make targets stay in the study.
 
 ## Circuit
 
@@ -68,15 +66,10 @@ The first pair, the line loads and the second pair have mm_ok = 0, because in th
 between the choppers, which cancel their offset. So do the diode devices with gatechop = 1 and the
 middle loads and third pair with stages = 3. The other devices keep the kit's mismatch.
 
-The prototype draws the rectifier copies xr1n and xr2n (0.2 um), xrup and xcopyu2 (0.1 um) of ptwo,
-xdiodeu2 and xrup (0.2 um) of ntwo, xsensen of holdsense (0.16 um) and xsink and xsource of clamps
-(0.1 and 0.2 um) below the kit's least width of 0.3 um (nmosHV_minW, pmosHV_minW). With wleast = 0.3
-um the rectifier copies below that width, and the copies at m (xdownp of ptwo, xupn of ntwo), which
-only the engine's sizes take below it, take the width of the diode they copy and its length over
-their ratio. The other copies below it take the diode's own width and length, and the hold-sense
-replica takes 0.3 um with its level current scaled to match. With rect = 0.75 the rectifier copies
-are 0.6 / 5 against 0.3 / 10. test_two_stage.py lists the devices narrower than 0.3 um in the
-netlists of the prototype and of the start point of the moves, and expects none in the start point.
+The prototype draws some rectifier, return and clamp copies below the kit's least width of 0.3 um.
+With wleast = 0.3 um those copies take 0.3 um or the width and length of the diode they copy, and
+the copies at m below it are drawn longer instead. test_two_stage.py expects no device narrower than
+0.3 um in the netlist of the start point of the moves.
 
 The NMOS-input half is the mirror image of ptwo, with each device type swapped. Its tail is 3 / 4
 with 3 fingers on nref, its pair 28 / 2 with 4 fingers (bulk at vss), its line loads 2.5 / 10 and
@@ -142,12 +135,9 @@ mm_ok = 0. The buffer holds chop and chopb at the rails by two sources set by ph
 input chopper (inchop = 0) only phase 0 closes the loop with the right sense. With gatechop = 0 both
 lines are tied to the diode nodes by 0 V sources.
 
-Two options serve closed cases only. With stages = 3 the second pair drives diode loads in strong
-inversion (wmp or wmn by lm, on a tail of tailm times the bias), and a third pair in weak inversion
-(w3p or w3n by l2) steers t2, all between the choppers. With onecopy = 1 the NMOS-input half is
-nshared, an NMOS second pair (w2n by l2) with its drains on da and db of the PMOS-input half, whose
-copies, rectifiers and gate return serve both halves. Its tail copies the first pair's current
-through two PMOS copies of the line loads (tail2 times wln by ll).
+Two options serve closed cases only. stages = 3 draws a third pair between the choppers, and
+onecopy = 1 draws the NMOS-input half as nshared, an NMOS second pair on the diode nodes of the
+PMOS-input half.
 
 ### Output stage, Miller branches and ladder
 
@@ -199,12 +189,19 @@ keep their sizes. vsmallp and vsmalln read the small stage's currents.
 | 1 | rhigh, 1 um wide, (rc - 160 Ohm) / 1478 Ohm/um long (13.4 um at 20 kOhm) |
 | 2 | rppd, 1 um wide, (rc - 70 Ohm) / 256.9 Ohm/um long (77.6 um at 20 kOhm) |
 | 3 | a triode pair, an sg13_hv_nmos and an sg13_hv_pmos of 1 um width from sdrv to drv, each gated by a 20 nA replica diode (0.5 / 20) whose source is drv |
+| 4 | the tracking pair: rc in rhigh, and in parallel an sg13_hv_nmos and an sg13_hv_pmos switch of track um by 1 um, each gated by a 0.5 / 1 um diode whose source is drv and fed with copies of both output devices |
 
 The lengths of rhigh and rppd come from the kit's typical resistance at 27 C, so R_c moves with the
-resistor section and the temperature of each condition. In the triode pair each device alone is
-about 2 rc at tt (the NMOS at 0.1 V, the PMOS at 3.2 V, 41 and 42 kOhm at 20 kOhm), and both together
-0.8 rc at 1.65 V. Near a rail one device and its replica drop out, and the other replica's 20 nA then
-flows into the line.
+resistor section and the temperature of each condition. Each device of the triode pair alone is
+about 2 rc at tt, and near a rail one device and its replica drop out.
+
+In the tracking pair each diode carries a copy of a third of a small-stage finger of each output
+device (one on its own gate, the other through a 2 / 1 um mirror), so its switch conducts in
+proportion to the current of both output devices. R_c is then rc near rest and falls as the output
+devices' transconductance rises, which is the compensation that tracks the output current of the
+architecture (section Study result and the split output stage). The NMOS diode is fed from vdd and
+the PMOS diode drains towards vss, so their currents into drv cancel where both conduct. Near a rail
+one diode and its switch drop out, as in the triode pair.
 
 With ilimit > 0 each small-stage device has a series limiter in its source. xlimitp (sg13_hv_pmos,
 ilimit / 0.2 uA times 2 um by 4 um) is gated by bias, and xlimitn (sg13_hv_nmos, ilimit / 0.1 uA
@@ -258,7 +255,7 @@ run.py over BASE).
 | wleast | least device width of the rectifier, return and hold-sense copies, and of the tail2 copies of the PMOS-input half (0 keeps the drawn sizes) | 0 |
 | base | width of the base tail xtail2 against its drawn 1 um (NMOS) or 2 um (PMOS), so the base current in multiples of the bias | 1 |
 | stages | 2, or 3 for a third stage between the choppers (a closed case) | 2 |
-| tailm, wmp, wmn, lm, w3p, w3n | with stages = 3, the middle pair's tail in multiples of the bias, the widths of its diode loads in each half and their length, and the widths of the third pair in each half | 1, 0.5 um, 0.5 um, 10 um, 4 um, 8 um |
+| tailm, wmp, wmn, lm, w3p, w3n | the sizes of the third stage (stages = 3) | 1, 0.5 um, 0.5 um, 10 um, 4 um, 8 um |
 | gatechop | 1 draws the output chopper at the gates of the copies and of the link, so that xda and xdb lie between the choppers | 0 |
 | phase | chop phase of gatechop, which holds chop and chopb at the rails | 0 |
 | onecopy | 1 draws the NMOS-input half as nshared, without copies of its own | 0 |
@@ -269,6 +266,7 @@ run.py over BASE).
 | ilimit | current limit of each small-stage device at the bias of 0.2 uA (0 for no limiter) | 0 |
 | fingers | 1 draws the big stage as N fingers, 0 as one finger of wp and wn (a reference case) | 1 |
 | limitfixed | 1 holds ilimit at every condition instead of the bias scale (a reference case) | 0 |
+| track | width in um of each switch of the tracking pair (rckind = 4) | 0 |
 
 ## Bias model
 
@@ -301,7 +299,8 @@ injection.
 | Deck | Method | Figures |
 |---|---|---|
 | loop.sp | ac from 10 Hz to 1 GHz, a 0 V source between the output drains and out and a current source into the drains, T = (Tv Ti - 1) / (Tv + Ti + 2). Input at 0.1, 1.65 and 3.2 V, 1 uA sourced and sunk at out. It cuts the loop only without the split. | gain_db, ugf_mhz, pm_deg (least margin of all crossings), lags, operating point |
-| fbloop.sp | the same double injection on the wire from fb to both halves: the 0 V source between fb and the halves' feedback input, the current source into fb | the same figures without the ladder's phase |
+| fbloop.sp | the same double injection on the wire from fb to both halves: the 0 V source between fb and the halves' feedback input, the current source into fb | the same figures without the ladder's phase, rs_kohm and drop_mv with the split |
+| fbloop.sp, fbslow | the same with 30 nA sourced and sunk at out instead of 1 uA | pm30_deg, ugf30_mhz and the other figures with the suffix _30n |
 | probe.sp | the same probe on a loop of known gain | compared with the analytic gain by test_probe.py |
 | nodes.sp | feedback opened for ac, current into the conducting gate node and the load lines | conductance at 10 Hz, capacitance at 1 MHz, pole |
 | tran.sp, hold | levels 0.1, 1.65 and 3.2 V entered at 1 us by a full-range step and by a 20 mV step, held 10 us, with 0, +1 and -1 uA of load. Four more holds without load enter from the other side. | ripple_mv (peak-to-peak of out in the last 2 us), far_error_mv (far end minus input), iq_ua (supply current over the last 1 us, bias included), node voltages and output-device currents (ioutp_ua, ioutn_ua) at the end of each hold without load |
@@ -318,22 +317,17 @@ and pm_deg is the least margin over the levels, the load signs and the phases. W
 loop runs on fbloop.sp alone, because the bench at out leaves the small stage's path through fb
 closed. Where a case runs both benches, the summary row adds the least margin of each (pm_out_deg,
 pm_fb_deg) and their gap (loop_gap_deg). Without the split both benches cut the same single loop, so
-their margins must agree.
+their margins must agree. rs_kohm is R_c times the small stage's share of the conducting type's
+current, and drop_mv is fb less out at the operating point, the small stage's current times the R_c
+that it meets, whatever the element. The margin at 30 nA (pm30_deg, the least over the same runs) is
+reported beside the row at 1 uA and is not judged, since the ripple of the holds judges that regime.
 
-The probe sources carry no DC. The lags of the lines (v(la) - v(lb) over v(out)) and of the gate
-(the conducting gate node over the lines) are read on the PMOS-input half at 0.1 and 1.65 V, and do
-not add up to the loop phase, because the paths of the two halves are not separated.
-
-The make targets of the two-stage preamp run loop, hold, step, cut, deadzone and budget, `make kit`
-the same without budget, and `make zero` the zero bench alone. nodes.sp, the recovery bench (a
-full-range step held 40 us) and the decks pairs.sp, sigma.sp and diodes.sp serve the gate-RC family.
-The figures that the two-stage preamp adds are read as follows.
+nodes.sp, the recovery bench and the decks pairs.sp, sigma.sp and diodes.sp serve the gate-RC
+family. The figures that the two-stage preamp adds are read as follows.
 
 - through_pc is the larger over both edges of the smaller output-device current, integrated from
-  the edge to the next edge or the end of the record.
-- supply_rise_pc and supply_fall_pc are the supply charge over the same interval, less the charge
-  that the ladder keeps (rising edge only) and less the standing current before the first edge. They
-  give the through charge from the supply side and bound it from above.
+  the edge to the next edge or the end of the record. supply_rise_pc and supply_fall_pc bound it
+  from the supply side.
 - ioff_na is the larger output-device current at the end of the holds without load and of the
   quiescent runs. Each output current is the sum of both stages, and so are the through charge and
   the turn-off.
@@ -353,19 +347,12 @@ The figures that the two-stage preamp adds are read as follows.
   (BRANCHES in run.py). The lines are `bias input`, `references`, `first pairs`, `second pairs`,
   `copies, links and rectifiers`, `clamps and replicas`, `gate return`, `split stage` (the limiter's
   reference and the triode pair's replica feed) and `output devices` (the output PMOS of both stages). They must add up to the supply current within 1% and 1 nA, or the run fails.
-- The gate rest, from the dead-zone sweep, gives gp at zero offset (gate_p_v), the gate voltage at
-  which the output PMOS passes 100 nA (gate_p_100n_v), how far the gate rests short of it
-  (short_p_mv, positive when off) and the device current at zero offset (rest_p_na), and the same
-  for n. rest.py writes them to TABLE_rest.md.
-- The ring-down (reengage, swing_mv, other_ua) counts, over the 1.5 us after out first reaches the
-  target, how often the driving device comes back above 5 uA, the swing of out and the largest
-  current of the other device. It is not judged.
-- zero.py tabulates zero_khz of the kit cases with its spread and the area of each resistor.
+- The gate rest, from the dead-zone sweep, gives each gate at zero offset, how far it rests short
+  of passing 100 nA and the device current there. rest.py writes them to TABLE_rest.md. The
+  ring-down of the step is recorded and not judged.
 
-A run of two-stage cases alone writes four tables to build/study/half_loop/TABLE.md: the summary row
-of each case and condition with its misses, the device-window sides at each level with the fade
-levels, the first-pair headroom with the through and supply charges, and the budget lines. A run
-that mixes two-stage and gate-RC cases writes the gate-RC tables.
+A run of two-stage cases writes the summary rows with their misses, the sides at each level, the
+headroom with the charges, and the budget lines to build/study/half_loop/TABLE.md.
 
 ### Mismatch runs
 
@@ -374,10 +361,11 @@ sections of the kit's corner libraries and `.option seed` at 1000 plus the sampl
 two-stage case the benches are idle (the hold bench without its loaded runs) and deadzone at 0.1,
 1.65 and 3.2 V and at the fade level of each half of each sample. Every device outside the choppers,
 the Miller elements included, draws its mismatch, and those between them carry mm_ok = 0 (section
-Circuit). `make NAME_mismatch` runs 40 samples at tt, ss_hot and ff_cold, and `make NAME_screen` 20 samples at
-tt and ss_hot, whose sigmas carry about 16 % of sampling error against 11 % with 40. The level table
-of a run gives the mean, the sigma and mean plus 3 sigma of each side, and the window and closure
-margin, at each level.
+Circuit). `make NAME_mismatch` runs 40 samples at tt, ss_hot and ff_cold, and `make NAME_screen` 20
+samples at tt and ss_hot, whose sigmas carry about 16 % of sampling error against 11 % with 40. A
+split case runs fbloop, idle, step and deadzone in each sample, so its ripple is that of the holds
+without load. The level table of a run gives the mean, the sigma and mean plus 3 sigma of each side,
+and the window and closure margin, at each level.
 
 ## Judged limits
 
@@ -405,10 +393,8 @@ that the two loop benches must reach on one circuit.
 | vds_mv | least first-pair drain-source voltage of the working half at 0.1 V and 3.2 V | at least 150 mV |
 | loop_gap_deg | least margin of fbloop.sp less that of loop.sp, where both run | at most 1 degree in magnitude |
 
-run.limits_for picks the set. A condition on the compact ladder (prefix compact_) takes the limits
-of the main ladder with settle_us and iq_ua of the compact specification, tt takes the lower iq_ua
-ceiling, and the other conditions the limits of the main ladder. The trip points of the summed
-output current stay in the record and are not judged.
+run.limits_for picks the set of each condition. The trip points of the summed output current are
+not judged.
 
 A mismatch run judges the mismatch rows of the structure table in one row per case and condition.
 
@@ -419,8 +405,11 @@ A mismatch run judges the mismatch rows of the structure table in one row per ca
 | iq_ua | the largest supply current over the holds of every sample | 5 uA at most |
 | ioff_na | the largest output-device current at the end of a hold without load over every sample | 50 nA at most |
 
-A sample with a run that failed, a device window that could not be read or no device currents fails
-the row, which then names the samples that did not run.
+A split case also judges pm_deg, settle_us and ripple_mv of each sample by the limits of the nominal
+runs, each as the worst sample's worst figure with that sample named, and reports the largest inet_na
+and rc_mv over the samples. A sample with a run that failed, a device window
+that could not be read or no device currents fails the row, which then names the samples that did
+not run, and a sample without a margin or a step stops the run.
 
 ## Corners and design cases
 
@@ -435,134 +424,183 @@ the row, which then names the samples that did not run.
 | compact_tt | mos_tt | 27 C | res_typ | cap_typ | 5 x 1 kOhm, 5 pF | 1.000 |
 
 The first five are the corners of the locked specification. ff_cold_rwcs is the design case of least
-phase margin, with fast devices at -40 C and the resistors at wcs. The negative temperature
-coefficient of rhigh makes it about 1.45 times its typical value at that condition, which also has
-the lowest bias scale. cap_cmim stays at bcs, the low side of the ff_cold corner. compact_tt is the
-compact ladder of 5 kOhm and 25 pF at tt. The prefix compact_ puts the compact ladder on any corner
-and keeps that corner's bias scale. The six conditions other than compact_tt form the main ladder.
-An unknown name stops run.py before any run.
+phase margin, where rhigh is about 1.45 times its typical value. The prefix compact_ puts the compact
+ladder on any corner. The six conditions other than compact_tt form the main ladder.
 
 ## The split output stage
 
 The split points are the chosen point with the input chopper drawn (inchop = 1) and the output stage
-split. Each is a named case of its own group in run.py and a make target of the same name, run with
-JOBS=8 on the tree of this manual at all seven conditions with the benches fbloop, hold, step, cut,
-deadzone and budget. The loop runs in both chop phases, and the figures of each run are in
-TABLE.json under its case folder.
-
-| target | change on the chosen point |
-|---|---|
-| `make split_1` | N = 10, R_c = 44 kOhm ideal (R_s = 4 kOhm), Miller elements of 0.6 pF and 0.3 MOhm |
-| `make split_2` | N = 10, R_c = 33 kOhm ideal (3 kOhm), 0.6 pF and 0.3 MOhm, gates resting further (shifts of 1.5 and 1 um) |
-| `make split_3` | N = 10, R_c = 44 kOhm ideal (4 kOhm), 0.5 pF and 0.3 MOhm, gates resting further |
-| `make split_4` | N = 3, R_c = 20 kOhm ideal (5 kOhm), limit of 2 uA, 0.6 pF and 0.3 MOhm |
-| `make split_5` | split_4 with R_c in rhigh |
-| `make split_6` | split_4 with R_c in rppd |
-
-split_1 to split_3 are the three double-injection rows of the architecture's split table (section
-Study result and the split output stage). The architecture does not give the Miller elements of the
-point of N = 3, so split_4 takes those of its split rows. `make split_reference` runs the loop bench
-alone on the points of split_1 to split_4 without the input chopper, and `make split_onefinger` the
-same with the big stage drawn as one finger (fingers = 0), with a fifth case that holds the limit
-of the N = 3 point at 2 uA at every condition (limitfixed = 1), both at the six conditions of the
-main ladder.
+split. Each is a named case of its own group in run.py and a make target of the same name, run on
+the tree of this manual at all seven conditions. The loop runs in both chop phases, and the figures
+of each run are in TABLE.json under its case folder. The points of `make split` with a fixed R_c are
+closed (the last subsection), and the attempts at their misses below start from split_6.
 
 ### Check of the loop bench
 
 `make loop_check` runs loop.sp and fbloop.sp on the chosen point with the input chopper (case
-loop_check) at the six conditions of the main ladder, in both chop phases.
+loop_check) at the six conditions of the main ladder, in both chop phases. Without the split both
+benches cut the same single loop, and their least margins agree to 1e-7 degrees (44.3, 38.4, 32,
+31, 30.2 and 24.4 degrees at tt, ss_hot, ff_cold, sf_hot, fs_cold and ff_cold_rwcs). Both phases
+read the same margin at every level, load and condition, and the input chopper costs 0.4 to 0.8
+degrees against `make ratio_1`.
 
-| corner | pm_out_deg | pm_fb_deg | loop_gap_deg |
-|---|---|---|---|
-| tt | 44.3 | 44.3 | -4.09e-08 |
-| ss_hot | 38.4 | 38.4 | 0 |
-| ff_cold | 32 | 32 | -2.18e-08 |
-| sf_hot | 31 | 31 | -9.99e-08 |
-| fs_cold | 30.2 | 30.2 | 0 |
-| ff_cold_rwcs | 24.4 | 24.4 | -2.21e-08 |
+### Attempts at the misses of the split
 
-Without the split both benches cut the same single loop, so the double injection gives the same loop
-gain at both points and the least margins agree to 1e-7 degrees. Both phases read the same margin
-at every level, load and condition. The input chopper costs the chosen point 0.4 to 0.8 degrees
-against its table of `make ratio_1` (45.1, 38.8, 32.7, 31.4, 30.9 and 25 degrees, the architecture's
-row of the chosen point without the split), and 0.3 to 0.9 degrees on the split points below.
+The attempts start from split_6 (N = 3, R_c of 20 kOhm in rppd, a 2 uA limit), and `make
+split_attempts` runs all nine. They ran with JOBS=2 or 3 beside the mismatch run, with the benches
+fbloop, fbslow, hold, step, cut, deadzone and budget, and the settling attempts without deadzone and
+budget.
 
-### Margins of the split points
+| target | miss | change |
+|---|---|---|
+| `make margin_1` | margin | the nulling resistors in rppd instead of rhigh (kit = 2) |
+| `make margin_2` | margin | margin_1 with Miller capacitors of 0.7 pF |
+| `make margin_3` | margin | margin_2 with N = 2 and R_c of 15 kOhm |
+| `make holds_1` | holds | margin_2 with R_c as the tracking pair, rc = 200 kOhm, switches of 8 / 1 um |
+| `make holds_2` | holds | the same with switches of 3 / 1 um, the chosen split point |
+| `make holds_3` | holds | the same with switches of 2 / 1 um |
+| `make settling_1` | settling | holds_2 without the limiter |
+| `make settling_2` | settling | holds_2 with a 4 uA limit |
+| `make settling_3` | settling | holds_2 with a 1 uA limit |
 
-The least pm_deg of each condition, over the three levels, both load signs and both phases, and
-rs_kohm over the loop runs of the six conditions of the main ladder (section Benches).
+#### Margins at 1 uA and 30 nA
 
-| target | point | tt | ss_hot | ff_cold | sf_hot | fs_cold | ff_cold_rwcs | compact_tt | rs_kohm |
-|---|---|---|---|---|---|---|---|---|---|
-| `make split_1` | split_1 | 54.9 | 47.4 | 39.1 | 42.1 | 40.3 | 35.8 | 37.7 | 3.97 to 4 |
-| `make split_2` | split_2 | 52.9 | 43.3 | 41.8 | 38.1 | 44.1 | 39.7 | 33.2 | 2.98 to 3 |
-| `make split_3` | split_3 | 48.5 | 45.9 | 33.5 | 40.6 | 36.5 | 32.6 | 34 | 3.97 to 4 |
-| `make split_4` | split_4 | 55.1 | 46.2 | 44.9 | 41.4 | 47.4 | 43.2 | 36.4 | 4.03 to 4.39 |
-| `make split_5` | split_5 | 55.1 | 46.1 | 45.6 | 37.7 | 45.5 | 37.9 | 36.4 | 4.03 to 4.39 |
-| `make split_6` | split_6 | 55.1 | 48.4 | 45.5 | 41.8 | 47.4 | 42.1 | 36.4 | 4.03 to 4.39 |
-| `make split_reference` | split_1 | 55.7 | 47.8 | 39.9 | 42.5 | 41.2 | 36.7 | not run | 3.97 to 4 |
-| `make split_reference` | split_2 | 53.2 | 43.7 | 42.5 | 38.4 | 44.8 | 40.4 | not run | 2.98 to 3 |
-| `make split_reference` | split_3 | 49.4 | 46.4 | 34.3 | 41 | 37.4 | 33.5 | not run | 3.97 to 4 |
-| `make split_reference` | split_4 | 55.4 | 46.6 | 45.6 | 41.8 | 48.1 | 43.9 | not run | 4.03 to 4.39 |
-| `make split_onefinger` | split_1 | 57.5 | 50.8 | 43.3 | 47.8 | 46.6 | 40.9 | not run | 2.4 to 5.91 |
-| `make split_onefinger` | split_2 | 53.8 | 46.3 | 45.4 | 42.6 | 49.5 | 44.4 | not run | 1.8 to 4.43 |
-| `make split_onefinger` | split_3 | 51 | 50.1 | 37.2 | 45.9 | 42.1 | 37.4 | not run | 2.4 to 5.91 |
-| `make split_onefinger` | split_4 | 56.4 | 47.3 | 46 | 42.6 | 48.5 | 44.1 | not run | 4.16 to 4.8 |
-| `make split_onefinger` | split_4, limit held | 56.4 | 46.4 | 45.6 | 41.2 | 47.3 | 42.4 | not run | 4.25 to 4.98 |
+The least pm_deg and pm30_deg of each condition, over the three levels, both load signs and both
+phases.
 
-### Other figures of the split points
+| target | tt | ss_hot | ff_cold | sf_hot | fs_cold | ff_cold_rwcs | compact_tt |
+|---|---|---|---|---|---|---|---|
+| `make margin_1` | 53.9 / 4.7 | 50.5 / 4.72 | 43.5 / 4.76 | 46.8 / 9.19 | 47.6 / 3.46 | 45 / 6.59 | 35.2 / -21.1 |
+| `make margin_2` | 56.4 / 1.04 | 52.2 / 0.808 | 48 / 1.24 | 48.4 / 5.53 | 51.6 / 0.0404 | 48.9 / 3.48 | 38.9 / -26.1 |
+| `make margin_3` | 55.2 / 2.86 | 51.1 / 2.92 | 49.3 / 2.42 | 47.5 / 7.43 | 53.3 / 1.33 | 50.7 / 4.36 | 37.8 / -23.5 |
+| `make holds_1` | 44.6 / 23.9 | 41.9 / 20.9 | 44.4 / 25.7 | 40.5 / 24.4 | 45.4 / 24.9 | 43.4 / 24.1 | 26.2 / -6.18 |
+| `make holds_2` | 58.6 / 50.5 | 56.6 / 44.2 | 52.7 / 53.1 | 55.6 / 46.2 | 57.7 / 55.3 | 54.3 / 56.7 | 40.4 / 16.3 |
+| `make holds_3` | 63.5 / 59 | 66 / 52.3 | 47.8 / 60.8 | 64.4 / 53.6 | 49.6 / 64.2 | 44.9 / 66.9 | 48.9 / 24.7 |
+| `make settling_1` | 60.7 / 52 | 70.4 / 45.6 | 41.2 / 54.8 | 67.8 / 47.6 | 34.5 / 57.2 | 27.9 / 58.8 | 54.3 / 17.8 |
+| `make settling_2` | 64.5 / 51.2 | 62.8 / 44.9 | 49.1 / 53.9 | 61.2 / 46.9 | 52.3 / 56.2 | 48.4 / 57.7 | 46.3 / 17 |
+| `make settling_3` | 50 / 49 | 47.9 / 42.8 | 48.9 / 51.4 | 47.3 / 44.9 | 49.3 / 53.4 | 46.1 / 54.5 | 31.1 / 14.8 |
 
-Each figure is the range over the six conditions of the main ladder, misses counts the figures past
-their limits there, and the last column those on the compact ladder, which runs the main ladder's
-currents.
+#### Other figures of the attempts
+
+Each figure is the range over the six conditions of the main ladder, and misses counts the figures
+past their limits there. The settling attempts do not run deadzone and budget, so their counts leave
+out the window, the sides and the headroom.
 
 | target | misses | settle_us | overshoot_mv | ripple_mv | iq_ua | ioff_na | inet_na | rc_mv | side_mv | far_error_mv | turnoff_us | cut_settle_us | compact misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `make split_1` | 30 | 2.66 to 2.92 | 1.74 to 5.84 | 1.19 to 4.89 | 2.4 to 4.35 | 38.2 to 101 | -91.7 to -21.6 | -0.353 to -0.0836 | -2.41 to -1.38 | 1.55 to 3.11 | 0 to 0.16 | 3.66 to never | 9 |
-| `make split_2` | 35 | 2.54 to 2.75 | 2.11 to 6.54 | 1.28 to 4.27 | 2.44 to 4.31 | 47.6 to 77.5 | -61.3 to -33.8 | -0.177 to -0.0977 | -2.33 to -1.37 | 1.99 to 3.6 | 0 to 0.455 | 3.31 to 4.87 | 10 |
-| `make split_3` | 20 | 2.65 to 2.86 | 1.58 to 4.73 | 0.726 to 2.49 | 2.36 to 4.3 | 38.5 to 68.4 | -40.5 to -12.7 | -0.155 to -0.0493 | -2.33 to -1.37 | 1.37 to 2.38 | 0 to 0.095 | 3.54 to never | 10 |
-| `make split_4` | 23 | 2.3 to 2.62 | 2.47 to 7.51 | 0.753 to 4.05 | 2.4 to 4.44 | 34.3 to 101 | -89.5 to 14.2 | -0.432 to 0.0699 | -2.46 to -1.33 | 1.17 to 2.26 | 0.24 to 0.355 | 2.94 to 3.58 | 9 |
-| `make split_5` | 21 | 2.3 to 2.63 | 2.41 to 7.53 | 0.94 to 4.08 | 2.39 to 4.47 | 35.6 to 101 | -89.4 to 11.9 | -0.429 to 0.0852 | -2.45 to -1.33 | 1.26 to 2.74 | 0.24 to 0.485 | 2.87 to 4.17 | 9 |
-| `make split_6` | 22 | 2.45 to 2.62 | 2.8 to 7.1 | 0.884 to 3.39 | 2.39 to 4.44 | 34.6 to 100 | -90.2 to 14.1 | -0.489 to 0.0756 | -2.46 to -1.33 | 1.24 to 2.53 | 0.24 to 0.48 | 2.89 to 3.59 | 9 |
+| `make margin_1` | 26 | 2.39 to 2.69 | 3.13 to 7.02 | 0.979 to 2.77 | 2.4 to 4.42 | 38 to 103 | -93.7 to -14.4 | -0.507 to -0.0629 | -2.46 to -1.33 | 1.36 to 3.06 | 0.23 to 0.525 | 2.65 to 3.62 | 9 |
+| `make margin_2` | 31 | 2.36 to 2.68 | 3.72 to 8.04 | 1.45 to 3.49 | 2.42 to 4.45 | 46.8 to 137 | -127 to -34.1 | -0.687 to -0.148 | -2.46 to -1.33 | 1.93 to 3.04 | 0.22 to 0.35 | 2.73 to 3.69 | 9 |
+| `make margin_3` | 30 | 2.24 to 2.64 | 4.1 to 7.64 | 1.37 to 3.55 | 2.42 to 4.46 | 47.2 to 128 | -117 to -33.5 | -0.631 to -0.146 | -2.36 to -1.31 | 1.77 to 3.14 | 0.33 to 0.58 | 2.63 to 4.37 | 9 |
+| `make holds_1` | 25 | 2.02 to 3.96 | 2.26 to 13.7 | 0.358 to 1.1 | 2.4 to 4.42 | 42 to 59 | -29 to 17 | -0.727 to 0.594 | -2.46 to -1.33 | 0.955 to 3.12 | 0.33 to 0.485 | never | 9 |
+| `make holds_2` | 16 | 2.09 to 2.37 | 0.194 to 8.69 | 0.472 to 1.6 | 2.41 to 4.44 | 42.3 to 52.7 | -22.7 to 16.7 | -0.818 to 0.63 | -2.47 to -1.32 | 1.02 to 2.5 | 0.315 to 0.485 | never | 9 |
+| `make holds_3` | 17 | 2.19 to 2.49 | 0 to 6.84 | 0.377 to 1.64 | 2.42 to 4.44 | 44.9 to 54 | -21.1 to 17.7 | -0.724 to 1.01 | -2.47 to -1.32 | 1.19 to 2.52 | 0.295 to 0.485 | never | 7 |
+| `make settling_1` | 27 | 3.05 to 3.17 | 0 to 2.5 | 0.368 to 1.3 | 2.34 to 4.31 | 43.5 to 53.3 | -22.1 to 17.1 | -0.781 to 0.919 | not run | 1.23 to 2.54 | 0.175 to never | never | 7 |
+| `make settling_2` | 14 | 2.19 to 2.53 | 0 to 7.35 | 0.407 to 1.62 | 2.41 to 4.44 | 42.9 to 52.9 | -22.1 to 16.8 | -0.802 to 0.729 | not run | 1.09 to 2.53 | 0.285 to 0.47 | never | 8 |
+| `make settling_3` | 15 | 2.06 to 3.63 | 0.36 to 11.6 | 0.511 to 1.5 | 2.41 to 4.44 | 41.2 to 53.1 | -23.5 to 16.4 | -0.832 to 0.538 | not run | 1.14 to 2.42 | 0.325 to 0.49 | never | 9 |
 
-### Against the architecture's split table
+### The chosen split point
 
-In whole fingers the rows of split_1 to split_3 read 0.9 to 6.3 degrees less than the
-architecture's double-injection table, and 0.6 to 5.5 degrees less without the input chopper
-(`make split_reference`). With the big stage in one finger (`make split_onefinger`) the rows of
-split_1 and split_2 give the architecture's figures to the printed digit, so the runs behind that
-table drew the big stage as one finger. There the small devices of 0.8 and 0.32 um pass another
-share of the current than fingers of that width inside the big device, and R_s reads 2.4 to 5.91
-kOhm where 4 kOhm was drawn, against 3.97 to 4 kOhm in whole fingers. The study's whole-finger
-figures stand. In one finger the row of split_3 stays 0.9 degrees under the architecture's at
-ss_hot (50.1 against 51) and 0.6 degrees at sf_hot (45.9 against 46.5), and no run here shows why.
+holds_2 misses the fewest figures of the points run with every bench, 16 at the six conditions of
+the main ladder against 20 of the best point of `make split`: N = 3, a 2 uA limit, 0.7 pF in
+cap_cmim and 0.3 MOhm in rppd, and R_c as the tracking pair with rc = 200 kOhm in rhigh (1 um wide,
+135 um long) and switches of 3 / 1 um (`make holds_2`, holds_2.md):
 
-In one finger and without the input chopper, the point of N = 3 reads within 0.5 degrees of the
-architecture's figures (56.8, 47.6, 45.5, 42.6, 47.5 and 42.9 degrees) at tt, ss_hot, ff_cold and
-sf_hot with the limit following the bias scale, and at tt, ff_cold, fs_cold and ff_cold_rwcs with
-the limit held at 2 uA. Between the two its margin moves by 0.9 to 1.7 degrees at four conditions,
-because the limiter works in triode at a 1 uA load and degenerates the small stage. The
-architecture's limiter was mirrored from an ideal reference of a size that it does not give.
+| corner | pm_deg | pm30_deg | ripple_mv | settle_us | overshoot_mv | turnoff_us | iq_ua | ioff_na | inet_na | rc_mv | window_mv | side_mv | far_error_mv | cut_settle_us | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 58.6 | 50.5 | 1.18 | 2.2 | 3.99 | 0.315 | 3.39 | 52.7 | 13.7 | 0.461 | 2 | -1.78 | 1.73 | never | ripple_mv ioff_na rc_mv |
+| ss_hot | 56.6 | 44.2 | 1.6 | 2.22 | 8.69 | 0.34 | 4.04 | 52.7 | -22.7 | -0.818 | 2.81 | -2.39 | 2.5 | never | ripple_mv ioff_na rc_mv side_mv far_error_mv |
+| ff_cold | 52.7 | 53.1 | 0.472 | 2.32 | 0.194 | 0.43 | 2.93 | 50.8 | 16.7 | 0.489 | 1.45 | -1.32 | 1.29 | never | ioff_na rc_mv |
+| sf_hot | 55.6 | 46.2 | 0.9 | 2.09 | 5.57 | 0.345 | 4.44 | 52.1 | -21.4 | -0.627 | 2.75 | -2.47 | 2.16 | never | ioff_na rc_mv side_mv far_error_mv |
+| fs_cold | 57.7 | 55.3 | 0.645 | 2.37 | 1.62 | 0.475 | 2.64 | 45.8 | 12.1 | 0.467 | 1.54 | -1.38 | 1.02 | never | rc_mv |
+| ff_cold_rwcs | 54.3 | 56.7 | 0.654 | 2.34 | 0.706 | 0.485 | 2.41 | 42.3 | 13.8 | 0.63 | 1.67 | -1.41 | 1.27 | never | rc_mv |
+| compact_tt | 40.4 | 16.3 | 2.84 | 2.55 | 69.9 | 0.28 | 3.42 | 52.3 | 25.3 | 1.07 | 2 | -1.78 | 2.38 | never | pm_deg ripple_mv settle_us overshoot_mv iq_ua ioff_na inet_na rc_mv far_error_mv |
+
+fb less out over the load gives the R_s that the load meets, 7.1 to 26.3 kOhm at 1 uA and 19.4 to
+64.3 kOhm at 30 nA.
+
+### The chosen split point under mismatch
+
+`make split_mismatch` runs 40 fixed-seed samples at tt, ss_hot and ff_cold and 20 at ff_cold_rwcs
+(split_mismatch.md and split_mismatch_rwcs.md), with the small stage, the limiters, the tracking pair
+and R_c drawn with mismatch. At ff_cold_rwcs, where the table judges the margin, the settling and the
+ripple alone, the samples run fbloop, idle and step.
+
+| corner | samples | side_3sigma_mv | side_at | closure_sigma | iq_ua | ioff_na | pm_deg | pm_deg_sample | settle_us | ripple_mv | ripple_mv_sample | inet_na | rc_mv | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 40 | 2.89 | lower at 3.2 V | 3.6 | 3.56 | 106 | 49.1 | s38 | 2.29 | 1.47 | s03 | -88.3 | -1.62 | side_3sigma_mv closure_sigma ioff_na ripple_mv |
+| ss_hot | 40 | 4.08 | lower at 3.2 V | 6.07 | 4.2 | 87.2 | 53.2 | s12 | 4.07 | 2.03 | s12 | -72.2 | -1.67 | side_3sigma_mv ioff_na settle_us ripple_mv |
+| ff_cold | 35 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | s02 did not run s03 did not run s07 did not run s22 did not run s39 did not run |
+| ff_cold_rwcs | 20 | not run | not run | not run | 2.55 | 270 | 16.8 | s04 | 2.55 | 1.39 | s16 | -265 | -3.19 | ioff_na pm_deg ripple_mv |
+
+### Hand estimate of R_s at 3 sigma
+
+`make hand_split` reads the operating point of the small stage, the big stage and the limiter of the
+conducting type at each loop run of the chosen split point. The small stage's share s has the
+relative sigma (1 - s) times both stages' current sigmas in squares, from the kit's mismatch
+coefficients, gm/ID and area as in `make hand_two_stage`, with the limiter's sigma weighted by
+gm_small over its output conductance and both divided by 1 + gm_small / gds. 3 sigma of s is 3 sigma
+of R_s, and R_c's own mismatch (5 % of rhigh's sheet resistance in the kit, and the tracking pair's
+copies) is left out. The margin's spread follows from the slope of pm_deg against ln R_s, from two
+nominal runs with R_c scaled by 1.1 either way. The table gives the run of least mean margin at each
+corner.
+
+| corner | run | share | small_sigma_pct | big_sigma_pct | rs_kohm | hand_rs_3sigma_kohm | sampled_rs_3sigma_kohm | slope_deg | hand_pm_3sigma_deg | sampled_pm_3sigma_deg | pm_ratio | agrees |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | fbloop_3.2_sink | 0.203 | 6.32 | 4.12 | 10.6 | 1.91 | 3.82 | 18.5 | 3.34 | 5.79 | 0.577 | no |
+| ss_hot | fbloop_3.2_sink | 0.206 | 5 | 3.22 | 12.4 | 1.76 | 3.33 | 20.3 | 2.88 | 5 | 0.577 | no |
+| ff_cold | fbloop_1.65_source | 0.203 | 25.7 | 17.5 | 10.4 | 7.78 | 9.87 | -6.67 | 4.96 | 6.7 | 0.741 | yes |
 
 ### Findings
 
-- No split point meets the structure table. split_3 misses the fewest figures (20), split_4 and
-  split_6 keep the most margin (at least 41.4 and 41.8 degrees), and split_5 and split_6 meet every
-  row at ff_cold.
-- With its limit, split_4 settles in 2.3 to 2.62 us, against 2.54 to 2.92 us on the N = 10 points.
-  R_c in rhigh costs 3.7 and 5.3 degrees at sf_hot and ff_cold_rwcs against the ideal resistor, and
-  rppd at most 1.1 degrees.
-- The holds ripple by 0.73 to 4.9 mV, and at ss_hot each point carries 68.4 to 101 nA in an output
-  device at the end of a hold. The net current into the line reaches -40.5 to -91.7 nA, mostly sunk,
-  and the drop across R_c -0.155 to -0.489 mV, so both rows (finding P3 of the design review) miss
-  at two to six conditions on every point.
-- The sides referred to fb reach -2.33 to -2.46 mV at the hot corners, and the far-end error 2.26
-  to 3.6 mV.
-- With the big PMOS cut tenfold, split_4 to split_6 settle in 2.87 to 2.98 us at two or three
-  conditions, so the width fault would not fail the settling row there. The N = 10 points take 3.31
-  us or more, or never settle.
-- On the compact ladder, with the main ladder's currents, the holds of every point ripple by 15.1
-  to 23 mV with 0.53 to 0.94 uA in an output device.
+- The margin at 1 uA holds 45 degrees at every condition of the main ladder with kit elements only,
+  with the nulling resistors in rppd and 0.7 pF (margin_2, 48 to 56.4 degrees) and with N = 2
+  (margin_3, 47.5 to 55.2). With a fixed R_c the loop at 30 nA keeps 0 to 9.2 degrees, and the holds
+  ripple by 0.98 to 3.55 mV with up to 137 nA in an output device at the end of a hold.
+- The tracking pair of holds_2 holds the margin at both loads (52.7 to 58.6 degrees at 1 uA, 44.2 to
+  56.7 at 30 nA), with a ripple of 0.47 to 1.6 mV and the net current into the line within 22.7 nA.
+  Switches of 8 / 1 um give the least ripple (0.36 to 1.1 mV) and lose the margin at 1 uA (40.5 to
+  45.4 degrees). Switches of 2 / 1 um (holds_3) lift the margin at 30 nA to 52.3 to 66.9 degrees and
+  lose it at 1 uA at ff_cold_rwcs (44.9 degrees), with a ripple of 0.38 to 1.64 mV.
+- holds_2 still misses the ripple at tt and ss_hot, 50.8 to 52.7 nA in an output device at four
+  conditions, and the drop across R_c at all six (0.46 to 0.82 mV), where rhigh's 200 kOhm meets
+  the small stage's net rest current. The sides and far-end error at the hot corners are the
+  preamp's.
+- The limit keeps the settling within 3 us. Without it the tracking pair alone settles in 3.05 to 3.17
+  us and the margin falls to 27.9 degrees at ff_cold_rwcs (settling_1). A 4 uA limit settles in 2.19
+  to 2.53 us with 48.4 to 64.5 degrees (settling_2), and a 1 uA limit in 2.06 to 3.63 us, past the row
+  at ss_hot (settling_3).
+- Under mismatch holds_2 keeps the margin at tt and ss_hot (49.1 and 53.2 degrees in the worst
+  sample) and loses it in the cold, 16.8 degrees at ff_cold_rwcs (s04) and 15.4 at ff_cold (s03, from
+  the record). The worst samples carry 87.2 to 270 nA in an output device and up to 265 nA of net
+  current into the line, with a drop across R_c of 1.62 to 3.19 mV and ripple of 1.15 to 2.03 mV.
+- At ff_cold the dead-zone sweeps of samples s02, s03, s07, s22 and s39 stop with a time step too
+  small at node bias, so that row judges nothing.
+- The hand R_s at 3 sigma is 0.71 to 0.81 of the samples' where the NMOS conducts and 0.43 to 0.6
+  where the PMOS does. At the run of least mean margin the hand spread of the margin is 0.577 of the
+  samples' at tt and ss_hot, outside the factor of 1.5, and 0.741 at ff_cold. At ff_cold and 0.1 V,
+  load sourced, the samples spread the margin by 31.3 degrees at 3 sigma against 1.47 by hand, so
+  the collapse of the cold samples does not come from R_s. Its cause was not traced.
+- With the big PMOS cut tenfold the tracking points never settle.
+
+### The fixed-R_c split points (closed)
+
+`make split` ran six points with JOBS=8 and the benches fbloop, hold, step, cut, deadzone and budget,
+the first three being the double-injection rows of the architecture's split table. Misses count the
+six conditions of the main ladder.
+
+| target | change on the chosen point | misses | least pm_deg | ripple_mv | settle_us |
+|---|---|---|---|---|---|
+| `make split_1` | N = 10, R_c = 44 kOhm ideal, 0.6 pF and 0.3 MOhm | 30 | 35.8 | 1.19 to 4.89 | 2.66 to 2.92 |
+| `make split_2` | N = 10, 33 kOhm ideal, 0.6 pF and 0.3 MOhm, shifts of 1.5 and 1 um | 35 | 38.1 | 1.28 to 4.27 | 2.54 to 2.75 |
+| `make split_3` | N = 10, 44 kOhm ideal, 0.5 pF and 0.3 MOhm, shifts of 1.5 and 1 um | 20 | 32.6 | 0.726 to 2.49 | 2.65 to 2.86 |
+| `make split_4` | N = 3, 20 kOhm ideal, a 2 uA limit, 0.6 pF and 0.3 MOhm | 23 | 41.4 | 0.753 to 4.05 | 2.3 to 2.62 |
+| `make split_5` | split_4 with R_c in rhigh | 21 | 37.7 | 0.94 to 4.08 | 2.3 to 2.63 |
+| `make split_6` | split_4 with R_c in rppd | 22 | 41.8 | 0.884 to 3.39 | 2.45 to 2.62 |
+
+In whole fingers R_s reads 3.97 to 4.39 kOhm. With the big stage in one finger (`make
+split_onefinger` against `make split_reference`, the loop bench alone without the input chopper)
+split_1 and split_2 give the architecture's figures to the printed digit, so the runs behind that
+table drew the big stage as one finger. The study's whole-finger figures stand.
 
 ## The chosen point of the two-stage preamp
 
@@ -575,22 +613,11 @@ copy gates (gatechop = 1) and m = 0.8. Every figure in this section and the next
 make target named with it, run with JOBS=8, and the figures of each run are in TABLE.json under its
 case folder.
 
-The rows of the point give the misses over the six conditions of the main ladder, the least pm_deg
-among them and its mismatch runs.
-
-| move | target | change | misses at the conditions | least pm_deg | mismatch run | side_3sigma_mv | closure_sigma | ioff_na | iq_ua | mismatch misses |
-|---|---|---|---|---|---|---|---|---|---|---|
-| lower m | `make ratio_1` | m = 0.8 | 14 | 25 | `make ratio_1_screen`, 20 x tt, ss_hot | 3.18 to 4.54 | 4.35 to 6.82 | 48.7 to 54.1 | 3.54 to 4.09 | 4 |
-| lower m | `make ratio_1` | the same, 40 samples | 14 | 25 | `make ratio_1_mismatch`, 40 x tt, ss_hot, ff_cold | 2.39 to 4.23 | 3.71 to 7.1 | 50.8 to 83.1 | 3.12 to 4.09 | 8 |
-
-m = 0.8 widens the window against the chopped point at m = 0.85, so the closure margin rises and the
-output devices stay at or under 54.1 nA in every sample of the screen, while the sides grow and the
-nominal sides pass 1.8 mV at tt, ss_hot and sf_hot. Over 40 samples the point misses 8 of the 12
-mismatch figures, as the chopped point at m = 0.85 does. With its 14 nominal misses it misses 22 of
-the 84 figures of the whole table, one more than the start point of the moves (21) and one fewer
-than the chopped point at m = 0.85 (23). It was chosen because it alone of the points run with 40
-samples holds every output device under 50 nA in every nominal hold (22.6 to 40.6 nA), without which
-the architecture does not count a structure as a class-B candidate.
+At the six conditions of the main ladder it misses 14 figures with a least margin of 25 degrees,
+and over 40 samples at tt, ss_hot and ff_cold (`make ratio_1_mismatch`) 8 of the 12 mismatch
+figures, with sides of 2.39 to 4.23 mV at mean plus 3 sigma, a closure margin of 3.71 to 7.1 and 50.8
+to 83.1 nA in an output device. It alone of the points run with 40 samples holds every output device
+under 50 nA in every nominal hold (22.6 to 40.6 nA).
 
 ### Raw offset of each half
 
@@ -632,15 +659,10 @@ load. It compares the result with the 40 samples of `make ratio_1_mismatch`
 | 3.2 V | window_sigma_mv | 0.483 | 0.519 | 0.93 |
 | 3.2 V | closure_sigma | 5.15 | 4.71 | 1.09 |
 
-G is 143 /V at both trips at 0.1 V and 96.6 and 96.7 /V at 3.2 V, where the NMOS-input pair works
-near its headroom and its copies are NMOS of 4 um2. The lower side belongs to comparator N and the
-upper side to comparator P at both levels. The agreement limit is a factor of 1.5 either way, past
-which hand2.py returns a failure. The closure margin uses the nominal window, where the samples give
-their mean window. Rerun on the present cell, the tt samples of `make ratio_1_mismatch` read 0.337
-and 0.342 mV at 0.1 V, 0.56 and 0.588 mV at 3.2 V and a closure margin of 9.12 and 4.83. They
-differ from the run tabled here, and the cause was not traced. The same script read 0.86 to 1.15
-on the chopped point at m = 0.85 against `make chop_1_mismatch`, and 0.83 to 1.28 on the start
-point (diode devices counted outside the choppers) against `make two_stage_mismatch`.
+G is 143 /V at both trips at 0.1 V and 96.6 and 96.7 /V at 3.2 V. The closure margin uses the
+nominal window, where the samples give their mean window. Rerun on the present cell, the tt samples
+of `make ratio_1_mismatch` read 0.337 and 0.342 mV at 0.1 V and 0.56 and 0.588 mV at 3.2 V, and the
+cause of the difference was not traced.
 
 ## The two-stage points without the split (closed)
 
@@ -653,93 +675,61 @@ misses. gain_1 to gain_3 and chop_1 change the start point, and the later moves 
 |---|---|---|---|---|
 | `make joined_2` | the start point, joined_ret2_wln3p5_cm0p4_rm600_kit1_sp2_sn1p5_wleast0p3_rect0p75 | 13 | 27.5 | `make two_stage_mismatch`, 8 |
 | `make gain_1` | PMOS-input line loads 0.3 / 10 um | 18 | 23.2 | not run |
-| `make gain_2` | third stage, base current a quarter, PMOS copies 0.4 / 2.5 um | 32 | -3.67 | not run |
-| `make gain_3` | third stage, 1.6 pF and 0.15 MOhm | 42 | -7.54 | not run |
 | `make chop_1` | output chopper at the copy gates | 15 | 26.8 | `make chop_1_mismatch`, 8 |
 | `make balance_1` | level shifts of 1.5 and 1 um | 14 | 26.7 | `make balance_1_screen`, 6 |
-| `make shared_1` | nshared, second-pair tails a third of the first pair's current | 26 | 1.51 | not run |
-| `make shared_2` | the same with 0.6 pF and 0.5 MOhm | 35 | 13.4 | not run |
 | `make shared_3` | the same with 0.7 pF and 0.45 MOhm | 37 | 19.7 | `make shared_3_screen`, 6 |
 | `make copies_1` | copies twice as long, base current 1.5 times | 23 | 10 | `make copies_1_screen`, 3 |
-| `make copies_2` | copies four times as long, base current twice | 48 | -22.9 | not run |
 
-The steps before the start point gave these findings. The prototype (`make prototype`) has a
-negative device window at every condition (finding S2 of the design review) and never turns off.
-rppd moves the zero of the Miller branch least (1.51 times over the seven conditions in
-`make zero`), rhigh takes the least area (77 um2 a branch against 491 um2), and the triode device
-never settles at six of the seven conditions (`make kit`). Every attempt of `make return` turns the
-driving device off within 0.6 us and passes at most 10.5 pC through both devices, so the fight of
-finding S1 of the design review is gone. `make clamp` makes the device window positive at every
-condition. NMOS-input line loads of 3.5 um keep that pair at 186 to 249 mV at 3.2 V
-(`make headroom`). On the held clamps with the gate return (`make joined`) the holds without load
-swing slowly, because the gate that drove the line returns about 0.1 V to rest on the comparator's
-difference current alone. `make compact` finds no Miller setting that meets the compact rows with
-the main ladder's currents.
+The third stage (`make gain_2` and `gain_3`, 32 and 42 misses), one set of copies without its screen
+(`make shared_1` and `shared_2`, 26 and 35) and copies four times as long (`make copies_2`, 48) kept
+-22.9 to 13.4 degrees at their least. Before the start point, the prototype (`make prototype`) had a
+negative device window at every condition and never turned off. rppd moves the zero of the Miller
+branch least (1.51 times over the seven conditions in `make zero`) and rhigh takes the least area
+(77 um2 a branch against 491 um2). `make return` turns the driving device off within 0.6 us, `make
+clamp` makes the device window positive, and NMOS-input line loads of 3.5 um keep that pair at 186
+to 249 mV at 3.2 V (`make headroom`). `make compact` finds no Miller setting that meets the compact
+rows with the main ladder's currents.
 
 Under mismatch the start point's side sigma is 0.60 to 0.73 mV at 3.2 V, where the NMOS-input half
-decides alone, so the least closure margin (1.75 to 3.45) and the worst side lie at 3.2 V at every
-corner. The output chopper at the copy gates lowers it to 0.48 to 0.57 mV. The third stage takes the
-loop past its crossing. Gates resting further from conduction (balance_1) raise the current at the
-end of a nominal hold (67.5 against 50.5 nA at tt), and so do gates resting closer (the fourth case
-of joined_3, 64.8 nA at tt), so the swing of the holds without load, not the static rest, sets it.
-One set of copies lets the window close in part of the samples, and the output devices then carry
-up to 1.79 uA. Copies twice as long close the window margin (7.33 and 9.52) at 4.36 to 4.99 uA in
-the worst sample and 10 degrees of least margin.
+decides alone, and the output chopper at the copy gates lowers it to 0.48 to 0.57 mV. Gates resting
+further from conduction (balance_1) raise the current at the end of a nominal hold (67.5 against
+50.5 nA at tt), so the swing of the holds without load, not the static rest, sets it. One set of
+copies lets the window close in part of the samples, and copies twice as long close the window
+margin (7.33 and 9.52) at 10 degrees of least margin.
 
 ## The gate-RC family (closed)
 
 In the gate-RC family (phalf and nhalf, form = 0) the pair works into diode loads with a
-cross-coupled pair of ratio k, the comparator copies of gain K and ratio m hang on the load lines,
-and a series rz and cz runs from each gate node to its rail. Its fallbacks are a second stage with
-the copies on a link mirror (phalf2 and nhalf2, form = 1) and a turn-off aid (offaid, aid = 1 to 3).
-No point met the structure table, for the three causes that the architecture, section Loop
-structure, gives: a load-line pole at 0.5 to 2.1 MHz below the crossing, a crossing that moved from
-0.5 MHz at sf_hot to 4.9 MHz at ff_cold_rwcs, and a gate capacitor of 1.4 pF slewed by the
-comparator's standing current. The best figures, each from the table named with it, were these.
-
-- In map.md 11 of 173 points meet every figure at tt, the best at 48.1 degrees
-  (k0p65_m0p85_rz500k_cz1p4p_cl3_wp8_fl0p05). In corners.md it keeps 23.6 degrees at ff_cold_rwcs,
-  and in mismatch.md its sides reach 2.65 to 3.47 mV at mean plus 3 sigma.
-- k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5 misses the fewest (15 of 58 judged figures in
-  corners.md and mismatch.md), with 17.1 degrees at ff_cold_rwcs and a closure margin down to 2.57.
-- In fallback_stage.md point B (stage_k0p7_m0p85_rz105k_cz1p5p_cl3_wp80_fl0p05_wd1_ld1_kl1_rppd)
-  holds 46.2 to 59.4 degrees at the five corners and ff_cold_rwcs, but its holds ripple by 1.1 to
-  3.5 mV and it draws 5.19 to 5.27 uA under mismatch.
-
-The start for the engine and the rules taken from the family are in the project document Loop
-structure. The targets were not run again after the two-stage preamp was added. They are run
-(first_cut.md), short, plan, floor, map, corners, idle, stage (fallback_stage.md), mismatch, aid
-(fallback_aid.md), aidtrials (fallback_aid_trials.md), both (fallback_both.md) and hand (hand_*.md
-and factors_*.md), and each writes its table, named after the target unless given here, to
-build/study/half_loop.
+cross-coupled pair of ratio k, the comparator copies hang on the load lines, and a series rz and cz
+runs from each gate node to its rail, with a second-stage fallback (form = 1) and a turn-off aid
+(aid = 1 to 3). No point met the structure table, for the three causes of the architecture, section
+Loop structure. Its best point, k0p65_m0p88_rz500k_cz1p4p_cl3_wp8_fl0p05_kc1p5, misses 15 of 58
+judged figures in corners.md and mismatch.md, with 17.1 degrees at ff_cold_rwcs and a closure
+margin down to 2.57. The targets run, short, plan, floor, map, corners, idle, stage, mismatch, aid,
+aidtrials, both and hand were not run again after the two-stage preamp was added.
 
 ## Known limits of the benches
 
-- The input chopper is drawn only with inchop = 1, and phase 1 runs on the loop benches alone. The
-  holds, steps and dead zones run in phase 0, so the chop bench and the error row are not run. The
-  mismatch runs leave the devices between the choppers without mismatch instead, and raw.sp alone
-  reads their raw offset.
-- The loop benches run at 1 uA of load. No bench here reads the loop at tens of nanoamperes, where
-  the architecture, section Study result and the split output stage, traces the ripple of the holds.
+- Phase 1 runs on the loop benches alone, so the chop bench and the error row are not run. The
+  devices between the choppers carry no mismatch, and raw.sp alone reads their raw offset.
+- The loop bench at 30 nA reads the loop at one current between rest and 1 uA. The holds without
+  load pass through lower currents, which no loop bench reads.
 - With the split, turnoff_us reads 0 where the driving devices are off before out reaches the
   target, because fb leads out by the small stage's current times R_c.
 - small_share is the small stage's part of the conducting type's current at the loop bench's
   operating point, and rs_kohm is rc times it. With a limiter in series the small stage's
-  transconductance is lower than its current share, so rs_kohm reads R_s high there.
-- ripple_mv reads a slow final approach as ripple, and reads a slow swing of a hold without load
-  over the last 2 us only, so a hold that ends at a quiet phase can read low. far_error_mv and
-  ioff_na see the phase.
-- turnoff_us reads never whenever both output devices still carry more than 1% of the peak late in
-  the edge, and when the output never reaches the target, and not only when a gate fails to return.
-- The budget bench reads the branches at balance without load and counts only the MOS devices on
-  vdd. The output NMOS returns its current to vss and is not in it.
+  transconductance is lower than its current share, so rs_kohm reads R_s high there. With the
+  tracking pair rc is only its value at rest, and drop_mv over the load gives the R_s that the load
+  current meets.
+- ripple_mv reads a slow swing of a hold over the last 2 us only, so a hold that ends at a quiet
+  phase can read low. far_error_mv and ioff_na see the phase.
+- The budget counts only the MOS devices on vdd at balance without load.
 - The tables print three significant digits. A figure just past its limit can print as the limit,
   and the misses column is judged on the full value.
-- Nothing was laid out. The prototype and the cases built on it keep devices narrower than 0.3 um,
-  and the gate-RC family has floor devices 0.25 um wide at fl = 0.05.
-- A mismatch sample whose output device stays above 100 nA over the whole dead-zone sweep has no
-  device window and is named among the samples that did not run. Every mismatch row in this manual
-  holds all its samples.
+- Nothing was laid out.
+- A mismatch sample whose output device stays above 100 nA over the whole dead-zone sweep, or
+  whose sweep stops, is named among the samples that did not run (five at ff_cold in `make
+  split_mismatch`).
 - The output chopper's switches carry no current at balance, so their mismatch is drawn but does not
   enter the window.
 
@@ -750,8 +740,10 @@ build/study/half_loop.
 - The window-gain attempts under mismatch.
 - The holds, steps and dead zones in chop phase 1, and the chop, quiescent and deadzone benches
   with choppers and the error row.
-- The split points under mismatch, the loop bench at a load of tens of nanoamperes, and R_c as the
-  triode pair on any named point.
+- R_c as the triode pair of rckind = 3 on any named point, and the loaded holds and the loop bench at
+  30 nA in the split's mismatch samples.
+- The attempts other than holds_2 under mismatch, and the dead zone and budget of the settling
+  attempts.
 - The nodes bench on the two-stage preamp.
 - The compact ladder with currents of its own. The compact cases run the currents of the main
   ladder.
@@ -762,32 +754,35 @@ build/study/half_loop.
 From the project root, with PDK_ROOT set:
 
     make -C study/half_loop test               # unit tests
-    make -C study/half_loop ratio_1            # the chosen point at all conditions
+    make -C study/half_loop holds_2            # the chosen split point at all conditions
+    make -C study/half_loop split_attempts     # the nine attempts at the split's misses
+    make -C study/half_loop split_mismatch     # the chosen split point under mismatch
+    make -C study/half_loop hand_split         # hand estimate of R_s against make split_mismatch
+    make -C study/half_loop plot_split         # the split family's sides against its margins, into doc/
+    make -C study/half_loop ratio_1            # the chosen point without the split at all conditions
     make -C study/half_loop ratio_1_mismatch   # its 40 samples at tt, ss_hot and ff_cold
     make -C study/half_loop raw                # raw offset of each half, 40 samples at tt
     make -C study/half_loop hand_two_stage     # hand estimate against make ratio_1_mismatch
-    make -C study/half_loop two_stage          # prototype, kit, headroom, compact, clamp, return, combined, joined
+    make -C study/half_loop two_stage          # the two-stage points before the moves
     make -C study/half_loop moves              # every move at all conditions
-    make -C study/half_loop two_stage_mismatch # 40 samples of the start point
-    make -C study/half_loop plot               # the worst side against the least margin, into doc/
-    make -C study/half_loop study              # the gate-RC family
-    make -C study/half_loop loop_check         # the loop bench on fb against the bench at out
+    make -C study/half_loop plot               # the two-stage sides against their margins, into doc/
     make -C study/half_loop split              # split_1 to split_6 at all conditions
-    make -C study/half_loop split_reference    # the split points without the input chopper
+    make -C study/half_loop loop_check         # the loop bench on fb against the bench at out
     make -C study/half_loop deadzone_reference # the chosen point's dead zone into tables/deadzone.csv
     make -C study/half_loop crossing_check     # its crossing at its least margin on both ladders
-    make -C study/half_loop engine_check       # the engine's column_buffer preamp: dead zone, headroom, raw
+    make -C study/half_loop engine_check       # the engine's column_buffer preamp
+    make -C study/half_loop study              # the gate-RC family
 
-A move NAME runs under mismatch with `make NAME_mismatch` and `make NAME_screen`.
-`make hand_two_stage` reads the record of `make ratio_1_mismatch`, which must run first. `make`
-alone runs test, run and study, and `make two_stage` took about 80 minutes on eight cores with
-JOBS=8. The probe, zero, bias-scale and width tests of `make test` run ngspice and need PDK_ROOT.
+A move NAME runs under mismatch with `make NAME_mismatch` and `make NAME_screen`. The hand targets
+read the records of their mismatch runs, which must run first. The first line of `make
+split_mismatch` took 2.2 hours with JOBS=5 beside the attempts on eight cores, and its second line,
+run by hand with JOBS=3 beside it, 38 minutes. The probe, zero, bias-scale, width and tracking-pair
+tests of `make test` run ngspice and need PDK_ROOT.
 
 The Makefile sets PDK=ihp-sg13g2 and one ngspice thread, and run.py runs JOBS decks at once (4
-unless JOBS is given). Every run gets its own folder under build/study/half_loop/CORNER/CASE/RUN
-with a copy of the kit's .spiceinit, the decks, corner.sp and case.sp, and a mismatch sample under
-build/study/half_loop/CORNER/CASE/sNN/RUN. The figures of each case go to TABLE.json in its case
-folder and the tables to build/study/half_loop/TABLE.md, where TABLE is the name that the make
-target passes with --table. run.py returns a failure when a run breaks or a figure cannot be read,
-and when a case given with --require misses a limit. hand.py and hand2.py return a failure when a
-hand estimate and the mismatch run differ by more than a factor of 1.5.
+unless JOBS is given). Every run gets its own folder under build/study/half_loop/CORNER/CASE/RUN,
+and a mismatch sample under CORNER/CASE/sNN/RUN, with the kit's .spiceinit, the decks, corner.sp and
+case.sp. The figures of each case go to TABLE.json in its case folder and the tables to
+build/study/half_loop/TABLE.md. run.py returns a failure when a run breaks or a figure cannot be read,
+and when a case given with --require misses a limit. hand.py, hand2.py and hand_split.py return a
+failure when a hand estimate and the mismatch run differ by more than a factor of 1.5.
