@@ -379,6 +379,8 @@ signoff/pending.
        phases with the input chopper drawn. On the chosen point without the split it agrees with
        the bench at out to 1e-7 degrees at the six conditions of the main ladder (``make
        loop_check``). The device window is referred to fb by the drop across R_c at each edge.
+       The same bench with a 30 nA load (fbslow) reads the loop near rest on every attempt of
+       ``make split_attempts``, where the fixed-R_c points keep 0 to 9.2 degrees.
      - ``make loop_check``, with the one-point comparison of both benches, the phase-order and
        referred-window cases in test_split.py; the loop bench at step 3, build:benches.
    * - P5

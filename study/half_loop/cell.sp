@@ -405,7 +405,8 @@ xlimitd nlimit nlimit vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 .endif
 .ends
 
-* r_c from the small stage's drain sdrv to drv: ideal (rckind 0), rhigh (1), rppd (2), or a triode pair (3)
+* r_c from the small stage's drain sdrv to drv: ideal (rckind 0), rhigh (1), rppd (2), a triode pair (3), or the
+* tracking pair (4)
 * each kit resistor is 1 um wide, its length from the typical resistance at 27 C, 1478 ohm/um of rhigh and
 * 256.9 ohm/um of rppd, less both heads (160 and 70 ohm)
 .subckt compres sdrv drv gp gn vdd vss bias params: rc=4k rckind=0 track=0 wp=2.5u wn=1u split=1 lo=0.5u

@@ -101,8 +101,8 @@ margin at a 30 nA load beside the row at 1 uA:
 | ff_cold_rwcs | 54.3 | 56.7 | 0.654 | 2.34 | 0.706 | 0.485 | 2.41 | 42.3 | 13.8 | 0.63 | 1.67 | -1.41 | 1.27 | never | rc_mv |
 | compact_tt | 40.4 | 16.3 | 2.84 | 2.55 | 69.9 | 0.28 | 3.42 | 52.3 | 25.3 | 1.07 | 2 | -1.78 | 2.38 | never | pm_deg ripple_mv settle_us overshoot_mv iq_ua ioff_na inet_na rc_mv far_error_mv |
 
-It misses 16 of the 72 judged figures of the main ladder. The margin holds at every condition with
-kit elements only, and so does the settling, at 2.09 to 2.37 us. The misses are the ripple at tt and
+It misses 16 of the 72 judged figures of the main ladder. The margin holds at every condition of
+the main ladder with kit elements only, and so does the settling, at 2.09 to 2.37 us. The misses are the ripple at tt and
 ss_hot (1.18 and 1.6 mV), the output-device current at the end of a hold (50.8 to 52.7 nA at four
 conditions), the drop across R_c at every condition (0.46 to 0.82 mV), and the sides and far-end
 error at the hot corners, which the preamp sets as on the chosen point without the split. Under

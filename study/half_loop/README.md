@@ -196,7 +196,7 @@ resistor section and the temperature of each condition. Each device of the triod
 about 2 rc at tt, and near a rail one device and its replica drop out.
 
 In the tracking pair each diode carries a copy of a third of a small-stage finger of each output
-device (one on its own gate, the other through a 2 / 1 um mirror), so its switch conducts in
+device (one on its own gate, the other through a mirror), so its switch conducts in
 proportion to the current of both output devices. R_c is then rc near rest and falls as the output
 devices' transconductance rises, which is the compensation that tracks the output current of the
 architecture (section Study result and the split output stage). The NMOS diode is fed from vdd and
