@@ -12,7 +12,6 @@ import figures
 import hand
 import run
 
-AGREEMENT = (1.0 / 1.5, 1.5)
 # the devices of each conducting type: the small stage, the big stage and the small stage's limiter
 DEVICES = {"pmos": ("xsmallp", "xoutp", "xlimitp"), "nmos": ("xsmalln", "xoutn", "xlimitn")}
 QUANTITIES = ("gm", "ids", "gds", "w", "l")
@@ -74,7 +73,7 @@ def margin_slope(low, high):
 
 
 def spread(values, what):
-    values = [v for v in values]
+    values = list(values)
     if len(values) < 3:
         raise figures.FigureError(f"hand: {what} needs at least three samples, found {len(values)}")
     if any(not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
@@ -86,7 +85,7 @@ def compare(hand_value, simulated, what):
     if not simulated > 0.0:
         raise figures.FigureError(f"hand: the samples' {what} is not positive")
     ratio = hand_value / simulated
-    return ratio, AGREEMENT[0] <= ratio <= AGREEMENT[1]
+    return ratio, hand.AGREEMENT[0] <= ratio <= hand.AGREEMENT[1]
 
 
 def sample_figures(record, name, load):
