@@ -153,8 +153,6 @@ kit: zero
 
 # the chosen point, the chopped point at m = 0.8
 CHOSEN := joined_ret2_wln3p5_cm0p4_rm600_kit1_m0p8_sp2_sn1p5_wleast0p3_rect0p75_chop1
-# the chosen split point, holds_2
-CHOSEN_SPLIT := joined_ret2_wln3p5_cm0p7_rm300_kit2_m0p8_sp2_sn1p5_wleast0p3_rect0p75_chop1_inchop1_split3_rc200_rckind4_limit2_track3
 
 # raw offset of the front end of each half between the choppers, 40 fixed-seed samples at tt
 raw:
@@ -234,6 +232,6 @@ plot_split:
 
 # the hand estimate of r_s at 3 sigma against the spread of the margin in those samples
 hand_split:
-	python3 hand_split.py $(CHOSEN_SPLIT) --corner tt --record split_mismatch
-	python3 hand_split.py $(CHOSEN_SPLIT) --corner ss_hot --record split_mismatch
-	python3 hand_split.py $(CHOSEN_SPLIT) --corner ff_cold --record split_mismatch
+	python3 hand_split.py split_mismatch --corner tt --record split_mismatch
+	python3 hand_split.py split_mismatch --corner ss_hot --record split_mismatch
+	python3 hand_split.py split_mismatch --corner ff_cold --record split_mismatch

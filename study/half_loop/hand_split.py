@@ -160,12 +160,16 @@ COLUMNS = ("run", "share", "small_sigma_pct", "big_sigma_pct", "rs_kohm", "hand_
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("case")
+    parser.add_argument("case", help="a case, or a group of one case such as split_mismatch")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--record", default="split_mismatch", help="table name of the mismatch run to compare")
     arguments = parser.parse_args()
     if not os.environ.get("PDK_ROOT"):
         sys.exit("error: PDK_ROOT is not set")
+    group = run.GROUPS_OF_CASES.get(arguments.case, [arguments.case])
+    if len(group) != 1:
+        sys.exit(f"error: group {arguments.case} holds {len(group)} cases, one is needed")
+    arguments.case = group[0]
     if arguments.case not in run.CASES:
         sys.exit(f"error: unknown case {arguments.case}")
     try:
